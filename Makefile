@@ -1,0 +1,36 @@
+# ascot-tiles build and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/otanps.toml
+
+CELLS := mirror guard_ring neuron
+LIBRARY := $(wildcard layout/*.tcl)
+
+.PHONY: all layout netlist signoff test clean
+
+all: layout netlist signoff
+
+layout: $(CELLS:%=build/mag/%.mag)
+
+# One Magic run builds a cell and every primitive below it.
+build/mag/%.mag: layout/cells/%.tcl $(LIBRARY)
+	@mkdir -p build/log
+	ASCOT_CELLS=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || \
+	    { grep 'layout:' -A20 build/log/layout_$*.txt; exit 1; }
+	@grep 'layout: built' build/log/layout_$*.txt
+
+netlist:
+	@for cell in $(CELLS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
+
+signoff: layout netlist
+	signoff run $(CONFIG)
+
+test: layout netlist
+	tclsh tests/run.tcl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,508 @@
+# ascot-tiles primitive library, sourced into Magic with the sky130A technology loaded
+
+source [file join [file dirname [info script]] rules.tcl]
+
+namespace eval ascot {
+    variable outdir build/mag
+    variable built [dict create]
+    variable stack {}
+
+    # derived pitches of a device row
+    variable contact_gap [expr {max([rule licon.11], [rule licon.5c])}]
+    variable region_width [expr {[rule licon.1] + 2 * $contact_gap}]
+    variable li_stripe [expr {[rule licon.1] + 2 * [rule li.5]}]
+    variable m1_stripe [expr {max([rule ct.1] + 2 * [rule m1.5], [rule via.1a] + 2 * [rule via.5a])}]
+    variable bus_width $m1_stripe
+    variable via_size [expr {[rule via.1a] + 2 * 0.055}]
+    variable gate_strip_gap 0.25
+    variable tap_width [expr {[rule licon.1] + 2 * [rule licon.7]}]
+}
+
+# geometry
+
+proc ascot::snap {value} {
+    return [format %.3f [expr {round($value / [rule grid]) * [rule grid]}]]
+}
+
+proc ascot::um {value} {
+    return "[snap $value]um"
+}
+
+proc ascot::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ascot::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc ascot::grow {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+proc ascot::center {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# A via 1 centred on a point, with its metal 1 and metal 2 pads.
+proc ascot::via1 {x y} {
+    variable bus_width
+    variable via_size
+    set half [expr {$bus_width / 2.0}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half [expr {$via_size / 2.0}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A port label on metal, numbered in the order the ports are made.
+# Magic's label and port commands fail when called from inside a procedure,
+# so they are run at global level.
+proc ascot::label_port {name layer box} {
+    lassign $box x1 y1 x2 y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    uplevel #0 [list label $name c $layer]
+    uplevel #0 [list port make]
+}
+
+# parameter checks
+
+proc ascot::check_type {type} {
+    if {$type ni {n p}} {
+        error "ascot: unknown device type '$type' (use n or p)"
+    }
+}
+
+proc ascot::check_size {W L} {
+    if {![string is double -strict $W] || ![string is double -strict $L]} {
+        error "ascot: W and L must be numbers in um, got W=$W L=$L"
+    }
+    if {$W < [rule model.wmin]} {
+        error "ascot: W=$W is under the PDK minimum of [rule model.wmin] um"
+    }
+    if {$L < [rule poly.13]} {
+        error "ascot: L=$L is under the thick-oxide minimum of [rule poly.13] um (poly.13)"
+    }
+    foreach value [list $W $L] {
+        if {abs([snap $value] - $value) > 1e-9} {
+            error "ascot: $value um is off the [rule grid] um grid"
+        }
+    }
+}
+
+proc ascot::check_count {what value minimum} {
+    if {![string is integer -strict $value] || $value < $minimum} {
+        error "ascot: $what must be a whole number of at least $minimum, got '$value'"
+    }
+}
+
+proc ascot::name_part {value} {
+    return [string map {. p - m} [format %g $value]]
+}
+
+# cell bookkeeping
+
+# Cells nest while they are built: a block that asks for a primitive gets it
+# built, saved and left, and is then loaded again to go on.
+proc ascot::begin {name} {
+    variable stack
+    if {$name in [cellname list allcells]} {
+        error "ascot: cell $name exists already"
+    }
+    lappend stack $name
+    load $name -silent
+    box values 0 0 0 0
+}
+
+proc ascot::finish {name info} {
+    variable outdir
+    variable built
+    variable stack
+    if {[lindex $stack end] ne $name} {
+        error "ascot: finishing $name while [lindex $stack end] is open"
+    }
+    file mkdir $outdir
+    set here [pwd]
+    cd $outdir
+    set failed [catch {save $name} message]
+    cd $here
+    if {$failed} {
+        error "ascot: could not save $name: $message"
+    }
+    dict set built $name $info
+    set stack [lrange $stack 0 end-1]
+    if {[llength $stack] > 0} {
+        load [lindex $stack end] -silent
+    }
+    return $info
+}
+
+proc ascot::cached {name} {
+    variable built
+    if {[dict exists $built $name]} {
+        return [dict get $built $name]
+    }
+    return ""
+}
+
+# Place a built primitive with its lower-left bounding corner at (x, y).
+# Returns its info with the pins and the bounding box moved into the parent.
+proc ascot::place {info x y} {
+    lassign [dict get $info bbox] bx by
+    set dx [expr {$x - $bx}]
+    set dy [expr {$y - $by}]
+    box values 0 0 0 0
+    getcell [dict get $info cell] child 0 0 parent [um $dx] [um $dy]
+    set moved [dict create cell [dict get $info cell] bbox [shift [dict get $info bbox] $dx $dy]]
+    dict for {pin shape} [dict get $info pins] {
+        lassign $shape layer box
+        dict set moved pins $pin [list $layer [shift $box $dx $dy]]
+    }
+    foreach key {kind type pattern} {
+        if {[dict exists $info $key]} {dict set moved $key [dict get $info $key]}
+    }
+    foreach key {inner outer} {
+        if {[dict exists $info $key]} {dict set moved $key [shift [dict get $info $key] $dx $dy]}
+    }
+    return $moved
+}
+
+proc ascot::pin {info name} {
+    return [lindex [dict get $info pins $name] 1]
+}
+
+# Device row: one diffusion strip, gates across it, a contact column in every
+# source or drain region. The source net runs on a metal 1 bus under the row,
+# each drain net on its own metal 2 bus over the row, the gate on a poly strip
+# with a metal 1 bus above it. End gates may be dummies, tied to the source bus.
+proc ascot::paint_row {type W L regions gates drains} {
+    variable contact_gap
+    variable region_width
+    variable li_stripe
+    variable m1_stripe
+    variable bus_width
+    variable gate_strip_gap
+
+    set diff [dict get {n mvndiff p mvpdiff} $type]
+    set contact [dict get {n mvndc p mvpdc} $type]
+    set count [llength $gates]
+    set pitch [expr {$region_width + $L}]
+    set length [expr {$count * $pitch + $region_width}]
+    set cut [rule licon.1]
+    set enclosure [rule licon.5c]
+
+    # buses
+    set m1_margin [expr {($m1_stripe - $cut) / 2.0}]
+    set x_low [expr {$contact_gap - $m1_margin}]
+    set x_high [expr {$length - $contact_gap + $m1_margin}]
+    set gate_bus_low [expr {$W + $gate_strip_gap + [rule licon.8a] - $m1_margin}]
+    set gate_bus [list $x_low $gate_bus_low $x_high [expr {$gate_bus_low + $bus_width}]]
+    set source_bus_high [expr {$W - $gate_bus_low}]
+    set source_bus [list $x_low [expr {$source_bus_high - $bus_width}] $x_high $source_bus_high]
+    set drain_buses [dict create]
+    set top $W
+    foreach net $drains {
+        dict set drain_buses $net [list $x_low [expr {$top - $bus_width}] $x_high $top]
+        set top [expr {$top - $bus_width - [rule m2.2]}]
+    }
+
+    # diffusion and gates
+    rect $diff 0 0 $length $W
+    set main [lsearch -all -exact $gates G]
+    set first_gate [expr {[lindex $main 0] * $pitch + $region_width}]
+    set last_gate [expr {[lindex $main end] * $pitch + $region_width + $L}]
+    set strip_low [expr {$W + $gate_strip_gap}]
+    set strip_high [expr {$strip_low + $cut + 2 * [rule licon.8a]}]
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$index * $pitch + $region_width}]
+        if {[lindex $gates $index] eq "G"} {
+            rect poly $x [expr {-[rule poly.8]}] [expr {$x + $L}] $strip_low
+        } else {
+            set pad_high [expr {-$gate_strip_gap}]
+            set pad_low [expr {$pad_high - $cut - 2 * [rule licon.8a]}]
+            rect poly $x $pad_low [expr {$x + $L}] [expr {$W + [rule poly.8]}]
+            set middle [expr {$x + $L / 2.0}]
+            set half [expr {$cut / 2.0}]
+            set contact_low [expr {$pad_low + [rule licon.8a]}]
+            rect polycont [expr {$middle - $half}] $contact_low [expr {$middle + $half}] [expr {$contact_low + $cut}]
+            rect locali [expr {$middle - $half - [rule li.5]}] [expr {$contact_low - [rule li.5]}] \
+                [expr {$middle + $half + [rule li.5]}] [expr {$contact_low + $cut + [rule li.5]}]
+            rect viali [expr {$middle - $half}] $contact_low [expr {$middle + $half}] [expr {$contact_low + $cut}]
+        }
+    }
+
+    # gate strip with its contact, local interconnect and metal 1 bus
+    rect poly $first_gate $strip_low $last_gate $strip_high
+    set contact_low [expr {$strip_low + [rule licon.8a]}]
+    set contact_box [list [expr {$first_gate + [rule licon.8a]}] $contact_low \
+        [expr {$last_gate - [rule licon.8a]}] [expr {$contact_low + $cut}]]
+    rect polycont {*}$contact_box
+    rect locali {*}[grow $contact_box [rule li.5]]
+    rect viali {*}$contact_box
+    rect metal1 {*}$gate_bus
+    rect metal1 {*}$source_bus
+
+    # source and drain regions
+    for {set index 0} {$index <= $count} {incr index} {
+        set net [lindex $regions $index]
+        set x [expr {$index * $pitch + $contact_gap}]
+        set cut_box [list $x $enclosure [expr {$x + $cut}] [expr {$W - $enclosure}]]
+        rect $contact {*}$cut_box
+        rect locali {*}[grow $cut_box [rule li.5]]
+        rect viali {*}$cut_box
+        set stripe_low 0
+        if {$net ni $drains} {
+            set stripe_low [lindex $source_bus 1]
+        }
+        rect metal1 [expr {$x - $m1_margin}] $stripe_low [expr {$x + $cut + $m1_margin}] $W
+        if {$net in $drains} {
+            set bus [dict get $drain_buses $net]
+            rect metal2 {*}$bus
+            via1 [expr {$x + $cut / 2.0}] [lindex [center $bus] 1]
+        }
+    }
+
+    set pins [dict create S [list metal1 $source_bus] G [list metal1 $gate_bus]]
+    dict for {net bus} $drain_buses {
+        dict set pins $net [list metal2 $bus]
+    }
+    set bbox [list [expr {$contact_gap - [rule li.5]}] [lindex $source_bus 1] \
+        [expr {$length - $contact_gap + [rule li.5]}] [lindex $gate_bus 3]]
+    return [dict create pins $pins bbox $bbox pitch $pitch length $length]
+}
+
+# Smallest W that holds a number of stacked drain buses.
+proc ascot::row_min_width {buses} {
+    variable bus_width
+    return [expr {max([rule model.wmin], $buses * $bus_width + ($buses - 1) * [rule m2.2])}]
+}
+
+# leaf device
+
+proc ascot::device {type W L fingers} {
+    check_type $type
+    check_size $W $L
+    check_count fingers $fingers 1
+    set name "ascot_dev_${type}_w[name_part $W]_l[name_part $L]_f$fingers"
+    set info [cached $name]
+    if {$info ne ""} {return $info}
+
+    set regions {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        lappend regions [expr {$index % 2 ? "D" : "S"}]
+    }
+    set gates [lrepeat $fingers G]
+
+    begin $name
+    set row [paint_row $type $W $L $regions $gates D]
+    return [finish $name [dict create cell $name kind device type $type \
+        pins [dict get $row pins] bbox [dict get $row bbox]]]
+}
+
+# matched mirror
+
+# Drain-region order for an interdigitated mirror: input regions A, output
+# regions B, arranged as a palindrome so both centroids sit at the middle.
+proc ascot::mirror_pattern {units ratio} {
+    set input $units
+    set output [expr {$units * $ratio}]
+    set total [expr {$input + $output}]
+    if {$input % 2 && $output % 2} {
+        error "ascot: a mirror of $units input and [expr {$units * $ratio}] output regions cannot be interdigitated symmetrically"
+    }
+    set half [expr {$total / 2}]
+    set left {}
+    set placed_input 0
+    for {set index 0} {$index < $half} {incr index} {
+        # spread the input regions evenly over the half row
+        set due [expr {int(floor(($index + 1) * ($input / 2) / double($half) + 0.5))}]
+        if {$placed_input < $due} {
+            lappend left A
+            incr placed_input
+        } else {
+            lappend left B
+        }
+    }
+    set middle {}
+    if {$total % 2} {
+        set middle [expr {$input % 2 ? "A" : "B"}]
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+proc ascot::mirror {type W L ratio {units 2} {order in_top}} {
+    check_type $type
+    check_size $W $L
+    check_count units $units 1
+    if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 8} {
+        error "ascot: mirror ratio must be a whole number from 1 to 8, got '$ratio'"
+    }
+    if {$order ni {in_top out_top}} {
+        error "ascot: mirror bus order must be in_top or out_top, got '$order'"
+    }
+    set pattern [mirror_pattern $units $ratio]
+    if {$W < [row_min_width 2]} {
+        error "ascot: mirror W=$W cannot hold two drain buses, use at least [row_min_width 2] um"
+    }
+    set name "ascot_mirror_${type}_w[name_part $W]_l[name_part $L]_r${ratio}_u${units}_$order"
+    set info [cached $name]
+    if {$info ne ""} {return $info}
+
+    # dummy, then two fingers round each drain region, then dummy
+    set regions [list S S]
+    set gates [list dummy]
+    foreach drain $pattern {
+        lappend regions [expr {$drain eq "A" ? "IN" : "OUT"}] S
+        lappend gates G G
+    }
+    lappend regions S
+    lappend gates dummy
+
+    begin $name
+    set buses [expr {$order eq "in_top" ? {IN OUT} : {OUT IN}}]
+    set row [paint_row $type $W $L $regions $gates $buses]
+
+    # diode connection: every input stripe runs up into the gate bus
+    variable contact_gap
+    variable m1_stripe
+    set pitch [dict get $row pitch]
+    set gate_bus [lindex [dict get $row pins G] 1]
+    foreach index [lsearch -all -exact $regions IN] {
+        set x [expr {$index * $pitch + $contact_gap + [rule licon.1] / 2.0}]
+        rect metal1 [expr {$x - $m1_stripe / 2.0}] 0 [expr {$x + $m1_stripe / 2.0}] [lindex $gate_bus 3]
+    }
+
+    return [finish $name [dict create cell $name kind mirror type $type pattern $pattern \
+        pins [dict get $row pins] bbox [dict get $row bbox]]]
+}
+
+# guard ring
+
+# A closed tap ring around a box: p tap for nfets, n tap in n-well for pfets.
+# The ring's inner edge clears the box by the spacing that the enclosed
+# devices need. Returns the ring cell with its metal 1 ring as pin RING.
+proc ascot::guard_ring {kind box {width ""}} {
+    variable tap_width
+    if {$kind ni {ptap ntap}} {
+        error "ascot: unknown guard ring kind '$kind' (use ptap or ntap)"
+    }
+    if {[llength $box] != 4} {
+        error "ascot: a guard ring box needs four numbers, got '$box'"
+    }
+    foreach value $box {
+        if {![string is double -strict $value]} {
+            error "ascot: guard ring box '$box' holds a value that is not a number"
+        }
+    }
+    if {$width eq ""} {set width $tap_width}
+    if {![string is double -strict $width] || $width < $tap_width} {
+        error "ascot: guard ring width must be at least $tap_width um, got '$width'"
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "ascot: guard ring box '$box' cannot close, its corners are not lower-left then upper-right"
+    }
+
+    set clearance [expr {max([rule difftap.15b], [rule m1.2] + 0.1)}]
+    set inner [grow [list $x1 $y1 $x2 $y2] $clearance]
+    set outer [grow $inner $width]
+    set name "ascot_ring_${kind}_[name_part [expr {$x2 - $x1}]]x[name_part [expr {$y2 - $y1}]]_w[name_part $width]"
+    set info [cached $name]
+    if {$info ne ""} {return $info}
+
+    set tap [dict get {ptap mvpsd ntap mvnsd} $kind]
+    set contact [dict get {ptap mvpsc ntap mvnsc} $kind]
+    set cut [rule licon.1]
+
+    begin $name
+    if {$kind eq "ntap"} {
+        rect nwell {*}[grow $outer [rule difftap.19]]
+    }
+    lassign $inner ix1 iy1 ix2 iy2
+    lassign $outer ox1 oy1 ox2 oy2
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $iy1] [list $ox1 $iy2 $ox2 $oy2] \
+        [list $ox1 $iy1 $ix1 $iy2] [list $ix2 $iy1 $ox2 $iy2]]
+    foreach side $sides {
+        rect $tap {*}$side
+        rect locali {*}$side
+        rect metal1 {*}$side
+    }
+
+    # contact and mcon rings down the middle of the tap
+    set inset [expr {($width - $cut) / 2.0}]
+    set middle_inner [grow $inner $inset]
+    set middle_outer [grow $outer -$inset]
+    lassign $middle_inner mx1 my1 mx2 my2
+    lassign $middle_outer nx1 ny1 nx2 ny2
+    foreach layer [list $contact viali] {
+        rect $layer $nx1 $ny1 $nx2 $my1
+        rect $layer $nx1 $my2 $nx2 $ny2
+        rect $layer $nx1 $my1 $mx1 $my2
+        rect $layer $mx2 $my1 $nx2 $my2
+    }
+
+    set bbox $outer
+    if {$kind eq "ntap"} {
+        set bbox [grow $outer [rule difftap.19]]
+    }
+    return [finish $name [dict create cell $name kind ring type $kind inner $inner outer $outer \
+        pins [dict create RING [list metal1 [list $ox1 $oy1 $ox2 $iy1]]] bbox $bbox]]
+}
+
+# Put a ring around a placed primitive, as a sibling instance in the parent.
+proc ascot::ring_around {placed} {
+    lassign [dict get $placed bbox] x1 y1 x2 y2
+    set kind [dict get {n ptap p ntap} [dict get $placed type]]
+    set ring [guard_ring $kind [list 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
+    lassign [dict get $ring bbox] bx by
+    return [place $ring [expr {$x1 + $bx}] [expr {$y1 + $by}]]
+}
+
+# Run a pin out to a vertical line at x on metal 2, through a via where the
+# pin is on metal 1. Returns the metal 2 end box for a port label.
+proc ascot::run_out {placed pin x} {
+    variable bus_width
+    lassign [dict get $placed pins $pin] layer box
+    lassign $box x1 y1 x2 y2
+    set y [lindex [center $box] 1]
+    set half [expr {$bus_width / 2.0}]
+    set start [expr {$x < $x1 ? $x1 + $half : $x2 - $half}]
+    if {$layer eq "metal1"} {
+        via1 $start $y
+    }
+    rect metal2 $x [expr {$y - $half}] $start [expr {$y + $half}]
+    set end [expr {$x < $x1 ? $x + $bus_width : $x - $bus_width}]
+    return [list [expr {min($x, $end)}] [expr {$y - $half}] [expr {max($x, $end)}] [expr {$y + $half}]]
+}
+
+# Join a primitive's metal 1 pin to the inner edge of its ring, straight
+# down or up, over the pin's whole length.
+proc ascot::strap {placed pin ring} {
+    lassign [dict get $placed pins $pin] layer box
+    if {$layer ne "metal1"} {
+        error "ascot: pin $pin is on $layer, a strap to the ring needs metal1"
+    }
+    lassign $box x1 y1 x2 y2
+    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    if {abs($y1 - $iy1) < abs($iy2 - $y2)} {
+        rect metal1 $x1 [expr {$iy1 - 0.01}] $x2 $y2
+    } else {
+        rect metal1 $x1 $y1 $x2 [expr {$iy2 + 0.01}]
+    }
+}
+
+# Vertical metal 2 drop from a bus to a rail, at x.
+proc ascot::drop {placed pin x y} {
+    variable bus_width
+    lassign [dict get $placed pins $pin] layer box
+    lassign $box x1 y1 x2 y2
+    set half [expr {$bus_width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($y, $y1)}] [expr {$x + $half}] [expr {max($y, $y2)}]
+}
