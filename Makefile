@@ -18,7 +18,7 @@ layout: $(CELLS:%=build/mag/%.mag)
 # One Magic run builds a cell and every primitive below it.
 build/mag/%.mag: layout/cells/%.tcl $(LIBRARY)
 	@mkdir -p build/log
-	ASCOT_CELLS=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || \
+	@ASCOT_CELLS=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || \
 	    { grep 'layout:' -A20 build/log/layout_$*.txt; exit 1; }
 	@grep 'layout: built' build/log/layout_$*.txt
 

@@ -6,22 +6,24 @@ namespace eval ascot {
     variable outdir build/mag
     variable built [dict create]
     variable stack {}
-
-    # derived pitches of a device row
-    variable contact_gap [expr {max([rule licon.11], [rule licon.5c])}]
-    variable region_width [expr {[rule licon.1] + 2 * $contact_gap}]
-    variable li_stripe [expr {[rule licon.1] + 2 * [rule li.5]}]
-    variable m1_stripe [expr {max([rule ct.1] + 2 * [rule m1.5], [rule via.1a] + 2 * [rule via.5a])}]
-    variable bus_width $m1_stripe
-    variable via_size [expr {[rule via.1a] + 2 * 0.055}]
-    variable gate_strip_gap 0.25
-    variable tap_width [expr {[rule licon.1] + 2 * [rule licon.7]}]
 }
 
 # geometry
 
 proc ascot::snap {value} {
     return [format %.3f [expr {round($value / [rule grid]) * [rule grid]}]]
+}
+
+# derived pitches of a device row, on the grid
+namespace eval ascot {
+    variable contact_gap [snap [expr {max([rule licon.11], [rule licon.5c])}]]
+    variable region_width [snap [expr {[rule licon.1] + 2 * $contact_gap}]]
+    variable li_stripe [snap [expr {[rule licon.1] + 2 * [rule li.5]}]]
+    variable m1_stripe [snap [expr {max([rule ct.1] + 2 * [rule m1.5], [rule via.1a] + 2 * [rule via.5a])}]]
+    variable bus_width $m1_stripe
+    variable via_size [snap [expr {[rule via.1a] + 2 * [rule via.4a]}]]
+    variable gate_strip_gap [snap [expr {max([rule licon.9] - [rule licon.8a], [rule li.3] + [rule li.5] - [rule licon.5c])}]]
+    variable tap_width [snap [expr {[rule licon.1] + 2 * [rule licon.7]}]]
 }
 
 proc ascot::um {value} {
@@ -280,7 +282,7 @@ proc ascot::paint_row {type W L regions gates drains} {
 # Smallest W that holds a number of stacked drain buses.
 proc ascot::row_min_width {buses} {
     variable bus_width
-    return [expr {max([rule model.wmin], $buses * $bus_width + ($buses - 1) * [rule m2.2])}]
+    return [snap [expr {max([rule model.wmin], $buses * $bus_width + ($buses - 1) * [rule m2.2])}]]
 }
 
 # leaf device

@@ -36,6 +36,7 @@ namespace eval ascot {
         m1.2          0.14   "metal 1 spacing"
         m1.5          0.06   "metal 1 enclosure of mcon, two adjacent edges"
         via.1a        0.15   "via 1 size"
+        via.4a        0.055  "metal 1 enclosure of via 1"
         via.5a        0.085  "metal 1 enclosure of via 1, two adjacent edges"
         m2.1          0.14   "metal 2 width"
         m2.2          0.14   "metal 2 spacing"

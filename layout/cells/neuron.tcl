@@ -9,36 +9,43 @@ set signal_rail 0.4
 set nmirror [ascot::mirror n $width $length 1 2 out_top]
 set pmirror [ascot::mirror p $width $length 1 2 in_top]
 
+# ring offsets from each mirror's bounding box, so the cell starts at (0, 0)
+proc ring_offsets {mirror} {
+    lassign [dict get $mirror bbox] x1 y1 x2 y2
+    set kind [dict get {n ptap p ntap} [dict get $mirror type]]
+    return [ascot::guard_ring $kind [list 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
+}
+set nring_cell [ring_offsets $nmirror]
+set pring_cell [ring_offsets $pmirror]
+set ring_width [expr {[lindex [dict get $nring_cell inner] 1] - [lindex [dict get $nring_cell outer] 1]}]
+set left [expr {-min([lindex [dict get $nring_cell bbox] 0], [lindex [dict get $pring_cell bbox] 0])}]
+
 ascot::begin neuron
 
 # M15 (IN = B) and M16 (OUT = C) in the p-tap ring
-set n [ascot::place $nmirror 0 0]
+set bottom [expr {$supply_rail - $ring_width - [lindex [dict get $nring_cell outer] 1]}]
+set n [ascot::place $nmirror $left $bottom]
 set nring [ascot::ring_around $n]
 ascot::strap $n S $nring
 
 # M6 (IN = A) and M7 (OUT = C) in the n-tap ring, above
-set nring_top [lindex [dict get $nring outer] 3]
-set lift [expr {[lindex [dict get $nring outer] 1] - [lindex [dict get $nring bbox] 1] \
-    + [lindex [dict get $nring bbox] 3] - [lindex [dict get $nring outer] 3]}]
-set p [ascot::place $pmirror 0 [expr {$nring_top + $tap_gap + $lift}]]
+lassign [dict get $nring outer] - nbottom - ntop
+set bottom [expr {$ntop + $tap_gap - [lindex [dict get $pring_cell outer] 1]}]
+set p [ascot::place $pmirror $left $bottom]
 set pring [ascot::ring_around $p]
 ascot::strap $p S $pring
+lassign [dict get $pring outer] - pbottom - ptop
 
 # rails across the whole cell
-set left [expr {min([lindex [dict get $nring bbox] 0], [lindex [dict get $pring bbox] 0])}]
 set right [expr {max([lindex [dict get $nring bbox] 2], [lindex [dict get $pring bbox] 2])}]
-lassign [dict get $nring outer] - nbottom - ntop
-lassign [dict get $pring outer] - pbottom - ptop
-set ring_width [expr {[lindex [ascot::pin $nring RING] 3] - $nbottom}]
-
-set rail(VSS) [list metal1 $left [expr {$nbottom + $ring_width - $supply_rail}] $right [expr {$nbottom + $ring_width}]]
-set rail(VDD) [list metal1 $left [expr {$ptop - $ring_width}] $right [expr {$ptop - $ring_width + $supply_rail}]]
+set rail(VSS) [list metal1 0 0 $right $supply_rail]
+set rail(VDD) [list metal1 0 [expr {$ptop - $ring_width}] $right [expr {$ptop - $ring_width + $supply_rail}]]
 set middle [expr {($ntop + $pbottom) / 2.0}]
-set rail(C) [list metal2 $left [expr {$middle - $signal_rail / 2}] $right [expr {$middle + $signal_rail / 2}]]
+set rail(C) [list metal2 0 [expr {$middle - $signal_rail / 2}] $right [expr {$middle + $signal_rail / 2}]]
 set middle [expr {$ptop - $ring_width / 2.0}]
-set rail(A) [list metal2 $left [expr {$middle - $signal_rail / 2}] $right [expr {$middle + $signal_rail / 2}]]
+set rail(A) [list metal2 0 [expr {$middle - $signal_rail / 2}] $right [expr {$middle + $signal_rail / 2}]]
 set middle [expr {$nbottom + $ring_width / 2.0}]
-set rail(B) [list metal2 $left [expr {$middle - $signal_rail / 2}] $right [expr {$middle + $signal_rail / 2}]]
+set rail(B) [list metal2 0 [expr {$middle - $signal_rail / 2}] $right [expr {$middle + $signal_rail / 2}]]
 foreach name {VDD VSS A B C} {
     ascot::rect {*}$rail($name)
 }
@@ -54,5 +61,6 @@ ascot::drop $p IN $x [lindex $rail(A) 4]
 foreach name {VDD VSS A B C} {
     lassign $rail($name) layer x1 y1 x2 y2
     ascot::label_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+    puts [format "neuron rail %-3s %s y %.3f to %.3f" $name $layer $y1 $y2]
 }
 ascot::finish neuron [dict create cell neuron rails [array get rail]]

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan went through a design review before any design work, by reviewers
+who had only the statement of work and the plan. Each finding below names the
+case that fails, how serious it is, what the plan now does about it, and the
+test or sign-off run that covers it. Where that test does not exist yet, the table names the
+step of the plan's order of work (ascot-tiles architecture, section "Order of
+work") that adds it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The published steering crosses zero where the n-stack and p-stack
+       thresholds meet, so the crossing follows the n-to-p skew. With equal
+       stacks it sits at 1.225 V at sf -40 C and 1.62 V at fs 85 C against a
+       window of 1.50 to 1.80 V. At sf 27 C, Vw = 1.5 V and Vin = 1.75 V the
+       output has the wrong sign.
+     - Serious
+     - The shipped synapse steers the tail with a pair that compares Vw with
+       Vref. The published steering stays as a schematic-level cell for the
+       comparison.
+     - Not built yet. Step 2 adds the quadrants bench at every corner and the
+       zero-crossing table of the sizing study.
+   * - R2
+     - A P-pair well tied to T forward-biases the M13 drain by 0.8 to 1.0 V
+       when the N side holds T low (Iout of -3.4 to -4.1 uA at Vw = 3.3 V).
+     - Serious
+     - Every pfet has its bulk on VDD, in one well per tile.
+     - The neuron's pfets (M6, M7) already sit in an n-well tied to VDD, and
+       LVS compares their bulk pins. Step 4 adds the synapse, where LVS of
+       the M13 and M14 bulks and the full_scale row at every corner cover it.
+   * - R3
+     - With VIN shorted to VREF, two bench sources drive one node and
+       ngspice stops on a singular matrix, which is a crash and not a catch.
+     - Serious
+     - Every bench drives VIN and VREF through 10 kOhm series resistors.
+     - Not built yet. Step 4 adds the two vin_vref_short fault entries (lvs
+       and full_scale).
+   * - R4
+     - The first figures gave a worst supply current of 18 uA against a
+       weakest full scale of 1.2 uA (a ratio of 15 where 12 is allowed), and
+       M10 ran out of headroom at 85 C.
+     - Serious
+     - Each side is budgeted as worst supply current over weakest full scale,
+       with a target of 6 or less, and M3 and M10 keep an overdrive of 0.2 V
+       or less.
+     - Not built yet. Step 2 adds the ratio to the sizing code's printout and
+       the supply_current and full_scale rows at every corner.
+   * - R5
+     - There was no offset budget. Paper-sized pairs give mean plus and minus
+       3 sigma of -53 % and +41 % of full scale.
+     - Serious
+     - Offset mean and sigma are each held to 2.5 % of full scale at every
+       corner, with long L in the pairs and mirrors.
+     - Not built yet. Step 2 adds the offset rows (40 samples at 11 corners)
+       on the schematic, step 5 on the extracted netlist.
+   * - R6
+     - A lone nfet switch (W/L 1/0.5, 500 fF, 10 us) writes 3.3 V as 2.15 V
+       at fs -40 C, and a sign-only read still passes.
+     - Serious
+     - The hold cell uses a transmission gate with its own inverter, and the
+       pattern bench reads every full-scale weight against the 1 uA limit.
+     - Not built yet. Step 6 adds the pattern_read and pattern_full_scale
+       rows at every corner.
+   * - R7
+     - A minimum-length switch leaks 540 pA at sf 85 C with 3.0 V stored,
+       which would need 108 pF for 10 mV in 2 ms.
+     - Minor
+     - Switch L of 2 um or more and 2.5 pF or more of MIM. WBL is held at a
+       fixed level during hold.
+     - Not built yet. Step 6 adds the retention bench (stretch row
+       weight_droop).
+   * - R8
+     - The shared neuron mirror compresses at five synapses of current. With
+       1/2 mirrors the row gain error is -9.2 % at tt.
+     - Minor
+     - M6, M7, M15 and M16 are sized for five synapses with long L. Each is
+       four fingers of W = 2 um and L = 4 um (W/L of 8/4).
+     - The neuron bench (stretch row neuron_mirror_error) measures each
+       mirror at 3 and 15 uA at every corner on the extracted neuron. Step 5
+       adds the row_gain row.
+   * - R9
+     - Decks that load the models with ``.lib`` spend about 3.5 s each, which
+       would put a CI run at 50 to 65 minutes.
+     - Minor
+     - Own decks load the models as includes, the way signoff writes them,
+       and one offset bench prints both offset figures.
+     - The hand-calculation deck of the neuron test loads the models as
+       includes. The README records a whole CI run measured on 2 cores.
+
+The review also asked for a current of at least 1 nA at the edges of the dead
+band, so that no sign is read off numerical noise. It is kept as a design
+goal, and the second review below turns it into a bench rule.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification, without
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At Vw = 1.5 V and Vin = 1.75 V, M10 and M8 can balance with T between
+       the two pairs and both pairs off. Iout is then zero or solver noise,
+       and a printed 0 or +0.0001 nA passes the quadrant_sign row (min = 0).
+       A synapse dead from 0.9 to 2.4 V would pass every binding row, since
+       full scale is taken only at 0 and 3.3 V.
+     - Serious
+     - The quadrants and pattern benches print each signed current less a
+       floor of 0.1 nA, so that a zero or noise reading fails the existing
+       limit. The sizing code checks the 1 nA tail-current budget at
+       Vw = 1.5 and 1.8 V.
+     - Not built yet. The rule stands in the pending rows of quadrant_sign
+       and pattern_read. Step 2 adds the quadrants bench, step 6 the pattern
+       bench.

@@ -1,0 +1,91 @@
+Primitive library
+=================
+
+Every primitive is a Tcl procedure in layout/ascot.tcl, run inside Magic with
+the sky130A technology. A call paints a new cell with box and paint commands,
+saves it to build/mag and returns a Tcl dict with the cell name, its bounding
+box and its pins (layer and box, in um). A block script places primitives with
+``ascot::place`` and joins them with a few wires, so it reads as a floor plan.
+The same call with the same parameters returns the cell already built.
+
+All rule values come from layout/rules.tcl, one entry per rule of the PDK's
+thick-oxide deck. A bad parameter stops the call with an error that starts
+with ``ascot:``, and no cell is written or left in Magic's memory.
+
+Example
+-------
+
+A 1:1 nfet mirror of four fingers a side in its p-tap ring, with the sources
+strapped to the ring and the input run out to the left on metal 2::
+
+    set mirror [ascot::mirror n 2 1 1 2]
+    ascot::begin sample
+    set placed [ascot::place $mirror 0 0]
+    set ring [ascot::ring_around $placed]
+    ascot::strap $placed S $ring
+    ascot::label_port IN metal2 [ascot::run_out $placed IN [lindex [dict get $ring bbox] 0]]
+    ascot::finish sample $placed
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Call
+     - Parameters
+     - Pins
+   * - ``ascot::device type W L fingers``
+     - type n or p, W of each finger (0.42 um or more), L (0.5 um or more),
+       fingers (1 or more)
+     - S (metal 1 bus under the row), G (metal 1 bus over the gate strip),
+       D (metal 2 bus over the diffusion)
+   * - ``ascot::mirror type W L ratio ?units? ?order?``
+     - ratio of output to input (1 to 8), units of input drain regions (two
+       fingers each, default 2), order in_top or out_top for the drain buses
+     - S, G, IN and OUT (metal 2 buses). IN is joined to G on metal 1.
+   * - ``ascot::guard_ring kind box ?width?``
+     - kind ptap (for nfets) or ntap (n tap in n-well, for pfets), box to
+       enclose as x1 y1 x2 y2 in um, width of at least 0.41 um
+     - RING (metal 1, the bottom side). The ring also reports its inner and
+       outer boxes.
+
+A mirror row holds a dummy at each end, tied to the source bus, and the drain
+regions in a palindrome (ABBA for two regions a side), so both devices share a
+centroid. A ratio whose input and output region counts are both odd cannot be
+arranged that way and is refused. The mirror needs W of at least 0.78 um to
+hold its two drain buses over the diffusion.
+
+A ring's inner edge clears the enclosed box by 0.37 um (difftap.15b). The n-tap
+ring paints the n-well over the whole ring and its inside, 0.33 um past the
+outer edge, so the pfets inside need no well of their own.
+
+Block helpers
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Call
+     - Use
+   * - ``ascot::begin name`` / ``ascot::finish name info``
+     - open a new cell, then save it and go back to the cell that was open
+   * - ``ascot::place info x y``
+     - place a primitive with its lower-left corner at (x, y), returning its
+       pins moved into the parent
+   * - ``ascot::ring_around placed``
+     - put the right kind of ring around a placed primitive
+   * - ``ascot::strap placed pin ring``
+     - join a metal 1 pin (a source bus) to the ring's inner edge
+   * - ``ascot::run_out placed pin x``
+     - run a pin out on metal 2 to a vertical line at x, with a via from
+       metal 1 where needed
+   * - ``ascot::drop placed pin x y``
+     - a vertical metal 2 wire from a bus to a rail at height y
+   * - ``ascot::label_port name layer box``
+     - a port label on metal, numbered in the order ports are made
+
+Signals leave a ring on metal 2, because the ring is closed on metal 1 and the
+tap diffusion.

@@ -1,0 +1,59 @@
+# ascot-tiles
+
+ascot-tiles is a layout primitive library in Magic Tcl for the SKY130 thick-oxide
+devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). Leaf
+devices, matched mirrors and guard rings are painted by our own Tcl procedures,
+and the blocks are placed from them. The library is proved on the OTANPS
+four-quadrant synapse multiplier, its shared neuron and its weight-hold cell, so
+that synapse tiles can be abutted in a row beside one neuron.
+
+## Use
+
+On a fresh machine, from the top of the checkout:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and checks the netlists, then runs `signoff run signoff/otanps.toml` |
+| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), then the same sign-off run |
+
+Layouts are written to build/mag and are never committed. `make clean` removes
+build/.
+
+## Sign-off
+
+Sign-off is the `signoff` command installed on the machine (`signoff help`).
+It runs the PDK's DRC (KLayout and Magic), LVS with netgen, extraction and our
+benches at the corners of signoff/otanps.limits.toml, which is an exact copy of
+the locked specification. Only a last line of `SIGNOFF PASS` means the design is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed as an
+open item in signoff/pending, which CI prints, and no release is cut while that
+list holds a row.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off |
+| Magic 8.3 | layout generation (sky130A technology from `$PDK_ROOT`) |
+| netgen, KLayout | LVS and DRC, called by signoff |
+| ngspice | benches and the hand-calculation tests |
+| tclsh 8.6 with tcllib | the test runner and tcltest |
+| GNU make | the build |
+
+`.ci/run` installs tcl, tcllib and make with apt-get and stops with a message
+when any other tool or the sky130A PDK is missing.
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| layout/ | the rules table, the primitive library and one script per cell |
+| netlist/ | hand-written schematic netlists, one per cell |
+| benches/ | ngspice testbenches run by signoff |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | the own test runner, tcltest files, cases and listed misses |
+| doc/ | the design review table and design notes |
+
+## Notes
+
+A whole CI run has not been timed yet.
