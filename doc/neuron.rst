@@ -55,7 +55,8 @@ schematic. LVS drops them because every terminal is on one net.
 
 The rails run across the whole cell and reach the left edge, where the last
 synapse of a row abuts. Heights are from the bottom of the cell, which is
-45.45 um wide and 11.96 um high (543.58 um2 in the same run).
+45.45 um wide and 11.96 um high (543.58 um2 in the sign-off run named under
+Results).
 
 .. list-table::
    :header-rows: 1
