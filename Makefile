@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
 
-CELLS := mirror guard_ring neuron
+CELLS := mirror mirror_p guard_ring guard_ring_p neuron
 LIBRARY := $(wildcard layout/*.tcl)
 
 .PHONY: all layout netlist signoff test clean

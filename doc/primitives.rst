@@ -89,3 +89,29 @@ Block helpers
 
 Signals leave a ring on metal 2, because the ring is closed on metal 1 and the
 tap diffusion.
+
+Sample cells
+------------
+
+Four sample cells take single primitives through sign-off (DRC, LVS and
+extraction), at the sizes of the neuron and at the smallest sizes the
+generators accept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+   * - mirror
+     - 1:1 nfet mirror, W = 2 um, L = 1 um, four fingers a side, p-tap ring
+     - IN OUT VSS
+   * - mirror_p
+     - 1:2 pfet mirror (BAB), W = 0.78 um, L = 0.5 um, n-tap ring
+     - IN OUT VDD
+   * - guard_ring
+     - one nfet, W = 2 um, L = 1 um, two fingers, p-tap ring
+     - D G S VSS
+   * - guard_ring_p
+     - one pfet, W = 0.42 um, L = 0.5 um, one finger, n-tap ring
+     - D G S VDD
