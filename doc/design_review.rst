@@ -88,8 +88,9 @@ Findings of the first review
      - M6, M7, M15 and M16 are sized for five synapses with long L. Each is
        four fingers of W = 2 um and L = 4 um (W/L of 8/4).
      - The neuron bench (stretch row neuron_mirror_error) measures each
-       mirror at 3 and 15 uA at every corner on the extracted neuron. Step 5
-       adds the row_gain row.
+       mirror at 3 and 15 uA at every corner on the extracted neuron. The
+       worst value is 1.40 % (N side, 3 uA, sf_hot) in the sign-off run of
+       commit 92f6362. Step 5 adds the row_gain row.
    * - R9
      - Decks that load the models with ``.lib`` spend about 3.5 s each, which
        would put a CI run at 50 to 65 minutes.
