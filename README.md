@@ -56,4 +56,9 @@ when any other tool or the sky130A PDK is missing.
 
 ## Notes
 
-A whole CI run has not been timed yet.
+A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
+cores with `taskset -c 0,1`, took 11.5 s at commit 53c15f4. The apt packages
+were already installed on that machine, so a fresh machine adds their
+download. That run built five cells, ran 85 own tests and one sign-off run on
+11 corners. The statement of work allows 60 minutes, and `.ci/run` stops
+`make test` after 3500 s.
