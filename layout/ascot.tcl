@@ -18,7 +18,6 @@ proc ascot::snap {value} {
 namespace eval ascot {
     variable contact_gap [snap [expr {max([rule licon.11], [rule licon.5c])}]]
     variable region_width [snap [expr {[rule licon.1] + 2 * $contact_gap}]]
-    variable li_stripe [snap [expr {[rule licon.1] + 2 * [rule li.5]}]]
     variable m1_stripe [snap [expr {max([rule ct.1] + 2 * [rule m1.5], [rule via.1a] + 2 * [rule via.5a])}]]
     variable bus_width $m1_stripe
     variable via_size [snap [expr {[rule via.1a] + 2 * [rule via.4a]}]]
@@ -186,7 +185,6 @@ proc ascot::pin {info name} {
 proc ascot::paint_row {type W L regions gates drains} {
     variable contact_gap
     variable region_width
-    variable li_stripe
     variable m1_stripe
     variable bus_width
     variable gate_strip_gap
