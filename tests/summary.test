@@ -36,6 +36,11 @@ test summary-failures-disagree {a failed count with no named failure gives -1} -
     dict get [summary::parse "x.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1" x.test] total
 } -result -1
 
+test failure-text-two {the report of each of two failures is kept whole} -body {
+    set output "noise\n==== one first case FAILED\n==== Contents of test case:\n body1\n==== one FAILED\nmore noise\n==== two second case FAILED\n==== Contents of test case:\n body2\n==== two FAILED\ntail"
+    summary::failure_text $output
+} -result "==== one first case FAILED\n==== Contents of test case:\n body1\n==== one FAILED\n==== two second case FAILED\n==== Contents of test case:\n body2\n==== two FAILED"
+
 test misses-read {a misses file gives each test with its reason} -body {
     summary::read_misses [file join $cases misses_good.txt]
 } -result {ring-gap {the ring check does not see a gap yet} offset-tt {mean plus 3 sigma is 10.4 %}}

@@ -26,16 +26,20 @@ proc summary::parse {output file} {
     return $result
 }
 
+# The report of every failed test, from its opening line with the
+# description to its closing line with the name alone.
 proc summary::failure_text {output} {
     set keep {}
     set inside 0
     foreach line [split $output \n] {
-        if {[string match "==== * FAILED" $line] || [string match "==== * Contents of test case:" $line]} {
-            set inside 1
-        }
-        if {$inside} {lappend keep $line}
-        if {[string match "==== * FAILED" $line] && [llength $keep] > 1} {
+        if {[regexp {^==== \S+ FAILED\s*$} $line]} {
+            lappend keep $line
             set inside 0
+        } elseif {[regexp {^==== .* FAILED\s*$} $line]} {
+            lappend keep $line
+            set inside 1
+        } elseif {$inside} {
+            lappend keep $line
         }
     }
     return [join $keep \n]
