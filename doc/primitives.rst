@@ -75,6 +75,8 @@ Block helpers
    * - ``ascot::place info x y``
      - place a primitive with its lower-left corner at (x, y), returning its
        pins moved into the parent
+   * - ``ascot::ring_for info``
+     - the ring cell that fits a primitive, not yet placed
    * - ``ascot::ring_around placed``
      - put the right kind of ring around a placed primitive
    * - ``ascot::strap placed pin ring``

@@ -456,11 +456,17 @@ proc ascot::guard_ring {kind box {width ""}} {
         pins [dict create RING [list metal1 [list $ox1 $oy1 $ox2 $iy1]]] bbox $bbox]]
 }
 
+# The ring that fits a primitive, built around a box of its size at the origin.
+proc ascot::ring_for {info} {
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    set kind [dict get {n ptap p ntap} [dict get $info type]]
+    return [guard_ring $kind [list 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
+}
+
 # Put a ring around a placed primitive, as a sibling instance in the parent.
 proc ascot::ring_around {placed} {
-    lassign [dict get $placed bbox] x1 y1 x2 y2
-    set kind [dict get {n ptap p ntap} [dict get $placed type]]
-    set ring [guard_ring $kind [list 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
+    lassign [dict get $placed bbox] x1 y1
+    set ring [ring_for $placed]
     lassign [dict get $ring bbox] bx by
     return [place $ring [expr {$x1 + $bx}] [expr {$y1 + $by}]]
 }

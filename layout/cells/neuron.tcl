@@ -10,13 +10,8 @@ set nmirror [ascot::mirror n $width $length 1 2 out_top]
 set pmirror [ascot::mirror p $width $length 1 2 in_top]
 
 # ring offsets from each mirror's bounding box, so the cell starts at (0, 0)
-proc ring_offsets {mirror} {
-    lassign [dict get $mirror bbox] x1 y1 x2 y2
-    set kind [dict get {n ptap p ntap} [dict get $mirror type]]
-    return [ascot::guard_ring $kind [list 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
-}
-set nring_cell [ring_offsets $nmirror]
-set pring_cell [ring_offsets $pmirror]
+set nring_cell [ascot::ring_for $nmirror]
+set pring_cell [ascot::ring_for $pmirror]
 set ring_width [expr {[lindex [dict get $nring_cell inner] 1] - [lindex [dict get $nring_cell outer] 1]}]
 set left [expr {-min([lindex [dict get $nring_cell bbox] 0], [lindex [dict get $pring_cell bbox] 0])}]
 
