@@ -7,9 +7,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
 
 CELLS := mirror mirror_p guard_ring guard_ring_p neuron
+SCHEMATICS := synapse multiplier otanps_published multiplier_published otanps_sizes
 LIBRARY := $(wildcard layout/*.tcl)
+PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout netlist signoff test clean
+.PHONY: all layout netlist benches signoff test clean
 
 all: layout netlist signoff
 
@@ -23,12 +25,20 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY)
 	@grep 'layout: built' build/log/layout_$*.txt
 
 netlist:
-	@for cell in $(CELLS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
+	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
 
-signoff: layout netlist
+# The published steering runs our benches with its own multiplier as the DUT.
+benches: $(PUBLISHED)
+
+build/benches/published_%.sp: benches/%.sp
+	@mkdir -p build/benches
+	@sed -e '1s/$$/ (published steering)/' -e 's/ multiplier$$/ multiplier_published/' $< > $@
+	@grep -q ' multiplier_published$$' $@ || { echo "benches: no multiplier instance in $<"; rm -f $@; exit 1; }
+
+signoff: layout netlist benches
 	signoff run $(CONFIG)
 
-test: layout netlist
+test: layout netlist benches
 	tclsh tests/run.tcl
 	signoff run $(CONFIG)
 

@@ -1,7 +1,7 @@
 # neuron: M6/M7 pfet mirror over M15/M16 nfet mirror, rails to the row edge
 
-set width 2
-set length 4
+set width 3
+set length 12
 set tap_gap 2.0
 set supply_rail 0.8
 set signal_rail 0.4

@@ -1,0 +1,209 @@
+# Sizing of the OTANPS synapse: derive W/L, print the predictions, write netlist/otanps_sizes.spice
+#
+# tclsh sizing/size.tcl ?--kit FILE? ?--out FILE? ?--no-write?
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here otanps.tcl]
+
+# Budgets of the plan, each checked at its worst corner
+set budgets {
+    idd_ua             max 9     "supply current at the worst corner"
+    fullscale_ua       min 1.5   "full scale at the weakest corner"
+    ratio              max 6     "worst supply over weakest full scale, each side"
+    crossing_low_v     min 1.60  "zero crossing, lowest corner"
+    crossing_high_v    max 1.70  "zero crossing, highest corner"
+    edge_na            min 1     "tail current at Vw = 1.5 and 1.8 V"
+    sigma_pct          max 2.5   "offset sigma in percent of full scale"
+    m10_margin_v       min 0.1   "M10 source-drain voltage above saturation, P side"
+    m10_overdrive_v    max 0.2   "M10 overdrive"
+    m8_overdrive_v     max 0.2   "M8 overdrive"
+    row_margin_v       min 0.1   "input pair drain above saturation at five synapses"
+}
+
+# Targets and fixed choices of the sizing
+set targets {
+    sigma_pair_n_mv   1.35
+    sigma_pair_p_mv   1.25
+}
+
+proc choose_sizes {kit targets} {
+    # Choices taken from the schematic study, with their reasons in doc/sizing.rst
+    set sizes {
+        m1 {w 10 l 2} m2 {w 10 l 2}
+        m3 {w 1 l 18} m8 {units 2}
+        m9 {w 4 l 4} m10 {units 4}
+        m4 {w 24 l 4} m5 {w 24 l 4}
+        m13 {w 60 l 4} m14 {w 60 l 4}
+        neuron {w 3 l 12 fingers 4}
+    }
+
+    # input pairs from the Pelgrom area for their share of the offset
+    foreach pair {m4 m13} partner {m5 m14} type {nfet pfet} key {sigma_pair_n_mv sigma_pair_p_mv} {
+        set length [dict get $sizes $pair l]
+        set area [expr {pow([dict get $kit mismatch $type] / [dict get $targets $key], 2)}]
+        set width [expr {2 * int(ceil($area / $length / 2.0))}]
+        dict set sizes $pair w $width
+        dict set sizes $partner w $width
+    }
+
+    return $sizes
+}
+
+proc worst_idd {kit sizes} {
+    set worst 0
+    foreach corner [sizing::corners $kit] {
+        set temp [sizing::corner_temp $corner]
+        foreach vw {0 3.3} {
+            foreach vin {1.55 1.75} {
+                set point [sizing::operating_point $kit $corner $temp $sizes $vw $vin]
+                set worst [expr {max($worst, [dict get $point idd])}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Worst corner of each budget from the figures of every corner
+proc budget_figures {results} {
+    foreach side {n p} {
+        set idd {}
+        set fullscale {}
+        foreach {corner figures} $results {
+            lappend idd $corner [dict get $figures idd_$side]
+            lappend fullscale $corner [dict get $figures fullscale_$side]
+        }
+        set worst($side) [sizing::greatest $idd]
+        set weakest($side) [sizing::least $fullscale]
+    }
+    set lists {}
+    foreach {corner figures} $results {
+        dict lappend lists idd_ua $corner [expr {1e6 * max([dict get $figures idd_n], [dict get $figures idd_p])}]
+        dict lappend lists fullscale_ua $corner [expr {1e6 * min([dict get $figures fullscale_n], [dict get $figures fullscale_p])}]
+        dict lappend lists crossing_low_v $corner [dict get $figures crossing]
+        dict lappend lists crossing_high_v $corner [dict get $figures crossing]
+        dict lappend lists edge_na $corner [expr {1e9 * min([dict get $figures edge_low], [dict get $figures edge_high])}]
+        dict lappend lists sigma_pct $corner [expr {max([dict get $figures sigma_n], [dict get $figures sigma_p])}]
+        dict lappend lists m10_margin_v $corner [dict get $figures m10_margin]
+        dict lappend lists m10_overdrive_v $corner [dict get $figures m10_overdrive]
+        dict lappend lists m8_overdrive_v $corner [dict get $figures m8_overdrive]
+        dict lappend lists row_margin_v $corner [expr {min([dict get $figures row_m4_margin], [dict get $figures row_m14_margin])}]
+    }
+    set ratio_n [expr {[lindex $worst(n) 1] / [lindex $weakest(n) 1]}]
+    set ratio_p [expr {[lindex $worst(p) 1] / [lindex $weakest(p) 1]}]
+    dict set lists ratio [list "N [lindex $worst(n) 0]/[lindex $weakest(n) 0]" $ratio_n "P [lindex $worst(p) 0]/[lindex $weakest(p) 0]" $ratio_p]
+    return $lists
+}
+
+proc report_budgets {budgets lists} {
+    set missed 0
+    puts "\nBudgets at the worst corner"
+    puts [format "  %-16s %-6s %8s %10s  %-22s %s" budget kind bound worst where result]
+    foreach {name kind bound about} $budgets {
+        set pairs [dict get $lists $name]
+        if {$kind eq "max"} {
+            lassign [sizing::greatest $pairs] where value
+        } else {
+            lassign [sizing::least $pairs] where value
+        }
+        set met [sizing::budget $value $kind $bound]
+        if {!$met} {
+            incr missed
+        }
+        puts [format "  %-16s %-6s %8.3g %10.4g  %-22s %s" $name $kind $bound $value $where [expr {$met ? "met" : "MISSED"}]]
+    }
+    return $missed
+}
+
+# Table 1 of the paper, at 0.35 um
+set table1 {
+    m1 1/1 m2 4/8 m3 1/8 m4 3/3 m5 3/3 m6 4/4 m7 4/4
+    m8 1/1 m9 4/8 m10 4/8 m13 12/3 m14 12/3 m15 4/4 m16 4/4
+}
+
+proc print_sizes {sizes table1} {
+    puts "Device sizes (W/L in um) against Table 1 of the paper (0.35 um)"
+    puts [format "  %-7s %-5s %-22s %s" device type "ascot-tiles" "Table 1"]
+    foreach device {m1 m2 m3 m8 m9 m10 m4 m5 m13 m14 m6 m7 m15 m16} {
+        set type [expr {$device in {m9 m10 m13 m14 m6 m7} ? "pfet" : "nfet"}]
+        switch -- $device {
+            m8 {set text "[dict get $sizes m8 units] x [dict get $sizes m3 w]/[dict get $sizes m3 l]"}
+            m10 {set text "[dict get $sizes m10 units] x [dict get $sizes m9 w]/[dict get $sizes m9 l]"}
+            m6 - m7 - m15 - m16 {set text "[dict get $sizes neuron fingers] x [dict get $sizes neuron w]/[dict get $sizes neuron l]"}
+            default {set text "[dict get $sizes $device w]/[dict get $sizes $device l]"}
+        }
+        puts [format "  %-7s %-5s %-22s %s" [string toupper $device] $type $text [dict get $table1 $device]]
+    }
+}
+
+proc print_corners {results} {
+    puts "\nReferenced steering, predicted at every corner"
+    puts [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner "Itail" "IDD N" "IDD P" "FS N" "FS P" "Vw0" "edge" "sig N" "sig P" "M10 hr" "M8 hr"]
+    puts [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" "" uA uA uA uA uA V nA % % V V]
+    foreach {corner f} $results {
+        puts [format "  %-8s %7.3f %7.3f %7.3f %7.3f %7.3f %7.4f %7.0f %7.2f %7.2f %7.3f %7.3f" $corner \
+            [expr {1e6 * [dict get $f itail_n]}] [expr {1e6 * [dict get $f idd_n]}] [expr {1e6 * [dict get $f idd_p]}] \
+            [expr {1e6 * [dict get $f fullscale_n]}] [expr {1e6 * [dict get $f fullscale_p]}] [dict get $f crossing] \
+            [expr {1e9 * min([dict get $f edge_low], [dict get $f edge_high])}] [dict get $f sigma_n] [dict get $f sigma_p] \
+            [dict get $f m10_margin] [dict get $f m8_margin]]
+    }
+    puts "\nNeuron at five synapses of full-scale current"
+    puts [format "  %-8s %7s %7s %9s %9s %9s %9s" corner "A" "B" "M6 ovd" "M15 ovd" "M4 hr" "M14 hr"]
+    foreach {corner f} $results {
+        puts [format "  %-8s %7.3f %7.3f %9.3f %9.3f %9.3f %9.3f" $corner [dict get $f row_a] [dict get $f row_b] \
+            [dict get $f row_m6_overdrive] [dict get $f row_m15_overdrive] [dict get $f row_m4_margin] [dict get $f row_m14_margin]]
+    }
+}
+
+proc print_published {kit table1} {
+    set sizes {}
+    dict for {device text} $table1 {
+        lassign [split $text /] w l
+        dict set sizes $device [dict create w $w l $l]
+    }
+    puts "\nPublished steering at the sizes of Table 1, equations (1) to (5)"
+    puts [format "  %-8s %8s %8s %8s %8s %9s %8s" corner "on N" "off P" "I1 sink" "I2 src" "FS eq 5" "Vw0"]
+    puts [format "  %-8s %8s %8s %8s %8s %9s %8s" "" V V uA uA uA V]
+    foreach corner [sizing::corners $kit] {
+        set eq [sizing::published_equations $kit $corner $sizes]
+        puts [format "  %-8s %8.3f %8.3f %8.3f %8.3f %9.3f %8.4f" $corner [dict get $eq on_n] [dict get $eq off_p] \
+            [expr {1e6 * [dict get $eq sink]}] [expr {1e6 * [dict get $eq source]}] [expr {1e6 * [dict get $eq fullscale]}] \
+            [sizing::published_crossing $kit $corner $sizes]]
+    }
+}
+
+# Main, skipped when a test sources this file
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set kit_path [file join $here kit_params.tcl]
+    set out_path [file join [file dirname $here] netlist otanps_sizes.spice]
+    set write 1
+    set arguments $argv
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --kit {set arguments [lassign $arguments kit_path]}
+            --out {set arguments [lassign $arguments out_path]}
+            --no-write {set write 0}
+            default {puts stderr "size: unknown option $option"; exit 2}
+        }
+    }
+    if {[catch {sizing::read_kit $kit_path} kit]} {
+        puts stderr "size: $kit"
+        exit 1
+    }
+
+    set sizes [choose_sizes $kit $targets]
+    print_sizes $sizes $table1
+    set results {}
+    foreach corner [sizing::corners $kit] {
+        lappend results $corner [sizing::evaluate $kit $corner $sizes]
+    }
+    print_corners $results
+    set missed [report_budgets $budgets [budget_figures $results]]
+    print_published $kit $table1
+    puts "\n$missed budgets missed"
+
+    if {$write} {
+        sizing::write_sizes $out_path $sizes sizing/size.tcl
+        puts "size: wrote $out_path"
+    }
+}
