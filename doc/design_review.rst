@@ -30,8 +30,12 @@ Findings of the first review
      - The shipped synapse steers the tail with a pair that compares Vw with
        Vref. The published steering stays as a schematic-level cell for the
        comparison.
-     - Not built yet. Step 2 adds the quadrants bench at every corner and the
-       zero-crossing table of the sizing study.
+     - The quadrants bench (row quadrant_sign) and the crossing bench (own
+       stretch row zero_crossing) run at all 11 corners on the schematic of
+       both steerings. In the sign-off run of the clean-clone CI at commit
+       84b1dae the referenced steering crosses zero between 1.645 and
+       1.648 V and the published one between 1.20 and 1.72 V. The table is
+       in the sizing study (doc/sizing.rst, section "Zero crossing").
    * - R2
      - A P-pair well tied to T forward-biases the M13 drain by 0.8 to 1.0 V
        when the N side holds T low (Iout of -3.4 to -4.1 uA at Vw = 3.3 V).
@@ -45,8 +49,9 @@ Findings of the first review
        ngspice stops on a singular matrix, which is a crash and not a catch.
      - Serious
      - Every bench drives VIN and VREF through 10 kOhm series resistors.
-     - Not built yet. Step 4 adds the two vin_vref_short fault entries (lvs
-       and full_scale).
+     - Every bench of the multiplier (supply, fullscale, offset, quadrants,
+       crossing) feeds VIN and VREF through 10 kOhm. The two vin_vref_short
+       fault entries come with the multiplier layout (step 4).
    * - R4
      - The first figures gave a worst supply current of 18 uA against a
        weakest full scale of 1.2 uA (a ratio of 15 where 12 is allowed), and
@@ -55,16 +60,24 @@ Findings of the first review
      - Each side is budgeted as worst supply current over weakest full scale,
        with a target of 6 or less, and M3 and M10 keep an overdrive of 0.2 V
        or less.
-     - Not built yet. Step 2 adds the ratio to the sizing code's printout and
-       the supply_current and full_scale rows at every corner.
+     - The sizing code prints the ratio for each side and the M10 and M8
+       headroom at every corner. On the schematic the worst supply is
+       9.84 uA (sf_cold) and the weakest full scale 1.47 uA (fs_hot), a ratio
+       of 6.7, which misses the budget of 6 while both limits are met. M8
+       has its gate on VREF, so its overdrive is VREF - VT (about 0.9 V) at
+       every size and its budget of 0.2 V cannot be met in this wiring. See
+       doc/sizing.rst, section "Budgets".
    * - R5
      - There was no offset budget. Paper-sized pairs give mean plus and minus
        3 sigma of -53 % and +41 % of full scale.
      - Serious
      - Offset mean and sigma are each held to 2.5 % of full scale at every
        corner, with long L in the pairs and mirrors.
-     - Not built yet. Step 2 adds the offset rows (40 samples at 11 corners)
-       on the schematic, step 5 on the extracted netlist.
+     - offset_weight_high and offset_weight_low run with 40 samples at all
+       11 corners on the schematic. The worst mean plus or minus 3 sigma is
+       +6.0 % (high side, fs_cold) and -7.6 % (low side, fs_cold) in the
+       clean-clone CI run at commit 84b1dae. Step 5 repeats them on the
+       extracted netlist.
    * - R6
      - A lone nfet switch (W/L 1/0.5, 500 fF, 10 us) writes 3.3 V as 2.15 V
        at fs -40 C, and a sign-only read still passes.
@@ -85,20 +98,25 @@ Findings of the first review
      - The shared neuron mirror compresses at five synapses of current. With
        1/2 mirrors the row gain error is -9.2 % at tt.
      - Minor
-     - M6, M7, M15 and M16 are sized for five synapses with long L. Each is
-       four fingers of W = 2 um and L = 4 um (W/L of 8/4).
+     - M6, M7, M15 and M16 are sized for five synapses with long L. The
+       sizing study moved them from four fingers of 2/4 to four fingers of
+       3/12, because the mirror mismatch took too much of the offset budget.
+       The sizing code prints the mirror overdrive and the input-pair
+       headroom at five synapses of current.
      - The neuron bench (stretch row neuron_mirror_error) measures each
-       mirror at 3 and 15 uA at every corner on the extracted neuron. The
-       worst value is 1.40 % (N side, 3 uA, sf_hot) in the sign-off run of
-       commit 92f6362. Step 5 adds the row_gain row.
+       mirror at 3 and 15 uA at every corner on the extracted neuron. With
+       3/12 fingers the values lie between -0.34 % and +0.52 % in the
+       clean-clone CI run at commit 84b1dae. Step 5 adds the row_gain row.
    * - R9
      - Decks that load the models with ``.lib`` spend about 3.5 s each, which
        would put a CI run at 50 to 65 minutes.
      - Minor
      - Own decks load the models as includes, the way signoff writes them,
        and one offset bench prints both offset figures.
-     - The hand-calculation deck of the neuron test loads the models as
-       includes. The README records a whole CI run measured on 2 cores.
+     - The hand-calculation decks of the neuron and sizing tests and the
+       characterisation decks load the models as includes. The offset bench
+       prints both offset figures. The README records a whole CI run
+       measured on 2 cores.
 
 The review also asked for a current of at least 1 nA at the edges of the dead
 band, so that no sign is read off numerical noise. It is kept as a design
@@ -130,6 +148,9 @@ simulation.
        floor of 0.1 nA, so that a zero or noise reading fails the existing
        limit. The sizing code checks the 1 nA tail-current budget at
        Vw = 1.5 and 1.8 V.
-     - Not built yet. The rule stands in the pending rows of quadrant_sign
-       and pattern_read. Step 2 adds the quadrants bench, step 6 the pattern
-       bench.
+     - The quadrants bench subtracts the 0.1 nA floor from every signed
+       current. Its weakest value on the schematic is 693 nA (fs_hot) in the
+       clean-clone CI run at commit 84b1dae. The sizing code predicts the
+       net tail current at Vw = 1.5 and 1.8 V with T held at VREF (budget
+       edge_na, at least 1 nA), and its least value is 1.9 uA. The pattern
+       bench (step 6) must keep the same floor, as its pending row says.

@@ -15,6 +15,8 @@ On a fresh machine, from the top of the checkout:
 |---|---|
 | `make` | builds every layout and checks the netlists, then runs `signoff run signoff/otanps.toml` |
 | `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), then the same sign-off run |
+| `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice |
+| `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 40 s on two cores) |
 
 Layouts are written to build/mag and are never committed. `make clean` removes
 build/.
@@ -48,8 +50,9 @@ when any other tool or the sky130A PDK is missing.
 | Folder | Contents |
 |---|---|
 | layout/ | the rules table, the primitive library and one script per cell |
-| netlist/ | hand-written schematic netlists, one per cell |
+| netlist/ | hand-written schematic netlists, one per cell, and the generated sizes file |
 | benches/ | ngspice testbenches run by signoff |
+| sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
 | doc/ | the design review table and design notes |
@@ -57,8 +60,13 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 11.5 s at commit 53c15f4. The apt packages
-were already installed on that machine, so a fresh machine adds their
-download. That run built five cells, ran 85 own tests and one sign-off run on
-11 corners. The statement of work allows 60 minutes, and `.ci/run` stops
-`make test` after 3500 s.
+cores with `taskset -c 0,1`, took 7 min 31 s at commit 84b1dae, of which the
+spec check took 445 s. The apt packages were already installed on that
+machine, so a fresh machine adds their download. That run built five cells,
+ran 148 own tests and one sign-off run on 11 corners, with 40 mismatch
+samples at every corner for the offset rows of both steerings. The statement
+of work allows 60 minutes, and `.ci/run` stops `make test` after 3500 s.
+
+The synapse and the multiplier have no layout yet, so the spec rows are held
+on their schematics only (see doc/sizing.rst). The published steering is kept
+as a schematic-level comparison and is measured by stretch rows.
