@@ -11,9 +11,12 @@ two sums. In a row, C is held at 1.65 V by the testbench's summing node.
 Devices
 -------
 
-Each device is four fingers of W = 2 um and L = 4 um (W/L of 8/4 in all),
-sized for five synapses of full-scale current with long L. The sizing code
-will revisit these sizes.
+Each device is four fingers of W = 3 um and L = 12 um (W/L of 12/12 in all),
+sized for five synapses of full-scale current with long L. The sizing study
+(doc/sizing.rst) moved them from four fingers of 2/4, because the mirror
+mismatch took too much of the offset budget. Strong inversion and the larger
+area bring the mirror's share of the offset sigma down to about 0.6 % of full
+scale.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +58,7 @@ schematic. LVS drops them because every terminal is on one net.
 
 The rails run across the whole cell and reach the left edge, where the last
 synapse of a row abuts. Heights are from the bottom of the cell, which is
-45.45 um wide and 11.96 um high (543.58 um2 in the sign-off run named under
+125.45 um wide and 13.96 um high (1751.28 um2 in the sign-off run named under
 Results).
 
 .. list-table::
@@ -75,16 +78,16 @@ Results).
      - 0.795
    * - C
      - metal 2
-     - 5.780
-     - 6.180
+     - 6.780
+     - 7.180
    * - A
      - metal 2
-     - 11.165
-     - 11.565
+     - 13.165
+     - 13.565
    * - VDD
      - metal 1
-     - 11.160
-     - 11.960
+     - 13.160
+     - 13.960
 
 A and B run over the ring sides on metal 2, and C runs between the two rings.
 Each mirror bus reaches its rail through a vertical metal 2 wire at the middle
@@ -109,29 +112,30 @@ error alone.
 Results
 -------
 
-The figures below are from ``signoff run signoff/otanps.toml`` at commit
-92f6362, on the netlist extracted with RC parasitics. Every value is inside
-the row. The worst is the N side at 3 uA at sf_hot (1.40 %).
+The figures below are from ``signoff run signoff/otanps.toml`` in the
+clean-clone CI at commit 84b1dae, on the netlist extracted with RC
+parasitics. Every value is inside the row. The worst is the N side at 3 uA
+at sf_hot (0.52 %).
 
 .. csv-table:: mirror_error_pct (%)
    :header: Corner, P 3 uA, P 15 uA, N 3 uA, N 15 uA
 
-   tt, 0.65, -0.09, 1.15, 0.66
-   tt_cold, 0.53, -0.14, 1.06, 0.61
-   tt_hot, 0.78, -0.04, 1.26, 0.71
-   ss_cold, 0.44, -0.21, 0.99, 0.56
-   ss_hot, 0.69, -0.12, 1.19, 0.65
-   ff_cold, 0.63, -0.07, 1.12, 0.66
-   ff_hot, 0.88, 0.04, 1.33, 0.77
-   sf_cold, 0.37, -0.26, 1.18, 0.71
-   sf_hot, 0.61, -0.17, 1.40, 0.83
-   fs_cold, 0.71, -0.01, 0.94, 0.51
-   fs_hot, 0.96, 0.10, 1.13, 0.60
+   tt, 0.25, -0.27, 0.42, 0.15
+   tt_cold, 0.21, -0.29, 0.39, 0.15
+   tt_hot, 0.29, -0.26, 0.47, 0.16
+   ss_cold, 0.15, -0.32, 0.38, 0.14
+   ss_hot, 0.23, -0.28, 0.45, 0.14
+   ff_cold, 0.28, -0.25, 0.41, 0.17
+   ff_hot, 0.34, -0.23, 0.48, 0.18
+   sf_cold, 0.09, -0.34, 0.44, 0.19
+   sf_hot, 0.19, -0.30, 0.52, 0.20
+   fs_cold, 0.34, -0.23, 0.35, 0.12
+   fs_hot, 0.39, -0.21, 0.42, 0.12
 
-The same bench on the schematic (``signoff sim signoff/otanps.toml neuron
---corner CORNER --schematic``, run at every corner on the tree of commit
-43dfbcd) reads 0.02 to 0.10 points higher at every point, with the worst
-again at sf_hot (1.42 %). We have not looked into the cause of that shift.
+With the earlier fingers of 2/4 the worst value was 1.40 % (N side, 3 uA,
+sf_hot) in the sign-off run of commit 92f6362. At the new size the schematic
+was run at tt only, where it reads 0.01 to 0.04 points above the extracted
+figures.
 
 Hand calculation
 ----------------
@@ -158,41 +162,41 @@ and holds the estimate against the simulated error. The values at tt are:
      - Simulated (%)
    * - P 3 uA
      - 3
-     - 50.16
-     - 1.263
+     - 36.76
+     - 1.427
      - 1.650
-     - 0.647
-     - 0.691
+     - 0.273
+     - 0.274
    * - P 15 uA
      - 15
-     - 215.9
-     - 1.655
+     - 93.40
+     - 2.031
      - 1.649
-     - -0.009
-     - -0.009
+     - -0.237
+     - -0.228
    * - N 3 uA
      - 3
-     - 39.79
-     - 0.961
+     - 16.87
+     - 1.040
      - 1.650
-     - 0.914
-     - 1.177
+     - 0.343
+     - 0.438
    * - N 15 uA
      - 15
-     - 194.3
-     - 1.197
+     - 85.28
+     - 1.372
      - 1.650
-     - 0.587
-     - 0.710
+     - 0.158
+     - 0.182
 
-The estimate reads low by up to 22 %, because gds falls as VDS rises, so its
-value at the output point is smaller than the average slope between the two
-VDS. The test accepts the estimate within 30 % of the simulated value plus
-0.05 points, which still catches a factor of 2 either way and a wrong sign at
-three of the four points. At P 15 uA the two VDS are within 6 mV and both
-values are under 0.01 %, so only the 0.05-point floor applies there and that
-point cannot catch a factor of 2.
+The estimate reads low by up to 22 % on the N side, because gds falls as VDS
+rises, so its value at the output point is smaller than the average slope
+between the two VDS. The test accepts the estimate within 30 % of the
+simulated value plus 0.05 points. That catches a wrong sign at every point
+and a doubled error at every point, but a halved error only at P 3 uA and
+N 3 uA, where the allowance is smaller than half the value.
 
-The simulated column equals the bench's schematic figures at tt, so the bench
-and the hand estimate agree on sign and size at the point where the error is
-largest.
+The simulated column equals the bench's schematic figures at tt
+(``signoff sim signoff/otanps.toml neuron --corner tt --schematic`` at commit
+1082c74), so the bench and the hand estimate agree on sign and size at the
+point where the error is largest.
