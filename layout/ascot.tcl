@@ -179,10 +179,15 @@ proc ascot::pin {info name} {
 }
 
 # Device row: one diffusion strip, gates across it, a contact column in every
-# source or drain region. The source net runs on a metal 1 bus under the row,
-# each drain net on its own metal 2 bus over the row, the gate on a poly strip
-# with a metal 1 bus above it. End gates may be dummies, tied to the source bus.
-proc ascot::paint_row {type W L regions gates drains} {
+# source or drain region. Each drain net runs on its own metal 2 bus over the
+# row. Gates marked G join a poly strip over the row with a metal 1 bus above
+# it. When some gates are marked H they join a second strip under the row
+# instead, and the source moves from its metal 1 bus under the row to the top
+# metal 2 bus. End gates may be dummies tied to the source bus under the row,
+# or ties, whose pad over the row joins the end region on metal 1. Regions
+# named X1, X2 and so on are left without contacts, as the inner nodes of a
+# series string.
+proc ascot::paint_row {type W L regions gates drains {shared ""}} {
     variable contact_gap
     variable region_width
     variable m1_stripe
@@ -196,85 +201,149 @@ proc ascot::paint_row {type W L regions gates drains} {
     set length [expr {$count * $pitch + $region_width}]
     set cut [rule licon.1]
     set enclosure [rule licon.5c]
+    set split [expr {"H" in $gates}]
+    if {$split} {
+        set gates [lmap gate $gates {expr {$gate eq "dummy" ? "tie" : $gate}}]
+    }
+    set ties [expr {"tie" in $gates}]
+
+    # A strip that passes over the far end of the other net's gates must
+    # clear their poly end caps.
+    set strip_gap $gate_strip_gap
+    if {$split} {
+        set strip_gap [snap [expr {max($gate_strip_gap, [rule poly.8] + [rule poly.2])}]]
+    }
 
     # buses
     set m1_margin [expr {($m1_stripe - $cut) / 2.0}]
     set x_low [expr {$contact_gap - $m1_margin}]
     set x_high [expr {$length - $contact_gap + $m1_margin}]
-    set gate_bus_low [expr {$W + $gate_strip_gap + [rule licon.8a] - $m1_margin}]
+    set gate_bus_low [expr {$W + $strip_gap + [rule licon.8a] - $m1_margin}]
     set gate_bus [list $x_low $gate_bus_low $x_high [expr {$gate_bus_low + $bus_width}]]
-    set source_bus_high [expr {$W - $gate_bus_low}]
-    set source_bus [list $x_low [expr {$source_bus_high - $bus_width}] $x_high $source_bus_high]
-    set drain_buses [dict create]
+    set lower_bus_high [expr {$W - $gate_bus_low}]
+    set lower_bus [list $x_low [expr {$lower_bus_high - $bus_width}] $x_high $lower_bus_high]
+    set metal2_nets $drains
+    if {$split} {
+        set metal2_nets [linsert $drains 0 S]
+    }
+    set buses [dict create]
     set top $W
-    foreach net $drains {
-        dict set drain_buses $net [list $x_low [expr {$top - $bus_width}] $x_high $top]
+    foreach net $metal2_nets {
+        dict set buses $net [list $x_low [expr {$top - $bus_width}] $x_high $top]
         set top [expr {$top - $bus_width - [rule m2.2]}]
     }
 
     # diffusion and gates
     rect $diff 0 0 $length $W
-    set main [lsearch -all -exact $gates G]
-    set first_gate [expr {[lindex $main 0] * $pitch + $region_width}]
-    set last_gate [expr {[lindex $main end] * $pitch + $region_width + $L}]
-    set strip_low [expr {$W + $gate_strip_gap}]
+    set strip_low [expr {$W + $strip_gap}]
     set strip_high [expr {$strip_low + $cut + 2 * [rule licon.8a]}]
+    set pad_high [expr {-$strip_gap}]
+    set pad_low [expr {$pad_high - $cut - 2 * [rule licon.8a]}]
     for {set index 0} {$index < $count} {incr index} {
         set x [expr {$index * $pitch + $region_width}]
-        if {[lindex $gates $index] eq "G"} {
-            rect poly $x [expr {-[rule poly.8]}] [expr {$x + $L}] $strip_low
-        } else {
-            set pad_high [expr {-$gate_strip_gap}]
-            set pad_low [expr {$pad_high - $cut - 2 * [rule licon.8a]}]
-            rect poly $x $pad_low [expr {$x + $L}] [expr {$W + [rule poly.8]}]
-            set middle [expr {$x + $L / 2.0}]
-            set half [expr {$cut / 2.0}]
-            set contact_low [expr {$pad_low + [rule licon.8a]}]
-            rect polycont [expr {$middle - $half}] $contact_low [expr {$middle + $half}] [expr {$contact_low + $cut}]
-            rect locali [expr {$middle - $half - [rule li.5]}] [expr {$contact_low - [rule li.5]}] \
-                [expr {$middle + $half + [rule li.5]}] [expr {$contact_low + $cut + [rule li.5]}]
-            rect viali [expr {$middle - $half}] $contact_low [expr {$middle + $half}] [expr {$contact_low + $cut}]
+        set middle [expr {$x + $L / 2.0}]
+        set half [expr {$cut / 2.0}]
+        switch -- [lindex $gates $index] {
+            G {
+                rect poly $x [expr {-[rule poly.8]}] [expr {$x + $L}] $strip_low
+            }
+            H {
+                rect poly $x $pad_high [expr {$x + $L}] [expr {$W + [rule poly.8]}]
+            }
+            default {
+                if {$ties} {
+                    rect poly $x [expr {-[rule poly.8]}] [expr {$x + $L}] $strip_high
+                    set contact_low [expr {$strip_low + [rule licon.8a]}]
+                } else {
+                    rect poly $x $pad_low [expr {$x + $L}] [expr {$W + [rule poly.8]}]
+                    set contact_low [expr {$pad_low + [rule licon.8a]}]
+                }
+                set contact_box [list [expr {$middle - $half}] $contact_low [expr {$middle + $half}] [expr {$contact_low + $cut}]]
+                rect polycont {*}$contact_box
+                rect locali {*}[grow $contact_box [rule li.5]]
+                rect viali {*}$contact_box
+                if {$ties} {
+                    set tie [expr {$index == 0 ? 0 : $index + 1}]
+                    set stripe [expr {$tie * $pitch + $contact_gap - $m1_margin}]
+                    set pad_left [expr {min($stripe, $middle - $m1_stripe / 2.0)}]
+                    set pad_right [expr {max($stripe + $m1_stripe, $middle + $m1_stripe / 2.0)}]
+                    rect metal1 $pad_left [expr {$contact_low - $m1_margin}] $pad_right [expr {$contact_low + $cut + $m1_margin}]
+                    rect metal1 $stripe [expr {$W - 0.01}] [expr {$stripe + $m1_stripe}] [expr {$contact_low + $cut + $m1_margin}]
+                }
+            }
         }
     }
 
-    # gate strip with its contact, local interconnect and metal 1 bus
-    rect poly $first_gate $strip_low $last_gate $strip_high
-    set contact_low [expr {$strip_low + [rule licon.8a]}]
-    set contact_box [list [expr {$first_gate + [rule licon.8a]}] $contact_low \
-        [expr {$last_gate - [rule licon.8a]}] [expr {$contact_low + $cut}]]
-    rect polycont {*}$contact_box
-    rect locali {*}[grow $contact_box [rule li.5]]
-    rect viali {*}$contact_box
-    rect metal1 {*}$gate_bus
-    rect metal1 {*}$source_bus
+    # gate strips with their contacts, local interconnect and metal 1 buses.
+    # A strip named in shared is left to the parent, which draws it once for
+    # two rows.
+    set pins [dict create]
+    set strips [dict create]
+    foreach net {G H} low [list $strip_low $pad_low] bus [list $gate_bus $lower_bus] {
+        set fingers [lsearch -all -exact $gates $net]
+        if {[llength $fingers] == 0} {
+            continue
+        }
+        set first [expr {[lindex $fingers 0] * $pitch + $region_width}]
+        set last [expr {[lindex $fingers end] * $pitch + $region_width + $L}]
+        if {$ties} {
+            lset bus 0 [expr {$first + [rule licon.8a] - $m1_margin}]
+            lset bus 2 [expr {$last - [rule licon.8a] + $m1_margin}]
+        }
+        dict set strips $net [list $first $last $low]
+        dict set pins $net [list metal1 $bus]
+        if {$net ni $shared} {
+            gate_strip $first $last $low $bus
+        }
+    }
+    if {!$split} {
+        rect metal1 {*}$lower_bus
+        dict set pins S [list metal1 $lower_bus]
+    }
 
     # source and drain regions
     for {set index 0} {$index <= $count} {incr index} {
         set net [lindex $regions $index]
+        if {[regexp {^X[0-9]+$} $net]} {
+            continue
+        }
         set x [expr {$index * $pitch + $contact_gap}]
         set cut_box [list $x $enclosure [expr {$x + $cut}] [expr {$W - $enclosure}]]
         rect $contact {*}$cut_box
         rect locali {*}[grow $cut_box [rule li.5]]
         rect viali {*}$cut_box
         set stripe_low 0
-        if {$net ni $drains} {
-            set stripe_low [lindex $source_bus 1]
+        if {$net ni $metal2_nets} {
+            set stripe_low [lindex $lower_bus 1]
         }
         rect metal1 [expr {$x - $m1_margin}] $stripe_low [expr {$x + $cut + $m1_margin}] $W
-        if {$net in $drains} {
-            set bus [dict get $drain_buses $net]
+        if {$net in $metal2_nets} {
+            set bus [dict get $buses $net]
             rect metal2 {*}$bus
             via1 [expr {$x + $cut / 2.0}] [lindex [center $bus] 1]
         }
     }
 
-    set pins [dict create S [list metal1 $source_bus] G [list metal1 $gate_bus]]
-    dict for {net bus} $drain_buses {
+    dict for {net bus} $buses {
         dict set pins $net [list metal2 $bus]
     }
-    set bbox [list [expr {$contact_gap - [rule li.5]}] [lindex $source_bus 1] \
+    set bbox [list [expr {$contact_gap - [rule li.5]}] [lindex $lower_bus 1] \
         [expr {$length - $contact_gap + [rule li.5]}] [lindex $gate_bus 3]]
-    return [dict create pins $pins bbox $bbox pitch $pitch length $length]
+    return [dict create pins $pins bbox $bbox pitch $pitch length $length strips $strips]
+}
+
+# Poly strip over gate ends from x first to last, bottom at low, with its
+# contact bar and metal 1 bus
+proc ascot::gate_strip {first last low bus} {
+    set cut [rule licon.1]
+    rect poly $first $low $last [expr {$low + $cut + 2 * [rule licon.8a]}]
+    set contact_low [expr {$low + [rule licon.8a]}]
+    set contact_box [list [expr {$first + [rule licon.8a]}] $contact_low \
+        [expr {$last - [rule licon.8a]}] [expr {$contact_low + $cut}]]
+    rect polycont {*}$contact_box
+    rect locali {*}[grow $contact_box [rule li.5]]
+    rect viali {*}$contact_box
+    rect metal1 {*}$bus
 }
 
 # Smallest W that holds a number of stacked drain buses.
@@ -380,6 +449,187 @@ proc ascot::mirror {type W L ratio {units 2} {order in_top}} {
 
     return [finish $name [dict create cell $name kind mirror type $type pattern $pattern \
         pins [dict get $row pins] bbox [dict get $row bbox]]]
+}
+
+# single-device array
+
+# One logical device of equal units on one diffusion, with a dummy at each
+# end tied to its end region. In parallel the units share alternate source
+# and drain regions. In series they form one string from S to D, so the
+# logical device has L times the unit count.
+proc ascot::device_array {type W L count connection} {
+    check_type $type
+    check_size $W $L
+    check_count count $count 1
+    if {$connection ni {parallel series}} {
+        error "ascot: device_array connection must be parallel or series, got '$connection'"
+    }
+    set name "ascot_array_${type}_w[name_part $W]_l[name_part $L]_n${count}_[string index $connection 0]"
+    set info [cached $name]
+    if {$info ne ""} {return $info}
+
+    set regions [list S S]
+    if {$connection eq "parallel"} {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend regions [expr {$index % 2 ? "D" : "S"}]
+        }
+    } else {
+        for {set index 1} {$index < $count} {incr index} {
+            lappend regions X$index
+        }
+        lappend regions D
+    }
+    lappend regions [lindex $regions end]
+    set gates [concat tie [lrepeat $count G] tie]
+
+    begin $name
+    set row [paint_row $type $W $L $regions $gates D]
+    return [finish $name [dict create cell $name kind array type $type \
+        pins [dict get $row pins] bbox [dict get $row bbox]]]
+}
+
+# common-centroid pair
+
+# Drain-region order of the first row of a pair. One row is a palindrome of
+# ABBA groups, so both centroids sit at its middle. With two rows the second
+# row swaps A and B, so every position holds one region of each device and
+# any unit count shares a centroid.
+proc ascot::pair_pattern {units rows} {
+    if {$rows == 1 && $units % 2} {
+        error "ascot: a pair of $units units a side cannot share a centroid in one row, use an even count or two rows"
+    }
+    set pattern {}
+    for {set index 0} {[llength $pattern] < 2 * $units} {incr index} {
+        lappend pattern {*}[lindex {{A B} {B A}} [expr {$index % 2}]]
+    }
+    return $pattern
+}
+
+proc ascot::pair_row {name type W L pattern top bottom drains shared} {
+    set regions [list S S]
+    set gates [list dummy]
+    foreach drain $pattern {
+        lappend regions D$drain S
+        set gate [expr {$drain eq $top ? "G" : "H"}]
+        lappend gates $gate $gate
+    }
+    lappend regions S
+    lappend gates dummy
+
+    begin $name
+    set row [paint_row $type $W $L $regions $gates $drains $shared]
+    return [finish $name [dict create cell $name type $type \
+        pins [dict get $row pins] bbox [dict get $row bbox] strips [dict get $row strips]]]
+}
+
+# Two devices A and B with a shared source, in one or two rows. A's gates
+# join the strip over the first row (pin GA), B's the strip under it (pin GB),
+# and the source and both drains run on metal 2 buses over the row. A second
+# row sits under the first, sharing B's strip, and its buses are joined to the
+# first row's at the row ends.
+proc ascot::pair_cc {type W L units {rows 1}} {
+    variable bus_width
+    check_type $type
+    check_size $W $L
+    check_count units $units 1
+    if {$rows ni {1 2}} {
+        error "ascot: a pair has one or two rows, got '$rows'"
+    }
+    set pattern [pair_pattern $units $rows]
+    if {$W < [row_min_width 3]} {
+        error "ascot: pair W=$W cannot hold its source and two drain buses, use at least [row_min_width 3] um"
+    }
+    set name "ascot_pair_${type}_w[name_part $W]_l[name_part $L]_u${units}_r$rows"
+    set info [cached $name]
+    if {$info ne ""} {return $info}
+
+    set base "ascot_pairrow_${type}_w[name_part $W]_l[name_part $L]_u$units"
+    set shared [expr {$rows == 2 ? "H" : ""}]
+    set first [pair_row ${base}_a$rows $type $W $L $pattern A B {DA DB} $shared]
+    if {$rows == 2} {
+        set swapped [string map {A B B A} $pattern]
+        set second [pair_row ${base}_b$rows $type $W $L $swapped B A {DB DA} G]
+    }
+
+    begin $name
+    set upper [place $first 0 0]
+    set pins [dict create S [dict get $upper pins S] DA [dict get $upper pins DA] \
+        DB [dict get $upper pins DB] GA [dict get $upper pins G] GB [dict get $upper pins H]]
+    set bbox [dict get $upper bbox]
+    if {$rows == 2} {
+        # the second row's G bus lies on the first row's H bus
+        set offset [expr {[lindex [pin $upper H] 1] - [lindex [pin $second G] 1]}]
+        lassign [dict get $upper bbox] x1
+        lassign [dict get $second bbox] - y1
+        set lower [place $second $x1 [expr {$y1 + $offset}]]
+        set bbox [join_rows $upper $lower]
+
+        # B's strip, drawn once over the gates of both rows
+        lassign [dict get $first strips H] first_a last_a low
+        lassign [dict get $second strips G] first_b last_b
+        lassign [dict get $first bbox] fx fy
+        set dx [expr {[lindex [dict get $upper bbox] 0] - $fx}]
+        set dy [expr {[lindex [dict get $upper bbox] 1] - $fy}]
+        set start [expr {min($first_a, $first_b)}]
+        set end [expr {max($last_a, $last_b)}]
+        set bus [pin $upper H]
+        set bus [lreplace $bus 0 0 [expr {min([lindex $bus 0], [lindex [pin $lower G] 0])}]]
+        set bus [lreplace $bus 2 2 [expr {max([lindex $bus 2], [lindex [pin $lower G] 2])}]]
+        gate_strip [expr {$start + $dx}] [expr {$end + $dx}] [expr {$low + $dy}] $bus
+        dict set pins GB [list metal1 $bus]
+    }
+    return [finish $name [dict create cell $name kind pair type $type pattern $pattern rows $rows \
+        pins $pins bbox $bbox]]
+}
+
+# Drains on metal 2 columns at the left end, the source and A's gates at the
+# right end. The second row's drain buses are in the other order, so no bus
+# run crosses a column of another net.
+proc ascot::join_rows {upper lower} {
+    variable bus_width
+    set half [expr {$bus_width / 2.0}]
+    set space [rule m2.2]
+    set low [lindex [pin $upper S] 0]
+    set high [lindex [pin $upper S] 2]
+
+    set x [expr {$low - $space - $half}]
+    foreach net {DB DA} {
+        set top [lindex [center [pin $upper $net]] 1]
+        set bottom [lindex [center [pin $lower $net]] 1]
+        rect metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+        foreach row [list $upper $lower] {
+            lassign [pin $row $net] - y1 - y2
+            rect metal2 [expr {$x - $half}] $y1 $low $y2
+        }
+        set left [expr {$x - $half}]
+        set x [expr {$x - $bus_width - $space}]
+    }
+
+    set x [expr {$high + $space + $half}]
+    set top [lindex [center [pin $upper S]] 1]
+    set bottom [lindex [center [pin $lower S]] 1]
+    rect metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+    foreach row [list $upper $lower] {
+        lassign [pin $row S] - y1 - y2
+        rect metal2 $high $y1 [expr {$x + $half}] $y2
+    }
+
+    # A's gate: from the end of each bus round the source column
+    set x [expr {$x + $bus_width + $space}]
+    set right [expr {$x + $half}]
+    set ends {}
+    foreach bus [list [pin $upper G] [pin $lower H]] {
+        lassign $bus x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        via1 [expr {$x2 - $half}] $y
+        rect metal2 [expr {$x2 - $bus_width}] $y1 $right $y2
+        lappend ends $y
+    }
+    rect metal2 [expr {$x - $half}] [expr {[lindex $ends 1] - $half}] $right [expr {[lindex $ends 0] + $half}]
+
+    lassign [dict get $upper bbox] - - - top
+    lassign [dict get $lower bbox] - bottom
+    return [list $left $bottom $right $top]
 }
 
 # guard ring
