@@ -45,6 +45,15 @@ Primitives
      - ratio of output to input (1 to 8), units of input drain regions (two
        fingers each, default 2), order in_top or out_top for the drain buses
      - S, G, IN and OUT (metal 2 buses). IN is joined to G on metal 1.
+   * - ``ascot::pair_cc type W L units ?rows?``
+     - W of each finger (1.24 um or more, to hold three buses), units of
+       drain regions a side in each row (two fingers each), rows 1 or 2
+     - S, DA and DB (metal 2 buses over the first row), GA (metal 1 over
+       the first row), GB (metal 1 under it, shared by a second row)
+   * - ``ascot::device_array type W L count connection``
+     - count of equal units, connection parallel or series
+     - S (metal 1 bus under the row), G (metal 1 over the gate strip), D
+       (metal 2 bus over the diffusion)
    * - ``ascot::guard_ring kind box ?width?``
      - kind ptap (for nfets) or ntap (n tap in n-well, for pfets), box to
        enclose as x1 y1 x2 y2 in um, width of at least 0.41 um
@@ -56,6 +65,25 @@ regions in a palindrome (ABBA for two regions a side), so both devices share a
 centroid. A ratio whose input and output region counts are both odd cannot be
 arranged that way and is refused. The mirror needs W of at least 0.78 um to
 hold its two drain buses over the diffusion.
+
+A pair is a differential pair on one diffusion with a shared source. In one
+row its drain regions follow ABBA (ABBAABBA for four units), which needs an
+even unit count. In two rows the second row swaps A and B (ABBA over BAAB, or
+AB over BA for one unit), so every unit count shares a centroid. A's gates
+join a poly strip over the row and B's a strip under it, so the source leaves
+on the top metal 2 bus instead of a metal 1 bus. The second row sits under
+the first with B's strip drawn once between them. Its drains are joined to
+the first row's on two metal 2 columns at the left end, its source on a
+column at the right end, and A's gate on a metal 2 loop outside that. The
+columns enclose the inner buses, so a block reaches a two-row pair's pins in
+place rather than by ``run_out``. Each end of a row holds a dummy whose gate
+is tied on metal 1 to the end source region, so LVS drops it.
+
+A device array splits one logical device into equal units on one diffusion,
+with a dummy at each end tied to its end region. In parallel the units
+share alternate source and drain regions. In series they form one string from
+S to D with no contacts on the inner regions, so three 1/6 units make a 1/18
+device, and the schematic must show the same three devices in series.
 
 A ring's inner edge clears the enclosed box by 0.37 um (difftap.15b). The n-tap
 ring paints the n-well over the whole ring and its inside, 0.33 um past the
@@ -95,9 +123,9 @@ tap diffusion.
 Sample cells
 ------------
 
-Four sample cells take single primitives through sign-off (DRC, LVS and
-extraction), at the sizes of the neuron and at the smallest sizes the
-generators accept.
+Seven sample cells take single primitives through sign-off (DRC, LVS and
+extraction), at the sizes of the synapse and neuron and at the smallest sizes
+the generators accept.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +145,15 @@ generators accept.
    * - guard_ring_p
      - one pfet, W = 0.42 um, L = 0.5 um, one finger, n-tap ring
      - D G S VDD
+   * - pair_cc
+     - nfet pair at the N input-pair size, four fingers of 6/4 a side in
+       one row (ABBA), p-tap ring
+     - S DA DB GA GB VSS
+   * - pair_cc_p
+     - pfet pair at the P input-pair size, four fingers of 15/4 a side in
+       two rows (AB over BA), n-tap ring
+     - S DA DB GA GB VDD
+   * - device_array
+     - the 1/18 tail of the synapse as three 1/6 nfet units in series,
+       p-tap ring
+     - D G S VSS

@@ -157,6 +157,114 @@ test mirror-bus-order {out_top puts the output bus above the input bus} -body {
     expr {[lindex [ascot::pin $info OUT] 1] > [lindex [ascot::pin $info IN] 1]}
 } -result 1
 
+# common-centroid pair
+
+test pair-pattern-one-row {two units a side in one row make ABBA} -body {
+    ascot::pair_pattern 2 1
+} -result {A B B A}
+
+test pair-pattern-two-rows {one unit a side in two rows makes AB over BA} -body {
+    set first [ascot::pair_pattern 1 2]
+    list $first [string map {A B B A} $first]
+} -result {{A B} {B A}}
+
+test pair-pattern-centroid {both devices share a centroid in every accepted pattern} -body {
+    set wrong {}
+    foreach rows {1 2} {
+        foreach units {1 2 3 4 5 6} {
+            if {$rows == 1 && $units % 2} continue
+            set pattern [ascot::pair_pattern $units $rows]
+            set rowsof [list $pattern]
+            if {$rows == 2} {lappend rowsof [string map {A B B A} $pattern]}
+            foreach letter {A B} {
+                set sum 0.0
+                set count 0
+                foreach row $rowsof {
+                    foreach index [lsearch -all -exact $row $letter] {
+                        set sum [expr {$sum + $index}]
+                        incr count
+                    }
+                }
+                set centroid($letter) [expr {$sum / $count}]
+                set counts($letter) $count
+            }
+            if {$centroid(A) != $centroid(B) || $counts(A) != $units * $rows || $counts(B) != $units * $rows} {
+                lappend wrong "$units $rows: $pattern"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test pair-odd-one-row {three units a side cannot share a centroid in one row} -body {
+    refused {ascot::pair_cc n 2 1 3 1} "*cannot share a centroid*"
+} -result refused
+
+test pair-odd-two-rows {three units a side are built in two rows} -body {
+    built [ascot::pair_cc n 2 1 3 2]
+} -result 1
+
+test pair-three-rows {three rows are refused} -body {
+    refused {ascot::pair_cc n 2 1 2 3} "*one or two rows*"
+} -result refused
+
+test pair-w-for-buses {the narrowest W that holds three buses is built} -body {
+    built [ascot::pair_cc p 1.24 0.5 2]
+} -result 1
+
+test pair-w-under-buses {one grid step narrower is refused} -body {
+    refused {ascot::pair_cc p 1.235 0.5 2} "*cannot hold its source and two drain buses*"
+} -result refused
+
+test pair-l-under-minimum {a pair with L under 0.5 um is refused} -body {
+    refused {ascot::pair_cc n 2 0.495 2} "*thick-oxide minimum*"
+} -result refused
+
+test pair-no-units {zero units are refused} -body {
+    refused {ascot::pair_cc n 2 1 0} "*units must be a whole number*"
+} -result refused
+
+test pair-unknown-type {a pair of unknown type is refused} -body {
+    refused {ascot::pair_cc nokit 2 1 2} "*unknown device type*"
+} -result refused
+
+test pair-pins {a pair has S, DA, DB, GA and GB pins} -body {
+    set info [ascot::pair_cc n 2 1 2]
+    lsort [dict keys [dict get $info pins]]
+} -result {DA DB GA GB S}
+
+test pair-gates-apart {GA lies over the row and GB under it} -body {
+    set info [ascot::pair_cc n 2 1 2]
+    expr {[lindex [ascot::pin $info GA] 1] > [lindex [ascot::pin $info S] 3] && [lindex [ascot::pin $info GB] 3] < [lindex [ascot::pin $info DB] 1]}
+} -result 1
+
+# single-device array
+
+test array-parallel {four parallel units are built} -body {
+    built [ascot::device_array n 2 1 4 parallel]
+} -result 1
+
+test array-series {three series units are built} -body {
+    built [ascot::device_array p 1 2 3 series]
+} -result 1
+
+test array-unknown-connection {a connection other than parallel or series is refused} -body {
+    refused {ascot::device_array n 2 1 2 stacked} "*parallel or series*"
+} -result refused
+
+test array-no-units {zero units are refused} -body {
+    refused {ascot::device_array n 2 1 0 parallel} "*count must be a whole number*"
+} -result refused
+
+test array-w-under-minimum {W under 0.42 um is refused} -body {
+    refused {ascot::device_array n 0.415 1 2 series} "*under the PDK minimum*"
+} -result refused
+
+test array-pins {an array has S, G and D pins} -body {
+    set info [ascot::device_array n 1 1 2 series]
+    lsort [dict keys [dict get $info pins]]
+} -result {D G S}
+
 # guard ring
 
 test ring-builds {a p-tap ring around a box is built} -body {
