@@ -8,10 +8,10 @@ CONFIG := signoff/otanps.toml
 
 CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron
 SCHEMATICS := synapse multiplier otanps_published multiplier_published otanps_sizes
-LIBRARY := $(wildcard layout/*.tcl)
+LIBRARY := $(filter-out layout/ringcheck.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout netlist benches signoff test clean
+.PHONY: all layout netlist benches signoff test clean ringcheck
 
 all: layout netlist signoff
 
@@ -23,6 +23,14 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY)
 	@ASCOT_CELLS=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || \
 	    { grep 'layout:' -A20 build/log/layout_$*.txt; exit 1; }
 	@grep 'layout: built' build/log/layout_$*.txt
+
+# Extraction cannot see a guard ring, so every matched primitive is checked for one in Magic.
+ringcheck: layout
+	@mkdir -p build/log
+	@ASCOT_RINGCHECK_CELLS="$(CELLS)" ASCOT_RINGCHECK_DIR=build/mag $(MAGIC) layout/ringcheck.tcl < /dev/null > build/log/ringcheck.txt 2>&1; \
+	    status=$$?; grep '^ringcheck:' build/log/ringcheck.txt; \
+	    test $$status -eq 0 && grep '^ringcheck:' build/log/ringcheck.txt | tail -n 1 | grep -q '^ringcheck: PASS' || \
+	    { echo "ringcheck: failed (exit status $$status), see build/log/ringcheck.txt"; exit 1; }
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
@@ -40,6 +48,7 @@ signoff: layout netlist benches
 
 test: layout netlist benches
 	tclsh tests/run.tcl
+	@$(MAKE) --no-print-directory ringcheck
 	signoff run $(CONFIG)
 
 clean:

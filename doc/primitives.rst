@@ -157,3 +157,27 @@ the generators accept.
      - the 1/18 tail of the synapse as three 1/6 nfet units in series,
        p-tap ring
      - D G S VSS
+
+Ring check
+----------
+
+Extraction cannot see a guard ring, so ``make ringcheck`` runs
+layout/ringcheck.tcl in Magic over every built cell. It finds each matched
+primitive (cells named ``ascot_mirror_*`` and ``ascot_pair_*``) in the
+hierarchy, takes its bounding box in the top cell, and floods the free space
+outward from the box on a grid cut at every tap edge. The ring is closed only
+when the flood cannot leave, so a side that is missing or drawn as contacts
+alone shows up as a gap. The tap must be p tap around an nfet primitive and n
+tap around a pfet primitive, with the n-well over the whole ring, and none of
+it may overlap the box. A cell file that is missing or does not parse fails
+the check.
+
+The check prints one line a primitive, for example::
+
+    ringcheck: ok   pair_cc ascot_pair_n_w6_l4_u2_r1_0 (ascot_pair_n_w6_l4_u2_r1): ptap ring, clearance 0.370 um
+
+and its last line is ``ringcheck: PASS`` or a failure. The reasons are
+``no closed ring``, ``ring has a gap``, ``ring too small``, ``wrong kind``,
+``ntap ring not covered by n-well``, and a missing or unreadable cell file.
+``make test`` runs the check after the own tests and before sign-off.
+

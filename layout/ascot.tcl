@@ -327,8 +327,9 @@ proc ascot::paint_row {type W L regions gates drains {shared ""}} {
     dict for {net bus} $buses {
         dict set pins $net [list metal2 $bus]
     }
-    set bbox [list [expr {$contact_gap - [rule li.5]}] [lindex $lower_bus 1] \
-        [expr {$length - $contact_gap + [rule li.5]}] [lindex $gate_bus 3]]
+    # the strips' poly reaches 5 nm past their buses
+    set bbox [list [expr {$contact_gap - [rule li.5]}] [expr {min($pad_low, [lindex $lower_bus 1])}] \
+        [expr {$length - $contact_gap + [rule li.5]}] [expr {max($strip_high, [lindex $gate_bus 3])}]]
     return [dict create pins $pins bbox $bbox pitch $pitch length $length strips $strips]
 }
 

@@ -14,7 +14,8 @@ On a fresh machine, from the top of the checkout:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and checks the netlists, then runs `signoff run signoff/otanps.toml` |
-| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), then the same sign-off run |
+| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`) and the ring check, then the same sign-off run |
+| `make ringcheck` | builds every layout and checks that each matched mirror or pair sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 40 s on two cores) |
 
