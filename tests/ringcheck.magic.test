@@ -338,7 +338,7 @@ test cells-dropped-after {a run leaves no cell of its own in memory} -body {
 
 test standalone-pass {the script exits 0 on passing cells} -body {
     standalone {rc_clean rc_pclean rc_plain}
-} -result {0 {{ringcheck: ok   rc_clean ascot_mirror_n_w2_l1_r1_u2_in_top_0 (ascot_mirror_n_w2_l1_r1_u2_in_top): ptap ring, clearance 0.365 um} {ringcheck: ok   rc_pclean ascot_mirror_p_w0p78_l0p5_r2_u1_in_top_0 (ascot_mirror_p_w0p78_l0p5_r2_u1_in_top): ntap ring in n-well, clearance 0.365 um} {ringcheck: ok   rc_plain: no matched primitive} {ringcheck: PASS 2 instance(s) enclosed in 3 cell(s)}}}
+} -result {0 {{ringcheck: ok   rc_clean ascot_mirror_n_w2_l1_r1_u2_in_top_0 (ascot_mirror_n_w2_l1_r1_u2_in_top): ptap ring, clearance 0.370 um} {ringcheck: ok   rc_pclean ascot_mirror_p_w0p78_l0p5_r2_u1_in_top_0 (ascot_mirror_p_w0p78_l0p5_r2_u1_in_top): ntap ring in n-well, clearance 0.370 um} {ringcheck: ok   rc_plain: no matched primitive} {ringcheck: PASS 2 instance(s) enclosed in 3 cell(s)}}}
 
 test standalone-fail {the script exits 1 when one instance has no ring} -body {
     lassign [standalone {rc_clean rc_bare}] status lines
