@@ -58,8 +58,8 @@ schematic. LVS drops them because every terminal is on one net.
 
 The rails run across the whole cell and reach the left edge, where the last
 synapse of a row abuts. Heights are from the bottom of the cell, which is
-125.45 um wide and 13.96 um high (1751.28 um2 in the sign-off run named under
-Results).
+125.45 um wide and 13.98 um high (1753.79 um2 in the sign-off run of the
+clean-clone CI at commit 9e14946).
 
 .. list-table::
    :header-rows: 1
@@ -78,16 +78,16 @@ Results).
      - 0.795
    * - C
      - metal 2
-     - 6.780
-     - 7.180
+     - 6.790
+     - 7.190
    * - A
      - metal 2
-     - 13.165
-     - 13.565
+     - 13.185
+     - 13.585
    * - VDD
      - metal 1
-     - 13.160
-     - 13.960
+     - 13.180
+     - 13.980
 
 A and B run over the ring sides on metal 2, and C runs between the two rings.
 Each mirror bus reaches its rail through a vertical metal 2 wire at the middle

@@ -529,7 +529,6 @@ proc ascot::pair_row {name type W L pattern top bottom drains shared} {
 # row sits under the first, sharing B's strip, and its buses are joined to the
 # first row's at the row ends.
 proc ascot::pair_cc {type W L units {rows 1}} {
-    variable bus_width
     check_type $type
     check_size $W $L
     check_count units $units 1

@@ -61,12 +61,13 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 7 min 31 s at commit 84b1dae, of which the
-spec check took 445 s. The apt packages were already installed on that
-machine, so a fresh machine adds their download. That run built five cells,
-ran 148 own tests and one sign-off run on 11 corners, with 40 mismatch
-samples at every corner for the offset rows of both steerings. The statement
-of work allows 60 minutes, and `.ci/run` stops `make test` after 3500 s.
+cores with `taskset -c 0,1`, took 8 min 41 s at commit 9e14946. The apt
+packages were already installed on that machine, so a fresh machine adds
+their download. That run built eight cells, ran 203 own tests, the ring check
+and one sign-off run on 11 corners, with 40 mismatch samples at every corner
+for the offset rows of both steerings and the two fault entries. The
+statement of work allows 60 minutes, and `.ci/run` stops `make test` after
+3500 s.
 
 The synapse and the multiplier have no layout yet, so the spec rows are held
 on their schematics only (see doc/sizing.rst). The published steering is kept
