@@ -6,8 +6,8 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
 
-CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron
-SCHEMATICS := synapse multiplier otanps_published multiplier_published otanps_sizes
+CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse multiplier
+SCHEMATICS := otanps_published multiplier_published otanps_sizes
 LIBRARY := $(filter-out layout/ringcheck.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
@@ -31,6 +31,10 @@ ringcheck: layout
 	    status=$$?; grep '^ringcheck:' build/log/ringcheck.txt; \
 	    test $$status -eq 0 && grep '^ringcheck:' build/log/ringcheck.txt | tail -n 1 | grep -q '^ringcheck: PASS' || \
 	    { echo "ringcheck: failed (exit status $$status), see build/log/ringcheck.txt"; exit 1; }
+
+# The neuron takes its rails from the synapse tile, and the multiplier places both.
+build/mag/neuron.mag: layout/cells/synapse.tcl
+build/mag/multiplier.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done

@@ -23,6 +23,7 @@ namespace eval ascot {
     variable via_size [snap [expr {[rule via.1a] + 2 * [rule via.4a]}]]
     variable gate_strip_gap [snap [expr {max([rule licon.9] - [rule licon.8a], [rule li.3] + [rule li.5] - [rule licon.5c])}]]
     variable tap_width [snap [expr {[rule licon.1] + 2 * [rule licon.7]}]]
+    variable riser_width [snap [expr {max([rule via2.1a] + 2 * [rule met3.4], [rule met3.1])}]]
 }
 
 proc ascot::um {value} {
@@ -60,6 +61,33 @@ proc ascot::via1 {x y} {
     rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     set half [expr {$via_size / 2.0}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A via 2 centred on a point. The metal 2 pad takes the larger enclosure
+# along x and is no taller than a bus, and the metal 3 pad meets its own
+# enclosure on every side.
+proc ascot::via2 {x y} {
+    set cut [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0}]
+    set wide [expr {[rule via2.1a] / 2.0 + [rule via2.4a]}]
+    set tall [expr {max($cut, [rule m2.1] / 2.0) + 0.01}]
+    set pad [expr {max([rule via2.1a] / 2.0 + [rule met3.4], [rule met3.1] / 2.0)}]
+    rect metal2 [expr {$x - $wide}] [expr {$y - $tall}] [expr {$x + $wide}] [expr {$y + $tall}]
+    rect metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect via2 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# A vertical metal 3 riser at x between two metal 2 points, with a via 2 at
+# each end. Where an end sits on metal 1, a via 1 goes under its via 2.
+proc ascot::riser {x y1 y2 {metal1_ends {}}} {
+    variable riser_width
+    set half [expr {$riser_width / 2.0}]
+    foreach y [list $y1 $y2] end {first second} {
+        if {$end in $metal1_ends} {
+            via1 $x $y
+        }
+        via2 $x $y
+    }
+    rect metal3 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 # A port label on metal, numbered in the order the ports are made.

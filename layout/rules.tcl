@@ -41,6 +41,12 @@ namespace eval ascot {
         m2.1          0.14   "metal 2 width"
         m2.2          0.14   "metal 2 spacing"
         m2.5          0.085  "metal 2 enclosure of via 1, two adjacent edges"
+        via2.1a       0.20   "via 2 size"
+        via2.4        0.04   "metal 2 enclosure of via 2"
+        via2.4a       0.085  "metal 2 enclosure of via 2, one direction"
+        met3.1        0.30   "metal 3 width"
+        met3.2        0.30   "metal 3 spacing"
+        met3.4        0.065  "metal 3 enclosure of via 2"
         nwell.1       0.84   "n-well width"
         nwell.8       2.00   "thick-oxide n-well spacing"
     } {

@@ -30,8 +30,8 @@ proc choose_sizes {kit targets} {
     # Choices taken from the schematic study, with their reasons in doc/sizing.rst
     set sizes {
         m1 {w 10 l 2} m2 {w 10 l 2}
-        m3 {w 1 l 18} m8 {units 2}
-        m9 {w 4 l 4} m10 {units 4}
+        m3 {w 1 l 18 series 6} m8 {units 2}
+        m9 {w 4 l 2} m10 {units 4}
         m4 {w 24 l 4} m5 {w 24 l 4}
         m13 {w 60 l 4} m14 {w 60 l 4}
         neuron {w 3 l 12 fingers 4}
@@ -126,7 +126,8 @@ proc print_sizes {sizes table1} {
     foreach device {m1 m2 m3 m8 m9 m10 m4 m5 m13 m14 m6 m7 m15 m16} {
         set type [expr {$device in {m9 m10 m13 m14 m6 m7} ? "pfet" : "nfet"}]
         switch -- $device {
-            m8 {set text "[dict get $sizes m8 units] x [dict get $sizes m3 w]/[dict get $sizes m3 l]"}
+            m3 {set text "[dict get $sizes m3 series] x [dict get $sizes m3 w]/[expr {[dict get $sizes m3 l] / [dict get $sizes m3 series]}] in series"}
+            m8 {set text "[dict get $sizes m3 series] x [expr {[dict get $sizes m8 units] * [dict get $sizes m3 w]}]/[expr {[dict get $sizes m3 l] / [dict get $sizes m3 series]}] in series"}
             m10 {set text "[dict get $sizes m10 units] x [dict get $sizes m9 w]/[dict get $sizes m9 l]"}
             m6 - m7 - m15 - m16 {set text "[dict get $sizes neuron fingers] x [dict get $sizes neuron w]/[dict get $sizes neuron l]"}
             default {set text "[dict get $sizes $device w]/[dict get $sizes $device l]"}

@@ -129,12 +129,14 @@ test sizing-sizes-1 "the committed sizes file is what size.tcl writes" -body {
     expr {$built eq $committed}
 } -result 1
 
-test sizing-sizes-2 "the synapse netlist draws M8 and M10 with the unit counts of the sizing" -body {
+test sizing-sizes-2 "the synapse netlist draws M3, M8 and M10 with the unit counts of the sizing" -body {
     set channel [open [file join $root netlist synapse.spice]]
     set text [read $channel]
     close $channel
-    list [regexp -all -line {^XM8[a-z]* T VREF VSS VSS } $text] [regexp -all -line {^XM10[a-z]* T P VDD VDD } $text]
-} -result [list [dict get $sizes m8 units] [dict get $sizes m10 units]]
+    list [regexp -all -line {^XM3[a-z] \S+ VREF \S+ VSS \S+ w=\{w_m3\} l=\{l_m3u\}$} $text] \
+        [regexp -all -line {^XM8[a-z] \S+ VREF \S+ VSS \S+ w=\{w_m8\} l=\{l_m3u\}$} $text] \
+        [regexp -all -line {^XM10[a-z]* T P VDD VDD } $text]
+} -result [list [dict get $sizes m3 series] [dict get $sizes m3 series] [dict get $sizes m10 units]]
 
 test sizing-sizes-3 "a missing size fails" -body {
     sizing::size_of {m1 {w 10}} m1 l

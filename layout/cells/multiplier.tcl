@@ -1,0 +1,31 @@
+# multiplier: one synapse abutted to the neuron, OUT is wire C
+
+if {[ascot::cached neuron] eq ""} {
+    source [file join [file dirname [info script]] neuron.tcl]
+}
+set tile [ascot::cached synapse]
+set neuron_cell [ascot::cached neuron]
+array set rail [dict get $tile rails]
+
+ascot::begin multiplier
+set synapse [ascot::place [dict create cell synapse bbox [dict get $tile bbox] pins {}] 0 0]
+set width [lindex [dict get $tile bbox] 2]
+ascot::place [dict create cell neuron bbox [dict get $neuron_cell bbox] pins {}] $width 0
+
+# Labels sit on metal of this cell's own, laid over the rails and pins below.
+proc own_port {name layer box} {
+    ascot::rect $layer {*}$box
+    ascot::label_port $name $layer $box
+}
+foreach name {VDD VSS} {
+    lassign $rail($name) layer x1 y1 x2 y2
+    own_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+}
+foreach name {VW VIN} {
+    own_port $name {*}[dict get $tile pins $name]
+}
+lassign $rail(VREF) layer x1 y1 x2 y2
+own_port VREF $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+lassign $rail(C) layer x1 y1 x2 y2
+own_port OUT $layer [list [expr {$width + 2}] $y1 [expr {$width + 3}] $y2]
+ascot::finish multiplier [dict create cell multiplier bbox [list 0 0 [expr {$width + [lindex [dict get $neuron_cell bbox] 2]}] [lindex [dict get $tile bbox] 3]]]
