@@ -44,7 +44,8 @@ benches: $(PUBLISHED)
 
 build/benches/published_%.sp: benches/%.sp
 	@mkdir -p build/benches
-	@sed -e '1s/$$/ (published steering)/' -e 's/ multiplier$$/ multiplier_published/' $< > $@
+	@sed -e '1s/$$/ (published steering)/' -e 's/ multiplier$$/ multiplier_published/' \
+	    -e 's/^  dc vw 1.45 1.85 0.005$$/  dc vw 0.5 2.8 0.005/' $< > $@
 	@grep -q ' multiplier_published$$' $@ || { echo "benches: no multiplier instance in $<"; rm -f $@; exit 1; }
 
 signoff: layout netlist benches
