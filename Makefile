@@ -11,7 +11,7 @@ SCHEMATICS := otanps_published multiplier_published otanps_sizes
 LIBRARY := $(filter-out layout/ringcheck.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout netlist benches signoff test clean ringcheck
+.PHONY: all layout netlist benches signoff test clean ringcheck fullscale-check
 
 all: layout netlist signoff
 
@@ -31,6 +31,10 @@ ringcheck: layout
 	    status=$$?; grep '^ringcheck:' build/log/ringcheck.txt; \
 	    test $$status -eq 0 && grep '^ringcheck:' build/log/ringcheck.txt | tail -n 1 | grep -q '^ringcheck: PASS' || \
 	    { echo "ringcheck: failed (exit status $$status), see build/log/ringcheck.txt"; exit 1; }
+
+# Full scale of our own flat extraction, which still runs when VIN and VREF are shorted
+fullscale-check: build/mag/multiplier.mag
+	@tclsh checks/fullscale.tcl build/mag multiplier build/fullscale
 
 # The neuron takes its rails from the synapse tile, and the multiplier places both.
 build/mag/neuron.mag: layout/cells/synapse.tcl
@@ -54,6 +58,7 @@ signoff: layout netlist benches
 test: layout netlist benches
 	tclsh tests/run.tcl
 	@$(MAKE) --no-print-directory ringcheck
+	@$(MAKE) --no-print-directory fullscale-check
 	signoff run $(CONFIG)
 
 clean:

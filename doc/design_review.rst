@@ -31,27 +31,33 @@ Findings of the first review
        Vref. The published steering stays as a schematic-level cell for the
        comparison.
      - The quadrants bench (row quadrant_sign) and the crossing bench (own
-       stretch row zero_crossing) run at all 11 corners on the schematic of
-       both steerings. In the sign-off run of the clean-clone CI at commit
-       84b1dae the referenced steering crosses zero between 1.645 and
-       1.648 V and the published one between 1.20 and 1.72 V. The table is
-       in the sizing study (doc/sizing.rst, section "Zero crossing").
+       stretch row zero_crossing) run at all 11 corners, on the extracted
+       multiplier and on the schematic of the published steering. In the
+       sign-off run at commit 6554787 the referenced steering crosses zero
+       between 1.635 and 1.653 V and the published one between 1.20 and
+       1.72 V. The table is in the sizing study (doc/sizing.rst, section
+       "Zero crossing").
    * - R2
      - A P-pair well tied to T forward-biases the M13 drain by 0.8 to 1.0 V
        when the N side holds T low (Iout of -3.4 to -4.1 uA at Vw = 3.3 V).
      - Serious
      - Every pfet has its bulk on VDD, in one well per tile.
-     - The neuron's pfets (M6, M7) already sit in an n-well tied to VDD, and
-       LVS compares their bulk pins. Step 4 adds the synapse, where LVS of
-       the M13 and M14 bulks and the full_scale row at every corner cover it.
+     - M13 and M14 sit in an n-tap ring on the VDD rail, and LVS of the
+       synapse and the multiplier compares their bulk pins. The full_scale
+       row holds at every corner on the extracted multiplier (weakest
+       1.34 uA at ss_hot in the sign-off run at commit 6554787).
    * - R3
      - With VIN shorted to VREF, two bench sources drive one node and
        ngspice stops on a singular matrix, which is a crash and not a catch.
      - Serious
      - Every bench drives VIN and VREF through 10 kOhm series resistors.
      - Every bench of the multiplier (supply, fullscale, offset, quadrants,
-       crossing) feeds VIN and VREF through 10 kOhm. The two vin_vref_short
-       fault entries come with the multiplier layout (step 4).
+       crossing) feeds VIN and VREF through 10 kOhm. The faults
+       vin_vref_short_lvs and vin_vref_short_full_scale plant the short in
+       the synapse layout. With the ports shorted, sign-off refuses to
+       extract the multiplier, so the full-scale entry is caught by a
+       refused extraction rather than by a simulated miss (see the closing
+       note of the synapse work).
    * - R4
      - The first figures gave a worst supply current of 18 uA against a
        weakest full scale of 1.2 uA (a ratio of 15 where 12 is allowed), and
@@ -61,9 +67,10 @@ Findings of the first review
        with a target of 6 or less, and M3 and M10 keep an overdrive of 0.2 V
        or less.
      - The sizing code prints the ratio for each side and the M10 and M8
-       headroom at every corner. On the schematic the worst supply is
-       9.84 uA (sf_cold) and the weakest full scale 1.47 uA (fs_hot), a ratio
-       of 6.7, which misses the budget of 6 while both limits are met. M8
+       headroom at every corner. On the extracted multiplier the worst
+       supply is 10.43 uA (sf_cold) and the weakest full scale 1.34 uA
+       (ss_hot), a ratio of 7.8, which misses the budget of 6 while both
+       limits are met (sign-off run at commit 6554787). M8
        has its gate on VREF, so its overdrive is VREF - VT (about 0.9 V) at
        every size and its budget of 0.2 V cannot be met in this wiring. See
        doc/sizing.rst, section "Budgets".
@@ -74,10 +81,10 @@ Findings of the first review
      - Offset mean and sigma are each held to 2.5 % of full scale at every
        corner, with long L in the pairs and mirrors.
      - offset_weight_high and offset_weight_low run with 40 samples at all
-       11 corners on the schematic. The worst mean plus or minus 3 sigma is
-       +6.0 % (high side, fs_cold) and -7.6 % (low side, fs_cold) in the
-       clean-clone CI run at commit 84b1dae. Step 5 repeats them on the
-       extracted netlist.
+       11 corners on the extracted multiplier. The worst mean plus or minus
+       3 sigma is +6.1 % (high side, fs_hot) and -7.4 % (low side, ss_cold)
+       in the sign-off run at commit 6554787. The fault m4_width_doubled
+       shows that the high-side row catches a doubled M4.
    * - R6
      - A lone nfet switch (W/L 1/0.5, 500 fF, 10 us) writes 3.3 V as 2.15 V
        at fs -40 C, and a sign-only read still passes.
@@ -105,8 +112,9 @@ Findings of the first review
        headroom at five synapses of current.
      - The neuron bench (stretch row neuron_mirror_error) measures each
        mirror at 3 and 15 uA at every corner on the extracted neuron. With
-       3/12 fingers the values lie between -0.34 % and +0.52 % in the
-       clean-clone CI run at commit 84b1dae. Step 5 adds the row_gain row.
+       3/12 fingers, redrawn on the synapse tile's rails, the values lie
+       between -0.34 % and +0.52 % in the sign-off run at commit 6554787.
+       Step 5 adds the row_gain row.
    * - R9
      - Decks that load the models with ``.lib`` spend about 3.5 s each, which
        would put a CI run at 50 to 65 minutes.
@@ -149,8 +157,8 @@ simulation.
        limit. The sizing code checks the 1 nA tail-current budget at
        Vw = 1.5 and 1.8 V.
      - The quadrants bench subtracts the 0.1 nA floor from every signed
-       current. Its weakest value on the schematic is 693 nA (fs_hot) in the
-       clean-clone CI run at commit 84b1dae. The sizing code predicts the
+       current. Its weakest value on the extracted multiplier is 613 nA
+       (ss_hot) in the sign-off run at commit 6554787. The sizing code predicts the
        net tail current at Vw = 1.5 and 1.8 V with T held at VREF (budget
        edge_na, at least 1 nA), and its least value is 1.9 uA. The pattern
        bench (step 6) must keep the same floor, as its pending row says.

@@ -83,21 +83,24 @@ are choices of the schematic study, for the reasons in the table.
        0.19 V, M3 went deep into triode and M8 outweighed M10 at Vw = 0.
    * - M3
      - nfet
-     - 1/18
+     - 6 x 1/3 in series
      - 1/8
      - Its gate is on VREF, so the length sets the tail. 18 um puts the
-       worst simulated supply at 9.8 uA (sf_cold).
+       worst supply near 10 uA (sf_cold). Six units of 3 um keep the
+       string 27 um long, so it fits the tile.
    * - M8
      - nfet
-     - 2 x 1/18
+     - 6 x 2/3 in series
      - 1/1
-     - Two units of M3, the fixed sink of half of four times the tail.
+     - A string like M3 at twice its width, the fixed sink of half of
+       four times the tail.
    * - M9, M10
      - pfet
-     - 4/4, 4 x 4/4
+     - 4/2, 4 x 4/2
      - 4/8, 4/8
      - A ratio k of 4 lowers supply over full scale (5 Itail against
-       2 Itail). W/L of 1 keeps M10 in moderate inversion for headroom.
+       2 Itail). W/L of 2 keeps M10 in moderate inversion for headroom,
+       and L = 2 um halves the mirror's length in the tile.
    * - M4, M5
      - nfet
      - 24/4
@@ -121,9 +124,10 @@ are choices of the schematic study, for the reasons in the table.
 Predicted against simulated
 ---------------------------
 
-The simulated figures come from the sign-off run of the clean-clone CI at
-commit 84b1dae, on the schematic. The tail current comes from
-``tests/sizing.test``, which holds the prediction to ngspice within 35 %.
+The simulated figures come from ``signoff sim signoff/otanps.toml BENCH
+--schematic`` at every corner on the tree of commit 6554787, and the tail
+current from ``tests/sizing.test``, which holds the prediction to ngspice
+within 35 %. The model treats M3 and M8 as single devices of the same W/L.
 
 .. list-table::
    :header-rows: 1
@@ -133,28 +137,30 @@ commit 84b1dae, on the schematic. The tail current comes from
      - Simulated
    * - Tail at Vw = 3.3 V, Vin = VREF, tt
      - 3.62 uA
-     - 2.99 uA
+     - 3.23 uA
    * - Tail node T on the N side, tt
      - 0.38 V
-     - 0.61 V
+     - 0.60 V
    * - Supply, worst corner
-     - 12.4 uA (sf_cold)
-     - 9.84 uA (sf_cold)
+     - 12.5 uA (sf_cold)
+     - 10.46 uA (sf_cold)
    * - Full scale, weakest corner
      - 1.46 uA (fs_hot)
-     - 1.47 uA (fs_hot)
+     - 1.37 uA (ss_hot)
    * - Zero crossing, all corners
      - 1.643 to 1.649 V
-     - 1.645 to 1.648 V
+     - 1.635 to 1.655 V
    * - Offset sigma at tt, N side and P side
      - 1.68 % and 1.59 %
-     - 1.63 % and 1.60 %
+     - see the offset rows below
    * - Published crossing, sf_cold and fs_hot
      - 1.07 V and 1.68 V
      - 1.20 V and 1.71 V
 
-The model finds the right worst corner for every figure, and the offset
-sigma within a few percent, but its supply current is 25 % high.
+The model finds the worst corner of the supply, and the spread and the
+extremes of both crossings, but its supply current is 20 % high and it puts
+the weakest full scale at fs_hot, where ngspice gives 1.37 uA at ss_hot and
+fs_hot alike, within 1 %.
 
 Budgets
 -------
@@ -162,12 +168,12 @@ Budgets
 The sizing code checks the budgets of the plan at their worst predicted
 corner. Six are missed:
 
-- Supply 12.4 uA against 9 uA, and the ratio of worst supply to weakest
-  full scale, 8.3 against 6. Simulated, these are 9.84 uA and 6.7. The
-  supply spreads by a factor of 1.7 over the corners because the tail is
+- Supply 12.5 uA against 9 uA, and the ratio of worst supply to weakest
+  full scale, 8.3 against 6. On the schematic these are 10.46 uA and 7.6.
+  The supply spreads by a factor of 1.7 over the corners because the tail is
   set by VREF on the gate of M3, and the ratio follows. The limits (12 uA
   and 1 uA) are met.
-- Full scale 1.46 uA against 1.5 uA (simulated 1.47 uA at fs_hot).
+- Full scale 1.46 uA against 1.5 uA (1.37 uA on the schematic, at ss_hot).
 - M10 headroom and overdrive. The model puts T on the P side at 2.97 V at
   tt, where ngspice gives 2.86 V, so its margin is low. The simulated full
   scale on the P side is held at every corner, so M10 still supplies the
@@ -181,60 +187,66 @@ Zero crossing
 
 The crossing is the Vw at which Iout changes sign, from the crossing bench
 at Vin of 1.55 and 1.75 V (the table gives the lower and upper of the two).
-The window is the dead band, 1.50 to 1.80 V, and the budget of the plan is
-1.60 to 1.70 V.
+The bench steps Vw by 5 mV, so the figures are good to about that. The
+window is the dead band, 1.50 to 1.80 V, and the budget of the plan is 1.60
+to 1.70 V. The referenced figures are on the extracted multiplier and the
+published ones on the schematic, both from the sign-off run at commit
+6554787.
 
-.. list-table:: Zero crossing in V, sign-off run of the clean-clone CI at commit 84b1dae
+.. list-table:: Zero crossing in V
    :header-rows: 1
 
    * - Corner
      - Referenced steering
      - Published steering (Table 1)
    * - tt
-     - 1.645 to 1.647
-     - 1.473 to 1.480
+     - 1.640 to 1.646
+     - 1.475 to 1.480
    * - tt_cold
-     - 1.645 to 1.648
+     - 1.640 to 1.650
      - 1.393 to 1.415
    * - tt_hot
      - 1.645 to 1.647
-     - 1.525 to 1.529
+     - 1.525 to 1.526
    * - ss_cold
-     - 1.645 to 1.647
+     - 1.635 to 1.645
      - 1.361 to 1.405
    * - ss_hot
-     - 1.645 to 1.647
-     - 1.513 to 1.519
+     - 1.640 to 1.642
+     - 1.515
    * - ff_cold
-     - 1.645 to 1.648
-     - 1.417 to 1.431
+     - 1.645 to 1.653
+     - 1.419 to 1.431
    * - ff_hot
-     - 1.646 to 1.647
-     - 1.536 to 1.540
+     - 1.650 to 1.651
+     - 1.539 to 1.540
    * - sf_cold
-     - 1.645 to 1.647
+     - 1.640 to 1.650
      - 1.202 to 1.227
    * - sf_hot
-     - 1.645 to 1.647
-     - 1.336 to 1.341
+     - 1.645 to 1.650
+     - 1.340
    * - fs_cold
-     - 1.645 to 1.648
-     - 1.584 to 1.602
+     - 1.640 to 1.647
+     - 1.584 to 1.601
    * - fs_hot
-     - 1.646 to 1.647
-     - 1.714 to 1.717
+     - 1.644 to 1.650
+     - 1.715 (one value, see below)
 
-The referenced crossing spreads by 3 mV. The published one spreads by
-0.52 V, more than the whole dead band, and lies below 1.50 V at six
-corners.
+The referenced crossing spreads by 18 mV. The published one spreads by
+0.51 V, more than the whole dead band, and lies below 1.50 V at six corners.
+At fs_hot the published bench gave one crossing value where two were
+expected, which we have not looked into.
 
 Rows on the schematic
 ---------------------
 
-All figures are from the sign-off run of the clean-clone CI at commit
-84b1dae (``signoff run signoff/otanps.toml``), on the schematic at all 11
-corners, with 40 mismatch samples at every corner for the offset rows. The
-rows stay open in signoff/pending until the multiplier has a layout.
+The schematic figures are from ``signoff sim signoff/otanps.toml BENCH
+--schematic`` at all 11 corners on the tree of commit 6554787, with
+``--samples 40`` for the offset bench. The figures after extraction are in
+the synapse page (doc/synapse.rst). The published steering's figures are
+from the sign-off run at the same commit, where its stretch rows hold it to
+the same limits.
 
 .. list-table::
    :header-rows: 1
@@ -246,28 +258,28 @@ rows stay open in signoff/pending until the multiplier has a layout.
      - Published, worst
    * - supply_current
      - 12 uA or less
-     - 9.84 uA (sf_cold)
-     - 2.16 uA
+     - 10.46 uA (sf_cold)
+     - 1.54 uA
      - 25.5 uA (sf_cold), missed
    * - full_scale
      - 1 uA or more
-     - 1.47 uA (fs_hot)
-     - 0.47 uA
+     - 1.37 uA (ss_hot)
+     - 0.37 uA
      - 0.97 uA (sf_cold), missed
    * - offset_weight_high
      - within 10 %
-     - +6.0 % (fs_cold)
-     - 4.0 points
+     - +6.30 % (fs_cold)
+     - 3.7 points
      - +14.7 % (fs_hot), missed
    * - offset_weight_low
      - within 10 %
-     - -7.6 % (fs_cold)
-     - 2.4 points
+     - -6.56 % (ss_hot)
+     - 3.4 points
      - -12.1 % (sf_cold), missed
    * - quadrant_sign
      - 0 nA or more, after the 0.1 nA floor
-     - 693 nA (fs_hot)
-     - 693 nA
+     - 632 nA (ss_hot)
+     - 632 nA
      - -15.7 nA (sf_hot), missed
 
 The low-side offset is the tightest row. About -2 % of it is systematic,
@@ -278,9 +290,9 @@ about 1.6 % each.
 History of the study
 --------------------
 
-The sizes above were reached in four trials on the schematic, run with
+The sizes above were reached in five trials on the schematic, run with
 scratch decks that are not in the repository. Each trial ran at all 11
-corners, and the last two also with 40 mismatch samples at six corners.
+corners, and the last three also with 40 mismatch samples at six corners.
 
 1. Weight pair 1/8, M3 1/8 and k of 2. The tail node S sat at 0.19 V, M3 was
    deep in triode, and M8 sank as much as M10 sourced, so the P side gave no
@@ -293,7 +305,11 @@ corners, and the last two also with 40 mismatch samples at six corners.
    -7.6 %. The first of these runs wrote the mirrors with m=, which the
    kit's mismatch model treats as one device, so their sigma read high.
 4. M3 lengthened from 16 to 18 um and the P pair widened to 60 um, which
-   brought the worst supply under 10 uA. These are the sizes above.
+   brought the worst supply under 10 uA.
+5. For the tile, M3 became a string of six 3 um units, M8 two such
+   strings, and M9 and M10 took L = 2 um. The worst supply rose to 10.1 uA
+   and the low-side offset stayed at -7.5 %. The layout then drew M8 as one
+   string at twice the width. These are the sizes above.
 
 The linear range of the weight is narrow. The weight pair is near weak
 inversion, so the tail is fully steered within about 0.15 V of VREF, and the

@@ -1,0 +1,180 @@
+Synapse tile and multiplier
+===========================
+
+The synapse is one tile that abuts its neighbours in a row and the neuron at
+the row's end. It holds the ten devices of the referenced steering (see the
+sizing study) in five matched groups, each drawn by one library primitive and
+enclosed by its own guard ring. The six rails run across the whole tile at
+fixed heights and reach both side edges, so tiles join by abutment alone. The
+multiplier is one synapse with the neuron abutted on its right.
+
+Floor plan
+----------
+
+The tile has two bands. The pfet band at the top holds the P input pair and
+the steering mirror in n-tap rings, whose n-wells touch and so form one well
+tied to VDD. The weight pair sits in the same band under the mirror, in a
+p-tap ring. The nfet band at the bottom holds the N input pair and the tail
+strings. Between the bands a channel of 0.76 um (the spacing of n-well
+diffusion to p tap) carries the four signal rails over the facing ring sides.
+
+.. list-table:: Groups, with the lower-left corner of each ring's outer tap edge
+   :header-rows: 1
+   :widths: 18 30 26 10 16
+
+   * - Group
+     - Devices
+     - Primitive
+     - Ring
+     - Corner (um)
+   * - P input pair
+     - M13 (side A, gate VIN, drain C), M14 (side B, gate VREF, drain B)
+     - ``pair_cc p 15 4 2 1``, ABBA
+     - n tap
+     - (0.33, 9.66)
+   * - N input pair
+     - M5 (side A, gate VREF, drain C), M4 (side B, gate VIN, drain A)
+     - ``pair_cc n 6 4 2 1``, ABBA
+     - p tap
+     - (0.33, 0)
+   * - weight pair
+     - M1 (side A, gate VW, drain VDD), M2 (side B, gate VREF, drain P)
+     - ``pair_cc n 2.5 2 2 1``, ABBA
+     - p tap
+     - (46.08, 9.66)
+   * - steering mirror
+     - M9 (IN, on P), M10 (OUT, on T), ratio 4
+     - ``mirror p 2 2 4 1 out_top``
+     - n tap
+     - (45.62, 22.96)
+   * - tail
+     - M8 (upper string, drain T), M3 (lower string, drain S)
+     - ``device_array n 2 3 6 series`` and ``n 1 3 6 series``
+     - p tap, shared
+     - (45.62, 0)
+
+Each pair puts the side whose gate is on VREF next to the channel, so its gate
+strip reaches the VREF rail by a short metal 2 stub or a riser. The weight
+pair's ring joins the tail ring across the channel on metal 1 for its VSS
+tie.
+
+Rails and pins
+--------------
+
+.. list-table:: Rails, heights from the bottom of the tile
+   :header-rows: 1
+
+   * - Rail
+     - Layer
+     - Bottom (um)
+     - Top (um)
+   * - VSS
+     - metal 1
+     - 0.000
+     - 0.410
+   * - VREF
+     - metal 2
+     - 8.200
+     - 8.500
+   * - A
+     - metal 2
+     - 8.660
+     - 8.960
+   * - C
+     - metal 2
+     - 9.120
+     - 9.420
+   * - B
+     - metal 2
+     - 9.580
+     - 9.880
+   * - VDD
+     - metal 1
+     - 27.150
+     - 27.560
+
+VIN and VW enter from the top edge on metal 3, VIN at x = 20 um and VW at
+x = 50 um, each 0.33 um wide. The ports are VDD VSS VW VIN VREF A B C in that
+order, with the rails labelled at the left edge.
+
+Every connection that crosses a rail or another group's bus runs on a metal 3
+riser with a via 2 at each end, and a via 1 under it where the end is a gate
+bus on metal 1. The risers stand at fixed x: 16 (M14 gate to VREF), 20 (VIN),
+30 (M4 drain to A), 32 (M5 drain to C), 34 (M13 drain to C), 36 (M14 drain to
+B), 38 (T between the two pair sources), 50 (VW), 52 (M3 gate to VREF), 56
+(M2 gate to VREF), 64 (S), 66 (P) and 68 (M1 drain to the mirror's ring).
+Two short metal 3 bridges across the gap between the columns join T to the
+mirror output and to the M8 string. Note that metal 3 is therefore taken over
+much of the tile, so a hold capacitor on metal 3 and above cannot sit over
+these risers.
+
+Size
+----
+
+The tile is 75.32 um wide and 27.89 um high. Sign-off takes the box of the
+GDS that Magic writes, which grows a little with the implants, and gives
+2116.9 um2 against the limit of 2500 um2. The plan's budget was 2000 um2, so
+that budget is missed by 6 %. The P input pair (60/4 a side) takes 40 % of
+the tile with its ring.
+
+The neuron was redrawn on the same rail heights, 125.45 um wide (3527.3 um2),
+and the multiplier is 200.77 um by 27.89 um (5644.2 um2).
+
+Figures after extraction
+------------------------
+
+The extracted figures are from ``signoff run signoff/otanps.toml`` on the
+multiplier with RC parasitics, at all 11 corners, with 40 mismatch samples at
+every corner for the offset rows. The schematic figures are from
+``signoff sim signoff/otanps.toml BENCH --schematic`` at every corner (with
+``--samples 40`` for the offset), on the same sizes. Both runs are named in
+the table's caption.
+
+.. list-table:: Worst corner of every row (runs named in the closing section)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted, worst
+     - Margin
+     - Schematic, worst
+   * - supply_current
+     - 12 uA or less
+     - 10.43 uA (sf_cold)
+     - 1.57 uA
+     - 10.46 uA (sf_cold)
+   * - full_scale
+     - 1 uA or more
+     - 1.34 uA (ss_hot)
+     - 0.34 uA
+     - 1.37 uA (ss_hot)
+   * - offset_weight_high
+     - within 10 %
+     - +6.12 % (fs_hot)
+     - 3.9 points
+     - +6.30 % (fs_cold)
+   * - offset_weight_low
+     - within 10 %
+     - -7.42 % (ss_cold)
+     - 2.6 points
+     - -6.56 % (ss_hot)
+   * - quadrant_sign
+     - 0 nA or more, after the 0.1 nA floor
+     - 613 nA (ss_hot)
+     - 613 nA
+     - 632 nA (ss_hot)
+   * - synapse_area
+     - 2500 um2 or less
+     - 2116.9 um2
+     - 383 um2
+     - not applicable
+   * - zero_crossing (stretch, 1.60 to 1.70 V)
+     - budget of the plan
+     - 1.635 to 1.653 V
+     - 35 mV
+     - 1.635 to 1.655 V
+
+Extraction changes the DC figures by 3 % or less. The offset rows move by up
+to 0.9 points, which we have not traced. Part of it may be sampling, because
+40 samples estimate sigma only to about 11 % and the extracted netlist need
+not assign each sample's draws to the same devices as the schematic.
