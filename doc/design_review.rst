@@ -35,8 +35,7 @@ Findings of the first review
        multiplier and on the schematic of the published steering. In the
        sign-off run at commit 6554787 the referenced steering crosses zero
        between 1.635 and 1.653 V and the published one between 1.20 and
-       1.72 V. The table is in the sizing study (doc/sizing.rst, section
-       "Zero crossing").
+       1.72 V. The table is in the Sizing study, section "Zero crossing".
    * - R2
      - A P-pair well tied to T forward-biases the M13 drain by 0.8 to 1.0 V
        when the N side holds T low (Iout of -3.4 to -4.1 uA at Vw = 3.3 V).
@@ -54,10 +53,14 @@ Findings of the first review
      - Every bench of the multiplier (supply, fullscale, offset, quadrants,
        crossing) feeds VIN and VREF through 10 kOhm. The faults
        vin_vref_short_lvs and vin_vref_short_full_scale plant the short in
-       the synapse layout. With the ports shorted, sign-off refuses to
-       extract the multiplier, so the full-scale entry is caught by a
-       refused extraction rather than by a simulated miss (see the closing
-       note of the synapse work).
+       the synapse layout. LVS catches it. With the ports shorted, signoff
+       refuses to extract the multiplier, so its full-scale entry is not
+       caught and stays open as a 'tool:' row. Our own check
+       (make fullscale-check) extracts the flat layout itself, joins the
+       merged ports again and runs the fullscale bench at tt. Under the
+       short the least signed Iout is -0.035 uA against the 1 uA limit,
+       and 1.815 uA without it (fault vin_vref_short_full_scale_own and
+       tests/fullscale_check.test).
    * - R4
      - The first figures gave a worst supply current of 18 uA against a
        weakest full scale of 1.2 uA (a ratio of 15 where 12 is allowed), and
@@ -72,8 +75,8 @@ Findings of the first review
        (ss_hot), a ratio of 7.8, which misses the budget of 6 while both
        limits are met (sign-off run at commit 6554787). M8
        has its gate on VREF, so its overdrive is VREF - VT (about 0.9 V) at
-       every size and its budget of 0.2 V cannot be met in this wiring. See
-       doc/sizing.rst, section "Budgets".
+       every size and its budget of 0.2 V cannot be met in this wiring. See the Sizing
+       study, section "Budgets".
    * - R5
      - There was no offset budget. Paper-sized pairs give mean plus and minus
        3 sigma of -53 % and +41 % of full scale.

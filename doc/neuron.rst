@@ -12,8 +12,8 @@ Devices
 -------
 
 Each device is four fingers of W = 3 um and L = 12 um (W/L of 12/12 in all),
-sized for five synapses of full-scale current with long L. The sizing study
-(doc/sizing.rst) moved them from four fingers of 2/4, because the mirror
+sized for five synapses of full-scale current with long L. The Sizing study
+moved them from four fingers of 2/4, because the mirror
 mismatch took too much of the offset budget. Strong inversion and the larger
 area bring the mirror's share of the offset sigma down to about 0.6 % of full
 scale.

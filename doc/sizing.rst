@@ -244,7 +244,7 @@ Rows on the schematic
 The schematic figures are from ``signoff sim signoff/otanps.toml BENCH
 --schematic`` at all 11 corners on the tree of commit 6554787, with
 ``--samples 40`` for the offset bench. The figures after extraction are in
-the synapse page (doc/synapse.rst). The published steering's figures are
+the page "Synapse tile and multiplier". The published steering's figures are
 from the sign-off run at the same commit, where its stretch rows hold it to
 the same limits.
 

@@ -124,13 +124,14 @@ Figures after extraction
 ------------------------
 
 The extracted figures are from ``signoff run signoff/otanps.toml`` on the
-multiplier with RC parasitics, at all 11 corners, with 40 mismatch samples at
-every corner for the offset rows. The schematic figures are from
-``signoff sim signoff/otanps.toml BENCH --schematic`` at every corner (with
-``--samples 40`` for the offset), on the same sizes. Both runs are named in
-the table's caption.
+tree of commit 6554787, on the multiplier with RC parasitics, at all 11
+corners, with 40 mismatch samples at every corner for the offset rows. The
+schematic figures are from ``signoff sim signoff/otanps.toml BENCH
+--schematic`` on the same tree at every corner (with ``--samples 40`` for the
+offset). The margin is the distance of the extracted worst figure from its
+limit.
 
-.. list-table:: Worst corner of every row (runs named in the closing section)
+.. list-table:: Worst corner of every row, commit 6554787
    :header-rows: 1
 
    * - Row
@@ -178,3 +179,45 @@ Extraction changes the DC figures by 3 % or less. The offset rows move by up
 to 0.9 points, which we have not traced. Part of it may be sampling, because
 40 samples estimate sigma only to about 11 % and the extracted netlist need
 not assign each sample's draws to the same devices as the schematic.
+
+Faults
+------
+
+Four fault entries plant a deliberate bug in a copy of the project and
+rebuild the layouts. The first three were caught in ``signoff run
+signoff/otanps.toml --only faults`` on the tree of commit 6554787.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch changes
+     - Caught by
+   * - m4_width_doubled
+     - a second M4 of the same size is placed in parallel with M4, in the
+       schematic and in the layout, so LVS still matches while M4 is twice
+       as wide as M5
+     - offset_weight_high, whose mean moves by the systematic offset of the
+       unequal pair
+   * - wire_b_open
+     - the first micrometre of the neuron's B rail is erased, so wire B no
+       longer joins the synapse to the neuron in the multiplier
+     - full_scale
+   * - vin_vref_short (lvs)
+     - a via 2 joins the VIN riser to the VREF rail in the synapse
+     - lvs
+   * - vin_vref_short (full scale)
+     - the same short
+     - not caught by signoff, which refuses to extract a cell whose ports
+       VIN and VREF are shorted. Our own check ``make fullscale-check``
+       stands in (entry vin_vref_short_full_scale_own)
+
+The own check flattens the multiplier in Magic, extracts it without
+parasitics and keeps merged ports merged. Magic then drops VREF from the
+ports and warns that VREF and VIN are shorted, so the check joins VREF back
+to VIN with a 0 V source and runs the fullscale bench at tt. The bench's
+10 kOhm resistors keep the two input sources apart. With the short the least
+signed Iout is -0.035 uA, against 1.815 uA on the clean layout and 1.822 uA
+on the schematic at tt (tests/fullscale_check.test, run at the commit that
+added the check).
+

@@ -14,8 +14,9 @@ On a fresh machine, from the top of the checkout:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and checks the netlists, then runs `signoff run signoff/otanps.toml` |
-| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`) and the ring check, then the same sign-off run |
+| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run |
 | `make ringcheck` | builds every layout and checks that each matched mirror or pair sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
+| `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 40 s on two cores) |
 
@@ -53,6 +54,7 @@ when any other tool or the sky130A PDK is missing.
 | layout/ | the rules table, the primitive library and one script per cell |
 | netlist/ | hand-written schematic netlists, one per cell, and the generated sizes file |
 | benches/ | ngspice testbenches run by signoff |
+| checks/ | our own checks that signoff does not make: the flat extraction and full-scale check |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
@@ -69,6 +71,11 @@ for the offset rows of both steerings and the two fault entries. The
 statement of work allows 60 minutes, and `.ci/run` stops `make test` after
 3500 s.
 
-The synapse and the multiplier have no layout yet, so the spec rows are held
-on their schematics only (see doc/sizing.rst). The published steering is kept
+The spec rows of the multiplier are held on its extracted netlist, with
+resistance and capacitance, at every corner. The published steering is kept
 as a schematic-level comparison and is measured by stretch rows.
+
+signoff refuses to extract a layout whose ports are shorted, so the fault
+that shorts VIN to VREF cannot reach the full-scale row there. That fault's
+full-scale entry stays open as a 'tool:' row in signoff/pending, and
+`make fullscale-check` stands in for it.
