@@ -1,5 +1,7 @@
 # Kit parameters (vt, n, kp and the pair mismatch) for the sizing code, fitted to ngspice runs
 
+source [file join [file dirname [file normalize [info script]]] printed.tcl]
+
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable output [file join $root sizing kit_params.tcl]
@@ -43,7 +45,6 @@ namespace eval characterise {
     # Mismatch pair at 10 uA, which puts VGS about 0.3 V (nfet) and 0.5 V (pfet) above vt
     variable pair {width 10 length 4 current 10e-6 corner tt seeds 200}
 
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Model loading
@@ -315,38 +316,10 @@ proc characterise::collect {index folder pipe} {
     incr running -1
 }
 
-# Strict reader of "name = number" lines
-# Every name must be printed exactly once with a number. A missing or
-# garbled line is an error that names the deck, never a zero.
+# The error names the deck, so that a broken run can be found.
 proc characterise::parse {text names deck} {
-    variable number
-    set wanted [dict create]
-    foreach name $names {
-        dict set wanted $name 1
-    }
-
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=(.*)$} $line -> name value]} {
-            continue
-        }
-        if {![dict exists $wanted $name]} {
-            continue
-        }
-        set value [string trim $value]
-        if {[dict exists $values $name]} {
-            error "characterise: $deck prints $name twice"
-        }
-        if {![regexp $number $value]} {
-            error "characterise: $deck prints $name = '$value', which is not a number"
-        }
-        dict set values $name [expr {double($value)}]
-    }
-
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "characterise: $deck prints no line for $name"
-        }
+    if {[catch {printed::values $text $names} values]} {
+        error "characterise: $deck: $values"
     }
     return $values
 }

@@ -1,36 +1,12 @@
 # Hand estimate of current-mirror gain error, and the readers that feed it
 
-namespace eval mirror_hand {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing printed.tcl]
 
-# Every name must be printed exactly once as "name = number". A missing or
-# garbled line is an error, never a zero, so a broken deck cannot pass.
+namespace eval mirror_hand {}
+
 proc mirror_hand::parse {text names} {
-    variable number
-    set values [dict create]
-
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=(.*)$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        set value [string trim $value]
-        if {[dict exists $values $name]} {
-            error "parse: $name is printed twice"
-        }
-        if {![regexp $number $value]} {
-            error "parse: $name = '$value' is not a number"
-        }
-        dict set values $name [expr {double($value)}]
-    }
-
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "parse: no line gives $name"
-        }
+    if {[catch {printed::values $text $names} values]} {
+        error "parse: $values"
     }
     return $values
 }
