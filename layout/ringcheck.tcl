@@ -202,6 +202,27 @@ proc ringcheck::inside {outer inner} {
     return [expr {$ox1 < $ix1 && $oy1 < $iy1 && $ox2 > $ix2 && $oy2 > $iy2}]
 }
 
+# Grid columns and rows {i1 j1 i2 j2} that a box {x1 y1 x2 y2} covers; its
+# edges are among the sorted grid lines xs and ys.
+proc ringcheck::span {xs ys box} {
+    lassign $box x1 y1 x2 y2
+    return [list [lsearch -sorted -integer -exact $xs $x1] \
+                 [lsearch -sorted -integer -exact $ys $y1] \
+                 [lsearch -sorted -integer -exact $xs $x2] \
+                 [lsearch -sorted -integer -exact $ys $y2]]
+}
+
+# Set to 1 the cells of a span in a cover list of the given row count
+proc ringcheck::mark {coverName rows span} {
+    upvar 1 $coverName cover
+    lassign $span i1 j1 i2 j2
+    for {set i $i1} {$i < $i2} {incr i} {
+        for {set j $j1} {$j < $j2} {incr j} {
+            lset cover [expr {$i * $rows + $j}] 1
+        }
+    }
+}
+
 # A grid over the window, cut at every shape edge and at the box edges, so
 # each cell is either fully covered by a layer or not at all.
 proc ringcheck::make_grid {window box layers} {
@@ -232,31 +253,15 @@ proc ringcheck::make_grid {window box layers} {
     dict for {name boxes} $clipped {
         set cover [lrepeat [expr {$columns * $rows}] 0]
         foreach shape $boxes {
-            lassign $shape x1 y1 x2 y2
-            set i1 [lsearch -sorted -integer -exact $xs $x1]
-            set i2 [lsearch -sorted -integer -exact $xs $x2]
-            set j1 [lsearch -sorted -integer -exact $ys $y1]
-            set j2 [lsearch -sorted -integer -exact $ys $y2]
-            for {set i $i1} {$i < $i2} {incr i} {
-                for {set j $j1} {$j < $j2} {incr j} {
-                    lset cover [expr {$i * $rows + $j}] 1
-                }
-            }
+            mark cover $rows [span $xs $ys $shape]
         }
         dict set grid $name $cover
     }
 
-    lassign $box bx1 by1 bx2 by2
     set inbox [lrepeat [expr {$columns * $rows}] 0]
-    set i1 [lsearch -sorted -integer -exact $xs $bx1]
-    set i2 [lsearch -sorted -integer -exact $xs $bx2]
-    set j1 [lsearch -sorted -integer -exact $ys $by1]
-    set j2 [lsearch -sorted -integer -exact $ys $by2]
-    for {set i $i1} {$i < $i2} {incr i} {
-        for {set j $j1} {$j < $j2} {incr j} {
-            lset inbox [expr {$i * $rows + $j}] 1
-        }
-    }
+    set boxspan [span $xs $ys $box]
+    mark inbox $rows $boxspan
+    lassign $boxspan i1 j1 i2 j2
     dict set grid inbox $inbox
     dict set grid boxcells [list $i1 $j1 $i2 $j2]
     return $grid
