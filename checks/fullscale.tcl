@@ -142,7 +142,7 @@ proc fullscale::run {root magdir cell folder} {
     puts $channel $deck
     close $channel
 
-    source [file join $root tests lib deck.tcl]
+    source [file join $root checks deck.tcl]
     set output [run_deck $root [file join $folder fullscale.sp] [file join $folder sim]]
     return [list [merged $log] [judge [currents $output]]]
 }

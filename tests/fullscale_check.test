@@ -6,7 +6,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root checks fullscale.tcl]
-source [file join $here lib deck.tcl]
+source [file join [file dirname $here] checks deck.tcl]
 
 set warning {Warning:  Ports "VREF" and "VIN" are electrically shorted.}
 

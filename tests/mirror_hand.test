@@ -4,7 +4,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib mirror_hand.tcl]
+source [file join [file dirname $here] checks mirror_hand.tcl]
 
 # scratch files under build
 set scratch [file join [file dirname $here] build tests mirror_hand]

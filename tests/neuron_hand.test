@@ -5,7 +5,7 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here lib deck.tcl]
+source [file join [file dirname $here] checks deck.tcl]
 
 set points {p3 3e-6 p15 15e-6 n3 3e-6 n15 15e-6}
 set quantities {id gds vds_in vds_out error_pct}

@@ -6,7 +6,7 @@ namespace import tcltest::*
 set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 set cases [file join $tests cases sizing]
-source [file join $tests lib deck.tcl]
+source [file join [file dirname $tests] checks deck.tcl]
 source [file join $root sizing size.tcl]
 
 set kit [sizing::read_kit [file join $root sizing kit_params.tcl]]

@@ -1,6 +1,6 @@
 # Hand estimate of current-mirror gain error, and the readers that feed it
 
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing printed.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing printed.tcl]
 
 namespace eval mirror_hand {}
 

@@ -54,7 +54,7 @@ when any other tool or the sky130A PDK is missing.
 | layout/ | the rules table, the primitive library and one script per cell |
 | netlist/ | hand-written schematic netlists, one per cell, and the generated sizes file |
 | benches/ | ngspice testbenches run by signoff |
-| checks/ | our own checks that signoff does not make: the flat extraction and full-scale check |
+| checks/ | our own checks that signoff does not make: the flat extraction and full-scale check, the mirror hand check, and the runner of our own ngspice decks at tt |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
