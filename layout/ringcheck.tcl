@@ -267,21 +267,16 @@ proc ringcheck::make_grid {window box layers} {
     return $grid
 }
 
-# Flood the free cells from the seeds, stepping to all eight neighbours so
-# that two tap shapes touching only at a corner leave a way out. Box cells
-# count as free when boxfree is set. Returns whether a free cell on the
-# window edge was reached, and the cells reached.
-proc ringcheck::flood {grid layer seeds boxfree} {
+# Breadth-first spread from the seeds over the cells marked 1 in open, moving
+# by the given steps (pairs of column and row offsets). Returns the cells
+# reached as a 0/1 list.
+proc ringcheck::spread {grid open seeds steps} {
     set columns [dict get $grid columns]
     set rows [dict get $grid rows]
-    set cover [dict get $grid $layer]
-    set inbox [dict get $grid inbox]
     set reached [lrepeat [expr {$columns * $rows}] 0]
-    set escaped 0
     set queue {}
     foreach cell $seeds {
-        if {[lindex $reached $cell]} continue
-        if {[lindex $cover $cell] && !($boxfree && [lindex $inbox $cell])} continue
+        if {[lindex $reached $cell] || ![lindex $open $cell]} continue
         lset reached $cell 1
         lappend queue $cell
     }
@@ -289,18 +284,37 @@ proc ringcheck::flood {grid layer seeds boxfree} {
         set cell [lindex $queue $head]
         set i [expr {$cell / $rows}]
         set j [expr {$cell % $rows}]
-        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
-            set escaped 1
-        }
-        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+        foreach {di dj} $steps {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} continue
             set next [expr {$ni * $rows + $nj}]
-            if {[lindex $reached $next]} continue
-            if {[lindex $cover $next] && !($boxfree && [lindex $inbox $next])} continue
+            if {[lindex $reached $next] || ![lindex $open $next]} continue
             lset reached $next 1
             lappend queue $next
+        }
+    }
+    return $reached
+}
+
+# Flood the free cells from the seeds, stepping to all eight neighbours so
+# that two tap shapes touching only at a corner leave a way out. Box cells
+# count as free when boxfree is set. Returns whether a free cell on the
+# window edge was reached, and the cells reached.
+proc ringcheck::flood {grid layer seeds boxfree} {
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set open [lmap covered [dict get $grid $layer] boxed [dict get $grid inbox] {
+        expr {!$covered || ($boxfree && $boxed)}
+    }]
+    set reached [spread $grid $open $seeds {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1}]
+    set escaped 0
+    foreach cell [lsearch -all -exact $reached 1] {
+        set i [expr {$cell / $rows}]
+        set j [expr {$cell % $rows}]
+        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
+            set escaped 1
+            break
         }
     }
     return [list $escaped $reached]
@@ -320,32 +334,7 @@ proc ringcheck::box_cells {grid} {
 
 # Covered cells joined edge to edge, from the seeds, as a 0/1 list.
 proc ringcheck::component {grid layer seeds} {
-    set rows [dict get $grid rows]
-    set columns [dict get $grid columns]
-    set cover [dict get $grid $layer]
-    set member [lrepeat [expr {$columns * $rows}] 0]
-    set queue {}
-    foreach cell $seeds {
-        if {[lindex $cover $cell] && ![lindex $member $cell]} {
-            lset member $cell 1
-            lappend queue $cell
-        }
-    }
-    for {set head 0} {$head < [llength $queue]} {incr head} {
-        set cell [lindex $queue $head]
-        set i [expr {$cell / $rows}]
-        set j [expr {$cell % $rows}]
-        foreach {di dj} {-1 0 1 0 0 -1 0 1} {
-            set ni [expr {$i + $di}]
-            set nj [expr {$j + $dj}]
-            if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} continue
-            set next [expr {$ni * $rows + $nj}]
-            if {[lindex $member $next] || ![lindex $cover $next]} continue
-            lset member $next 1
-            lappend queue $next
-        }
-    }
-    return $member
+    spread $grid [dict get $grid $layer] $seeds {-1 0 1 0 0 -1 0 1}
 }
 
 # The tap that bounds a flooded region: every covered cell outside the box
