@@ -1,33 +1,38 @@
-* synapse: OTANPS synapse with the tail steered by a weight pair referred to VREF
+* synapse: OTANPS synapse with the tail steered by Vw-driven nfet and pfet strings against their VREF replicas
 .include otanps_sizes.spice
 .subckt synapse VDD VSS VW VIN VREF A B C
 
-* weight pair
-XM1 VDD VW S VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1}
-XM2 P VREF S VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1}
+* M1, nfet driven by Vw, six units in series from VSS to T
+XM1a X11 VW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM1b X12 VW X11 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM1c X13 VW X12 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM1d X14 VW X13 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM1e X15 VW X14 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM1f T VW X15 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
 
-* weight-pair tail M3, six units in series from VSS to S
-XM3a X31 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m3} l={l_m3u}
-XM3b X32 VREF X31 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m3} l={l_m3u}
-XM3c X33 VREF X32 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m3} l={l_m3u}
-XM3d X34 VREF X33 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m3} l={l_m3u}
-XM3e X35 VREF X34 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m3} l={l_m3u}
-XM3f S VREF X35 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m3} l={l_m3u}
+* M2, the replica of M1 on VREF, from VSS to D
+XM2a X21 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM2b X22 VREF X21 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM2c X23 VREF X22 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM2d X24 VREF X23 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM2e X25 VREF X24 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
+XM2f D VREF X25 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
 
-* steering mirror, M10 is four units of M9
-XM9 P P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
-XM10a T P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
-XM10b T P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
-XM10c T P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
-XM10d T P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+* M8, pfet driven by Vw, three units in series from VDD to T
+XM8a X81 VW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+XM8b X82 VW X81 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+XM8c T VW X82 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
 
-* fixed sink at T, a string like M3 at twice its width
-XM8a X81 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m8} l={l_m3u}
-XM8b X82 VREF X81 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m8} l={l_m3u}
-XM8c X83 VREF X82 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m8} l={l_m3u}
-XM8d X84 VREF X83 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m8} l={l_m3u}
-XM8e X85 VREF X84 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m8} l={l_m3u}
-XM8f T VREF X85 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m8} l={l_m3u}
+* M3, the replica of M8 on VREF, from VDD to D
+XM3a X31 VREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+XM3b X32 VREF X31 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+XM3c D VREF X32 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+
+* M9 and M10 return the replica difference into T, two units a side
+XM9a D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM9b D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM10a T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM10b T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 
 * input pairs sharing the tail node T
 XM4 A VIN T VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m4} l={l_m4}
