@@ -124,12 +124,12 @@ test bilinear-4.4 "log without grid lines fails" -body {
 } -result {1 1}
 
 test bilinear-4.5 "garbled value fails" -body {
-    lassign [run_post [file join $root tests cases bilinear garbled.log]] status output
+    lassign [run_post [file join $root tests cases bilinear garbled.txt]] status output
     list $status [string match "*'nan', which is not a number*" $output]
 } -result {1 1}
 
 test bilinear-4.6 "grid line with two values fails" -body {
-    lassign [run_post [file join $root tests cases bilinear two_values.log]] status output
+    lassign [run_post [file join $root tests cases bilinear two_values.txt]] status output
     list $status [string match "*does not hold three values*" $output]
 } -result {1 1}
 
