@@ -180,6 +180,78 @@ to 0.9 points, which we have not traced. Part of it may be sampling, because
 40 samples estimate sigma only to about 11 % and the extracted netlist need
 not assign each sample's draws to the same devices as the schematic.
 
+Bandwidth
+---------
+
+The bandwidth bench puts a 1 V AC source on VIN, behind its 10 kOhm
+resistor, and takes Iout as the current into Vout, which holds OUT at
+1.65 V. It runs at Vw = 3.3 and 0 V with Vin at 1.60, 1.65 and 1.70 V, and
+each point reports the first frequency at which the response falls 3 dB below
+its value at 100 Hz. A sweep that never falls that far, or whose low end is
+not flat within 0.1 dB by 1 kHz, makes the measure fail and voids the run.
+The stretch row bandwidth asks for 1 MHz or more.
+
+.. list-table:: Bandwidth, all 11 corners, commit e31b428
+   :header-rows: 1
+
+   * - Netlist
+     - Worst
+     - Point
+     - Range over 66 values
+     - Wall time
+   * - extracted (RC)
+     - 1.785 MHz (ss_hot)
+     - Vw = 0 V, Vin = 1.60 V
+     - 1.785 to 7.74 MHz
+     - 28 s
+   * - schematic
+     - 2.447 MHz (ss_hot)
+     - Vw = 0 V, Vin = 1.60 V
+     - 2.447 to 11.54 MHz
+     - 5 s
+
+The commands were ``signoff sim signoff/otanps.toml bandwidth`` and the same
+with ``--schematic``, after ``make layout benches``. Extraction lowers the
+figure by about 20 % at tt (3.96 to 3.19 MHz at Vw = 3.3 V, Vin = 1.65 V).
+We have not traced which capacitance adds it. Note that the schematic devices
+carry no junction area (ad = as = 0), so only their gate capacitance loads
+the mirror nodes.
+
+The dominant pole is at the gate node of the active neuron mirror: node A
+(M6/M7) when Vw = 3.3 V and the N pair carries the signal, node B (M15/M16)
+when Vw = 0 V and the P pair does. Its frequency is gm / (2 pi C), with gm of
+the four diode fingers and C the cgg of all eight fingers on the node. Only
+half of the signal passes through the mirror, because the pair's other drain
+(M5 or M13) drives C directly. The mirror pole therefore comes with a zero at
+twice its frequency, and the response falls 3 dB at sqrt(2) times the pole.
+``tests/bandwidth_hand.test`` holds this estimate against the schematic at tt
+with Vin = 1.65 V, and the ratio must lie between 0.8 and 1.25.
+
+.. list-table:: Hand estimate against simulation, schematic at tt, Vin = 1.65 V
+   :header-rows: 1
+
+   * - Node
+     - gm
+     - C
+     - Pole
+     - Hand, sqrt(2) times the pole
+     - Simulated
+     - Ratio
+   * - A (Vw = 3.3 V)
+     - 9.76 uS
+     - 532 fF
+     - 2.92 MHz
+     - 4.13 MHz
+     - 3.96 MHz
+     - 1.04
+   * - B (Vw = 0 V)
+     - 13.5 uS
+     - 615 fF
+     - 3.49 MHz
+     - 4.94 MHz
+     - 4.88 MHz
+     - 1.01
+
 Faults
 ------
 
