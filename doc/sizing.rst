@@ -1,21 +1,32 @@
 Sizing study
 ============
 
-The shipped synapse steers its tail with a weight pair referred to VREF
-(ascot-tiles architecture, section "Steering referenced to Vref"). M1 and M2
-compare Vw with VREF over the tail M3. M9 and M10 return four times the
-current of M2 into T, and M8, two units of M3, takes a fixed current out of
-it. At Vw = VREF the two balance, because M2 then carries exactly half of
-what M3 carries, and the balance does not depend on the n-to-p threshold
-skew. Above VREF the net current leaves T, T falls and the N pair (M4, M5)
-conducts. Below VREF it enters T, T rises and the P pair (M13, M14) conducts.
+The synapse steers its tail node T with a weight stage of four strings and
+a mirror. M1 (nfet) and M8 (pfet) have Vw on their gates and sink from and
+source into T. M2 and M3 are their replicas with VREF on the gate, and the
+M9 and M10 mirror returns the difference of the replicas into T, so the net
+current into T is
 
-The study sized this steering and measured it against the paper's own
-(section "Published steering"), on the schematic at all 11 corners. The
-referenced steering goes to layout. It meets every binding row that has a
-bench, with the margins in section "Rows on the schematic", while the
-published steering at the sizes of Table 1 misses the sign row at seven
-corners and the supply row at every one.
+    I8(Vw) - I1(Vw) + I2(VREF) - I3(VREF)
+
+At Vw = VREF every term has a like partner (n against n, p against p, and
+the 1:1 mirror), so the net current is zero whatever the skew between the
+n and p thresholds. Where both Vw strings conduct, the net current is close
+to a difference of squares and so nearly linear in Vw. Above VREF the net
+current leaves T, T falls to about 0.6 V and the N pair (M4, M5) conducts.
+Below VREF it enters T, T rises to about 2.7 V and the P pair (M13, M14)
+conducts. At those levels M1 (N side) or M8 (P side) runs in triode, which
+compresses the weight law near the ends of the Vw range. The mirror only
+works while M2 carries more than M3, because otherwise D rises to VDD and
+M9 turns off, so I2 must exceed I3 at every corner.
+
+This stage replaced the weight pair referred to VREF (commit 8546576). The
+pair compared Vw with VREF over a tail, so its weight law was a tanh of
+Vw - VREF and far from a bilinear product. Its netlist is kept in
+``study/weight_law/referenced_pair.spice``, and the zero-crossing and row
+tables below are still its figures. The study also measured the paper's
+own steering (ascot-tiles architecture, section "Published steering")
+against it on the schematic at all 11 corners.
 
 Kit parameters
 --------------
@@ -58,16 +69,16 @@ and overestimates the tail current. The comparison below shows how far.
 Sizes
 -----
 
-``tclsh sizing/size.tcl`` evaluates the sizes, prints them beside Table 1,
-prints the predictions at every corner and writes
-``netlist/otanps_sizes.spice``, which the synapse netlist includes. The
+``tclsh sizing/size.tcl`` prints the sizes beside Table 1, prints the
+predictions at every corner and writes ``netlist/otanps_sizes.spice``, which
+the synapse netlist includes. ``--no-write`` leaves the file alone. The
 input-pair widths are derived from the Pelgrom area for an input-referred
-pair sigma of 1.35 mV (N) and 1.25 mV (P) at L = 4 um. The other sizes
-are choices of the schematic study, for the reasons in the table.
+pair sigma of 1.35 mV (N) and 1.25 mV (P) at L = 4 um. The other sizes are
+choices of the schematic study.
 
 .. list-table:: Device sizes, W/L in um
    :header-rows: 1
-   :widths: 8 10 14 10 58
+   :widths: 8 10 16 10 56
 
    * - Device
      - Type
@@ -76,37 +87,31 @@ are choices of the schematic study, for the reasons in the table.
      - Reason
    * - M1, M2
      - nfet
-     - 10/2
+     - 6 x 0.5/3 in series
      - 1/1, 4/8
-     - A wide pair keeps VGS of M2 low, so the tail node S stays near
-       0.6 V and M3 stays close to saturation. With 1/8 the node fell to
-       0.19 V, M3 went deep into triode and M8 outweighed M10 at Vw = 0.
-   * - M3
-     - nfet
-     - 6 x 1/3 in series
-     - 1/8
-     - Its gate is on VREF, so the length sets the tail. 18 um puts the
-       worst supply near 10 uA (sf_cold). Six units of 3 um keep the
-       string 27 um long, so it fits the tile.
-   * - M8
-     - nfet
-     - 6 x 2/3 in series
-     - 1/1
-     - A string like M3 at twice its width, the fixed sink of half of
-       four times the tail.
+     - A long, narrow string keeps the tail at a few uA with Vw at the
+       rail. M2 is a replica of M1 on VREF.
+   * - M8, M3
+     - pfet
+     - 3 x 0.5/2.5 in series
+     - 1/1, 1/8
+     - The pfet KP is about a quarter of the nfet's, so a shorter string
+       gives a tail at Vw = 0 close to the one at 3.3 V (3.0 and 3.4 uA
+       predicted at tt). M3 is a replica of M8 on VREF.
    * - M9, M10
      - pfet
-     - 4/2, 4 x 4/2
+     - 2 x 4/2 each
      - 4/8, 4/8
-     - A ratio k of 4 lowers supply over full scale (5 Itail against
-       2 Itail). W/L of 2 keeps M10 in moderate inversion for headroom,
-       and L = 2 um halves the mirror's length in the tile.
+     - A 1:1 mirror, which the balance at Vw = VREF needs. At about
+       0.5 uA it runs in moderate inversion with an overdrive under
+       0.1 V, which leaves M10 headroom with T at its P-side level.
    * - M4, M5
      - nfet
      - 24/4
      - 3/3
-     - Pelgrom area, and wide enough for moderate inversion, which gives
-       about 0.8 of the tail as full scale at 100 mV.
+     - Pelgrom area, and wide enough for moderate inversion. The full
+       scale at 100 mV is about half the tail (1.87 uA of 3.42 uA
+       predicted at tt).
    * - M13, M14
      - pfet
      - 60/4
@@ -118,16 +123,40 @@ are choices of the schematic study, for the reasons in the table.
      - 4 x 3/12
      - 4/4
      - Strong inversion and a large area, so the mirror adds about 0.6 %
-       of full scale to the offset sigma. The neuron was redrawn at this
-       size (it was four fingers of 2/4).
+       of full scale to the offset sigma.
+
+Model of the weight stage
+-------------------------
+
+``sizing/otanps.tcl`` solves the replica branch for the node D first, then
+solves T from the balance of the weight stage and the two input pairs, all
+with the EKV model, which covers the triode of M1 and M8. A string is one
+device of the summed length (18 um for M1, 7.5 um for M8). Lengths beyond
+16 um take the 16 um parameters. The input pairs are the same full EKV
+devices as before, not a tanh approximation, so the compression of the
+pair at 100 mV is in the law too.
+
+The predicted weight law is Iout on the grid of the bilinear bench (Vw from
+0 to 3.3 V in 0.1 V steps, Vin of 1.55, 1.60, 1.65, 1.70 and 1.75 V), and
+the predicted bilinear error is ``bilinear::fit`` of ``checks/bilinear.tcl``
+on that grid, so it has exactly the definition of the bench. The supply
+estimate is the largest current from VDD on the same grid, which takes in
+the crowbar current through M8 and M1 near the middle of the Vw range.
+
+The model has no channel-length modulation, so at Vw = VREF the like
+devices balance exactly and the predicted crossing is 1.650 V at every
+corner. The simulated crossings move with the drain voltages of M9, M10 and
+the strings, and the model cannot follow them.
 
 Predicted against simulated
 ---------------------------
 
-The simulated figures come from ``signoff sim signoff/otanps.toml BENCH
---schematic`` at every corner on the tree of commit 6554787, and the tail
-current from ``tests/sizing.test``, which holds the prediction to ngspice
-within 35 %. The model treats M3 and M8 as single devices of the same W/L.
+The simulated figures of the weight stage come from ``signoff sim
+signoff/otanps.toml supply fullscale crossing bilinear --schematic`` at all
+11 corners on the tree of commit 8546576, and the net tail current from
+``tests/sizing.test``, which holds T at 0.6 V with a source at Vw = 3.3 V
+and accepts the prediction within a factor of 1.75 of ngspice. The predicted
+figures are the printout of ``tclsh sizing/size.tcl --no-write``.
 
 .. list-table::
    :header-rows: 1
@@ -135,57 +164,151 @@ within 35 %. The model treats M3 and M8 as single devices of the same W/L.
    * - Figure
      - Predicted
      - Simulated
-   * - Tail at Vw = 3.3 V, Vin = VREF, tt
-     - 3.62 uA
-     - 3.23 uA
-   * - Tail node T on the N side, tt
-     - 0.38 V
-     - 0.60 V
+   * - Net current into T at Vw = 3.3 V, T = 0.6 V, tt
+     - -4.88 uA
+     - -3.06 uA
    * - Supply, worst corner
-     - 12.5 uA (sf_cold)
-     - 10.46 uA (sf_cold)
+     - 10.8 uA (sf_cold)
+     - 10.04 uA (ff_cold)
    * - Full scale, weakest corner
-     - 1.46 uA (fs_hot)
-     - 1.37 uA (ss_hot)
+     - 1.33 uA (ss_hot)
+     - 1.25 uA (ss_hot)
    * - Zero crossing, all corners
-     - 1.643 to 1.649 V
-     - 1.635 to 1.655 V
-   * - Offset sigma at tt, N side and P side
-     - 1.68 % and 1.59 %
-     - see the offset rows below
+     - 1.650 V
+     - 1.644 to 1.686 V
+   * - Bilinear error, all corners
+     - 20.1 to 36.0 % (worst sf_cold)
+     - 26.0 to 46.0 % (worst sf_cold)
    * - Published crossing, sf_cold and fs_hot
      - 1.07 V and 1.68 V
      - 1.20 V and 1.71 V
 
-The model finds the worst corner of the supply, and the spread and the
-extremes of both crossings, but its supply current is 20 % high and it puts
-the weakest full scale at fs_hot, where ngspice gives 1.37 uA at ss_hot and
-fs_hot alike, within 1 %.
+The published crossings are from the sign-off run at commit 6554787.
+
+The model overestimates the sink of M1 in triode by about 60 %, and it puts
+T on the N side at 0.40 V where ngspice gives about 0.6 V, so the two errors
+partly cancel in the full scale and the supply. It finds the weakest corner
+of the full scale and the worst corner of the bilinear error, but puts the
+worst supply at sf_cold, where ngspice gives 9.64 uA against 10.04 uA at
+ff_cold.
+
+.. list-table:: Bilinear error in percent of full scale
+   :header-rows: 1
+
+   * - Corner
+     - Predicted
+     - Simulated
+   * - tt
+     - 20.1
+     - 35.9
+   * - tt_cold
+     - 30.8
+     - 43.5
+   * - tt_hot
+     - 24.1
+     - 30.5
+   * - ss_cold
+     - 32.6
+     - 44.7
+   * - ss_hot
+     - 23.7
+     - 30.9
+   * - ff_cold
+     - 29.3
+     - 41.1
+   * - ff_hot
+     - 24.9
+     - 29.4
+   * - sf_cold
+     - 36.0
+     - 46.0
+   * - sf_hot
+     - 21.4
+     - 31.5
+   * - fs_cold
+     - 25.8
+     - 41.1
+   * - fs_hot
+     - 27.2
+     - 26.0
+
+The prediction is low by 10 to 16 points at tt and the cold corners and by
+4 to 10 points at the hot ones, except fs_hot, where it is 1 point high.
+Like the simulation, it puts the cold corners worst. Both are far above the
+stretch row's 10 %, so this stage misses that row whichever figure is
+taken.
 
 Budgets
 -------
 
 The sizing code checks the budgets of the plan at their worst predicted
-corner. Six are missed:
+corner.
 
-- Supply 12.5 uA against 9 uA, and the ratio of worst supply to weakest
-  full scale, 8.3 against 6. On the schematic these are 10.46 uA and 7.6.
-  The supply spreads by a factor of 1.7 over the corners because the tail is
-  set by VREF on the gate of M3, and the ratio follows. The limits (12 uA
-  and 1 uA) are met.
-- Full scale 1.46 uA against 1.5 uA (1.37 uA on the schematic, at ss_hot).
-- M10 headroom and overdrive. The model puts T on the P side at 2.97 V at
-  tt, where ngspice gives 2.86 V, so its margin is low. The simulated full
-  scale on the P side is held at every corner, so M10 still supplies the
-  tail.
-- M8 overdrive. The gate of M8 is on VREF, so its overdrive is VREF - VT,
-  about 0.9 V, at every size. The budget of 0.2 V cannot be met in this
-  wiring, and M8 works near the edge of saturation on the N side.
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Bound
+     - Predicted worst
+     - Result
+   * - Supply over the weight range
+     - 9 uA or less
+     - 10.8 uA (sf_cold)
+     - missed
+   * - Full scale
+     - 1.5 uA or more
+     - 1.33 uA (ss_hot)
+     - missed
+   * - Worst supply over weakest full scale
+     - 6 or less
+     - 8.1 (N side)
+     - missed
+   * - Zero crossing
+     - 1.60 to 1.70 V
+     - 1.650 V
+     - met
+   * - Net tail at Vw = 1.5 and 1.8 V, T at VREF
+     - 1 nA or more
+     - 425 nA (ss_hot)
+     - met
+   * - Offset sigma
+     - 2.5 % or less
+     - 1.70 % (ss_hot)
+     - met
+   * - M10 drain above saturation, P side
+     - 0.1 V or more
+     - 0.093 V (sf_cold)
+     - missed
+   * - M10 overdrive
+     - 0.2 V or less
+     - 0.094 V (sf_cold)
+     - met
+   * - I2 over I3 at VREF
+     - 1.1 or more
+     - 1.24 (fs_hot)
+     - met
+   * - Input pair drain above saturation at five synapses
+     - 0.1 V or more
+     - 1.13 V (fs_hot)
+     - met
+   * - Bilinear error
+     - 10 % or less
+     - 36.0 % (sf_cold)
+     - missed
+
+The supply, full-scale and ratio budgets are tighter than the sign-off
+limits (12 uA and 1 uA), which the schematic meets. The replica budget
+leaves 10 % above the bound of 1 for the error of the model, because the
+stage stops balancing once M3 outweighs M2. The budget on the overdrive of
+the old fixed sink M8 was dropped with it. The bilinear budget is the
+stretch row's limit, and this stage misses it by a wide margin.
 
 Zero crossing
 -------------
 
-The crossing is the Vw at which Iout changes sign, from the crossing bench
+The figures in this section and the next are those of the landed weight
+pair, which the study compared with the published steering. The crossing
+is the Vw at which Iout changes sign, from the crossing bench
 at Vin of 1.55 and 1.75 V (the table gives the lower and upper of the two).
 The bench steps Vw by 5 mV, so the figures are good to about that. The
 window is the dead band, 1.50 to 1.80 V, and the budget of the plan is 1.60
@@ -311,7 +434,7 @@ corners, and the last three also with 40 mismatch samples at six corners.
    and the low-side offset stayed at -7.5 %. The layout then drew M8 as one
    string at twice the width. These are the sizes above.
 
-The linear range of the weight is narrow. The weight pair is near weak
-inversion, so the tail is fully steered within about 0.15 V of VREF, and the
-weight law is close to a sign function. The stretch row on bilinear error has
-no bench yet, and this sizing is expected to miss it.
+The linear range of that weight pair was narrow. The pair was near weak
+inversion, so the tail was fully steered within about 0.15 V of VREF, and
+the weight law was close to a sign function. This is why the weight stage
+was replaced by the strings above.

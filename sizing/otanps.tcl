@@ -1,4 +1,4 @@
-# OTANPS sizing model: kit parameters, EKV device currents and the two steerings
+# OTANPS sizing model: kit parameters, EKV device currents, the weight stage and the published steering
 #
 # Device currents use the EKV interpolation, whose strong-inversion limit is
 # the paper's I = beta/(2n) (VG - VT - n VS)^2 (equations 1 and 2), so one
@@ -13,6 +13,8 @@ namespace eval sizing {
     variable vref 1.65
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks bilinear.tcl]
 
 # Kit parameter file
 
@@ -243,10 +245,12 @@ proc sizing::budget {value kind bound} {
     }
 }
 
-# Referenced steering
+# Weight stage
 
-# Sizes are a dict of devices, each with w and l in um. M8 and M10 are given
-# as a count of units of M3 and M9, and the neuron mirrors as fingers.
+# Sizes are a dict of devices, each with w and l in um. A string of units in
+# series is one device of the whole length l, with its unit count as series.
+# M2 and M3 are replicas of M1 and M8, M10 a copy of M9, and the neuron
+# mirrors are given as fingers.
 proc sizing::size_of {sizes device key} {
     if {![dict exists $sizes $device $key]} {
         error "sizes: $device has no $key"
@@ -254,95 +258,101 @@ proc sizing::size_of {sizes device key} {
     dict get $sizes $device $key
 }
 
-# Source node of the weight pair, where M3 takes what M1 and M2 carry
-proc sizing::weight_pair {kit corner temp sizes vw} {
-    variable vref
-    variable vdd
-    set w1 [size_of $sizes m1 w]
-    set l1 [size_of $sizes m1 l]
-    set w3 [size_of $sizes m3 w]
-    set l3 [size_of $sizes m3 l]
-    set function [list apply {{kit corner temp w1 l1 w3 l3 vw s} {
-        set pair [expr {[sizing::current $kit $corner $temp nfet $w1 $l1 $vw $s $sizing::vdd]
-                        + [sizing::current $kit $corner $temp nfet $w1 $l1 $sizing::vref $s $sizing::vdd]}]
-        expr {[sizing::current $kit $corner $temp nfet $w3 $l3 $sizing::vref 0 $s] - $pair}
-    }} $kit $corner $temp $w1 $l1 $w3 $l3 $vw]
-    set s [solve $function 0.0 $vdd]
-    set i1 [current $kit $corner $temp nfet $w1 $l1 $vw $s $vdd]
-    set i2 [current $kit $corner $temp nfet $w1 $l1 $vref $s $vdd]
-    dict create s $s i1 $i1 i2 $i2 itail [expr {$i1 + $i2}]
-}
-
-# Currents into T: M10 sources, M8 sinks. P follows the M9 diode.
-proc sizing::steering {kit corner temp sizes split t} {
-    variable vref
-    variable vdd
-    set w9 [size_of $sizes m9 w]
-    set l9 [size_of $sizes m9 l]
-    set i2 [dict get $split i2]
-    if {$i2 > 0} {
-        set p [diode_voltage $kit $corner $temp pfet $w9 $l9 $i2]
-        set i10 [expr {[size_of $sizes m10 units] * [current $kit $corner $temp pfet $w9 $l9 $p $vdd $t]}]
-    } else {
-        set p $vdd
-        set i10 0.0
+proc sizing::geometry {sizes device} {
+    switch -- $device {
+        m2 {set device m1}
+        m3 {set device m8}
+        m10 {set device m9}
     }
-    set i8 [expr {[size_of $sizes m8 units]
-                  * [current $kit $corner $temp nfet [size_of $sizes m3 w] [size_of $sizes m3 l] $vref 0 $t]}]
-    dict create p $p i10 $i10 i8 $i8
+    set w [size_of $sizes $device w]
+    if {$device eq "m9"} {
+        set w [expr {$w * [size_of $sizes m9 units]}]
+    }
+    list $w [size_of $sizes $device l]
 }
 
-# Operating point with the tail node solved from its current balance
-proc sizing::operating_point {kit corner temp sizes vw vin} {
+# Replica branch at VREF: M2 sinks from D, M3 sources into it, and the M9
+# diode takes the difference. When M3 outweighs M2, D rises to VDD and M9
+# carries nothing.
+proc sizing::replica {kit corner temp sizes} {
     variable vref
     variable vdd
-    set split [weight_pair $kit $corner $temp $sizes $vw]
-    set function [list apply {{kit corner temp sizes split vin t} {
-        set w4 [sizing::size_of $sizes m4 w]
-        set l4 [sizing::size_of $sizes m4 l]
-        set w13 [sizing::size_of $sizes m13 w]
-        set l13 [sizing::size_of $sizes m13 l]
-        set steer [sizing::steering $kit $corner $temp $sizes $split $t]
-        set into [expr {[dict get $steer i10]
-                        + [sizing::current $kit $corner $temp nfet $w4 $l4 $vin $t $sizing::vdd]
-                        + [sizing::current $kit $corner $temp nfet $w4 $l4 $sizing::vref $t $sizing::vdd]}]
-        set out [expr {[dict get $steer i8]
-                       + [sizing::current $kit $corner $temp pfet $w13 $l13 $vin $t 0]
-                       + [sizing::current $kit $corner $temp pfet $w13 $l13 $sizing::vref $t 0]}]
-        expr {$out - $into}
-    }} $kit $corner $temp $sizes $split $vin]
+    lassign [geometry $sizes m2] w2 l2
+    lassign [geometry $sizes m3] w3 l3
+    lassign [geometry $sizes m9] w9 l9
+    set function [list apply {{kit corner temp w2 l2 w3 l3 w9 l9 d} {
+        expr {[sizing::current $kit $corner $temp nfet $w2 $l2 $sizing::vref 0 $d]
+              - [sizing::current $kit $corner $temp pfet $w3 $l3 $sizing::vref $sizing::vdd $d]
+              - [sizing::current $kit $corner $temp pfet $w9 $l9 $d $sizing::vdd $d]}
+    }} $kit $corner $temp $w2 $l2 $w3 $l3 $w9 $l9]
+    set d [solve $function 0.0 $vdd]
+    dict create d $d \
+        i2 [current $kit $corner $temp nfet $w2 $l2 $vref 0 $d] \
+        i3 [current $kit $corner $temp pfet $w3 $l3 $vref $vdd $d] \
+        i9 [current $kit $corner $temp pfet $w9 $l9 $d $vdd $d]
+}
+
+# Net current into T: M8 and M10 source, M1 sinks. Positive feeds the P pair.
+proc sizing::stage_tail {kit corner temp sizes replica vw t} {
+    variable vdd
+    lassign [geometry $sizes m1] w1 l1
+    lassign [geometry $sizes m8] w8 l8
+    lassign [geometry $sizes m10] w10 l10
+    set i1 [current $kit $corner $temp nfet $w1 $l1 $vw 0 $t]
+    set i8 [current $kit $corner $temp pfet $w8 $l8 $vw $vdd $t]
+    set i10 [current $kit $corner $temp pfet $w10 $l10 [dict get $replica d] $vdd $t]
+    dict create i1 $i1 i8 $i8 i10 $i10 net [expr {$i8 + $i10 - $i1}]
+}
+
+proc sizing::net_tail {kit corner temp sizes vw t} {
+    dict get [stage_tail $kit $corner $temp $sizes [replica $kit $corner $temp $sizes] $vw $t] net
+}
+
+# Input pairs at T, the N pair sinking from T and the P pair sourcing into it
+proc sizing::pairs {kit corner temp sizes vin t} {
+    variable vref
+    variable vdd
+    lassign [geometry $sizes m4] w4 l4
+    lassign [geometry $sizes m13] w13 l13
+    dict create \
+        i4 [current $kit $corner $temp nfet $w4 $l4 $vin $t $vdd] \
+        i5 [current $kit $corner $temp nfet $w4 $l4 $vref $t $vdd] \
+        i13 [current $kit $corner $temp pfet $w13 $l13 $vin $t 0] \
+        i14 [current $kit $corner $temp pfet $w13 $l13 $vref $t 0]
+}
+
+# Operating point with T solved from its current balance
+proc sizing::operating_point {kit corner temp sizes vw vin} {
+    variable vdd
+    set replica [replica $kit $corner $temp $sizes]
+    set function [list apply {{kit corner temp sizes replica vw vin t} {
+        set stage [sizing::stage_tail $kit $corner $temp $sizes $replica $vw $t]
+        set pairs [sizing::pairs $kit $corner $temp $sizes $vin $t]
+        dict with pairs {
+            expr {$i13 + $i14 - $i4 - $i5 - [dict get $stage net]}
+        }
+    }} $kit $corner $temp $sizes $replica $vw $vin]
     set t [solve $function 0.0 $vdd]
 
-    set result [dict merge $split [steering $kit $corner $temp $sizes $split $t]]
-    set w4 [size_of $sizes m4 w]
-    set l4 [size_of $sizes m4 l]
-    set w13 [size_of $sizes m13 w]
-    set l13 [size_of $sizes m13 l]
+    set result [dict merge $replica \
+        [stage_tail $kit $corner $temp $sizes $replica $vw $t] \
+        [pairs $kit $corner $temp $sizes $vin $t]]
     dict set result t $t
-    dict set result i4 [current $kit $corner $temp nfet $w4 $l4 $vin $t $vdd]
-    dict set result i5 [current $kit $corner $temp nfet $w4 $l4 $vref $t $vdd]
-    dict set result i13 [current $kit $corner $temp pfet $w13 $l13 $vin $t 0]
-    dict set result i14 [current $kit $corner $temp pfet $w13 $l13 $vref $t 0]
     dict with result {
         dict set result iout [expr {$i4 + $i13 - $i5 - $i14}]
-        dict set result idd [expr {$i1 + $i2 + $i10 + 2.0 * $i4}]
+        dict set result idd [expr {$i8 + $i10 + $i3 + $i9 + 2.0 * $i4}]
         dict set result tail [expr {$i4 + $i5 + $i13 + $i14}]
     }
     return $result
 }
 
-# Net current into T with T held at VREF, positive when the P pair is fed
-proc sizing::net_tail {kit corner temp sizes vw} {
+# Weight at which Iout changes sign, at one input
+proc sizing::zero_crossing {kit corner temp sizes vin} {
     variable vref
-    set split [weight_pair $kit $corner $temp $sizes $vw]
-    set steer [steering $kit $corner $temp $sizes $split $vref]
-    expr {[dict get $steer i10] - [dict get $steer i8]}
-}
-
-proc sizing::zero_crossing {kit corner temp sizes} {
-    solve [list apply {{kit corner temp sizes vw} {
-        expr {-[sizing::net_tail $kit $corner $temp $sizes $vw]}
-    }} $kit $corner $temp $sizes] 0.5 2.8 1e-5
+    set sign [expr {$vin > $vref ? 1 : -1}]
+    solve [list apply {{kit corner temp sizes vin sign vw} {
+        expr {$sign * [dict get [sizing::operating_point $kit $corner $temp $sizes $vw $vin] iout]}
+    }} $kit $corner $temp $sizes $vin $sign] 1.45 1.85 1e-5
 }
 
 # Figures at one corner
@@ -355,30 +365,44 @@ proc sizing::corner_temp {corner} {
     }
 }
 
+proc sizing::grid_key {vw vin} {
+    format %.3f/%.3f $vw $vin
+}
+
 proc sizing::evaluate {kit corner sizes} {
     variable vref
-    variable vdd
     set temp [corner_temp $corner]
     set figures [dict create corner $corner temp $temp]
 
-    # full scale and supply at the four corners of the input square
+    # weight law on the grid of the bilinear bench
+    set grid [dict create]
+    set points {}
+    set supply 0.0
+    foreach vin $bilinear::inputs {
+        foreach vw [bilinear::weights] {
+            set point [operating_point $kit $corner $temp $sizes $vw $vin]
+            dict set grid [grid_key $vw $vin] $point
+            lappend points $vin $vw [dict get $point iout]
+            set supply [expr {max($supply, [dict get $point idd])}]
+        }
+    }
+    set fit [bilinear::fit $points]
+    dict set figures bilinear [dict get $fit error_pct]
+    dict set figures idd $supply
+
+    # full scale at the corners of the input square, and the centre of each side
     foreach vw {3.3 0} side {n p} {
         set magnitudes {}
-        set supplies {}
         foreach vin {1.55 1.75} {
-            set point [operating_point $kit $corner $temp $sizes $vw $vin]
+            set point [dict get $grid [grid_key $vw $vin]]
             set sign [expr {($vw - $vref) * ($vin - $vref) > 0 ? 1 : -1}]
             lappend magnitudes [expr {$sign * [dict get $point iout]}]
-            lappend supplies [dict get $point idd]
             dict set figures t_${side}_[string map {. p} $vin] [dict get $point t]
         }
-        set centre [operating_point $kit $corner $temp $sizes $vw $vref]
-        lappend supplies [dict get $centre idd]
+        set centre [dict get $grid [grid_key $vw $vref]]
         dict set figures fullscale_$side [tcl::mathfunc::min {*}$magnitudes]
         dict set figures fullscale_mean_$side [expr {([lindex $magnitudes 0] + [lindex $magnitudes 1]) / 2.0}]
-        dict set figures idd_$side [tcl::mathfunc::max {*}$supplies]
         dict set figures tail_$side [dict get $centre tail]
-        dict set figures itail_$side [dict get $centre itail]
         dict set figures centre_$side $centre
 
         # slope of Iout at Vin = Vref, for the offset of the input pair
@@ -387,38 +411,35 @@ proc sizing::evaluate {kit corner sizes} {
         dict set figures slope_$side [expr {abs([dict get $up iout] - [dict get $down iout]) / 2e-3}]
     }
 
-    dict set figures crossing [zero_crossing $kit $corner $temp $sizes]
-    dict set figures edge_low [net_tail $kit $corner $temp $sizes 1.5]
-    dict set figures edge_high [expr {-[net_tail $kit $corner $temp $sizes 1.8]}]
+    set crossings {}
+    foreach vin {1.55 1.75} {
+        lappend crossings [zero_crossing $kit $corner $temp $sizes $vin]
+    }
+    dict set figures crossing_low [tcl::mathfunc::min {*}$crossings]
+    dict set figures crossing_high [tcl::mathfunc::max {*}$crossings]
+    dict set figures edge_low [net_tail $kit $corner $temp $sizes 1.5 $vref]
+    dict set figures edge_high [expr {-[net_tail $kit $corner $temp $sizes 1.8 $vref]}]
+
+    set replica [dict get $figures centre_n]
+    dict set figures replica_ratio [expr {[dict get $replica i2] / [dict get $replica i3]}]
 
     headroom $kit $corner $temp $sizes figures
     offset_sigma $kit $corner $temp $sizes figures
     return $figures
 }
 
-# M10 on the P side with T at its highest, M8 on the N side with T at its lowest,
-# and the neuron mirrors at five synapses of full-scale current
+# M10 on the P side with T at its highest, and the neuron mirrors at five
+# synapses of full-scale current
 proc sizing::headroom {kit corner temp sizes figuresName} {
     upvar 1 $figuresName figures
     variable vdd
-    variable vref
-    set w9 [size_of $sizes m9 w]
-    set l9 [size_of $sizes m9 l]
-    set w3 [size_of $sizes m3 w]
-    set l3 [size_of $sizes m3 l]
+    lassign [geometry $sizes m10] w10 l10
 
     set point [operating_point $kit $corner $temp $sizes 0 1.75]
-    set unit [expr {[dict get $point i10] / [size_of $sizes m10 units]}]
     dict set figures m10_vsd [expr {$vdd - [dict get $point t]}]
-    dict set figures m10_margin [expr {$vdd - [dict get $point t] - [saturation_voltage $kit $corner $temp pfet $w9 $l9 $unit]}]
-    set vt9 [dict get [device_params $kit pfet $corner $l9] vt]
-    dict set figures m10_overdrive [expr {$vdd - [dict get $point p] - $vt9}]
-
-    set point [operating_point $kit $corner $temp $sizes 3.3 1.55]
-    set unit [expr {[dict get $point i8] / [size_of $sizes m8 units]}]
-    dict set figures m8_vds [dict get $point t]
-    dict set figures m8_margin [expr {[dict get $point t] - [saturation_voltage $kit $corner $temp nfet $w3 $l3 $unit]}]
-    dict set figures m8_overdrive [expr {$vref - [dict get [device_params $kit nfet $corner $l3] vt]}]
+    dict set figures m10_margin [expr {$vdd - [dict get $point t] - [saturation_voltage $kit $corner $temp pfet $w10 $l10 [dict get $point i10]]}]
+    set vt10 [dict get [device_params $kit pfet $corner $l10] vt]
+    dict set figures m10_overdrive [expr {$vdd - [dict get $point d] - $vt10}]
 
     set w6 [expr {[size_of $sizes neuron w] * [size_of $sizes neuron fingers]}]
     set l6 [size_of $sizes neuron l]
@@ -552,13 +573,15 @@ proc sizing::published_crossing {kit corner sizes} {
 
 proc sizing::write_sizes {path sizes generator} {
     set values [dict create]
-    foreach device {m1 m3 m9 m4 m13} {
+    foreach device {m1 m8} {
+        set series [size_of $sizes $device series]
+        dict set values w_$device [size_of $sizes $device w]
+        dict set values l_${device}u [expr {[size_of $sizes $device l] / double($series)}]
+    }
+    foreach device {m9 m4 m13} {
         dict set values w_$device [size_of $sizes $device w]
         dict set values l_$device [size_of $sizes $device l]
     }
-    set series [size_of $sizes m3 series]
-    dict set values l_m3u [expr {[size_of $sizes m3 l] / double($series)}]
-    dict set values w_m8 [expr {[size_of $sizes m8 units] * [size_of $sizes m3 w]}]
     set names {}
     dict for {name value} $values {
         lappend names "$name=[format %g $value]"
@@ -566,8 +589,8 @@ proc sizing::write_sizes {path sizes generator} {
     set temporary $path.new
     set channel [open $temporary w]
     puts $channel "* Generated by $generator from the sizing model; do not edit by hand."
-    puts $channel "* M3 is $series units of l_m3u in series, M8 a string like it at [size_of $sizes m8 units] times its width,"
-    puts $channel "* and M10 is [size_of $sizes m10 units] units of M9, as drawn in the synapse netlist."
+    puts $channel "* M1 and M2 are strings of [size_of $sizes m1 series] units of l_m1u, M8 and M3 strings of [size_of $sizes m8 series] units of"
+    puts $channel "* l_m8u, and M9 and M10 [size_of $sizes m9 units] units each, as drawn in the synapse netlist."
     puts $channel ".param [join $names { }]"
     close $channel
     file rename -force $temporary $path

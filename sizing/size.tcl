@@ -7,7 +7,7 @@ source [file join $here otanps.tcl]
 
 # Budgets of the plan, each checked at its worst corner
 set budgets {
-    idd_ua             max 9     "supply current at the worst corner"
+    idd_ua             max 9     "supply current over the weight range at the worst corner"
     fullscale_ua       min 1.5   "full scale at the weakest corner"
     ratio              max 6     "worst supply over weakest full scale, each side"
     crossing_low_v     min 1.60  "zero crossing, lowest corner"
@@ -16,8 +16,9 @@ set budgets {
     sigma_pct          max 2.5   "offset sigma in percent of full scale"
     m10_margin_v       min 0.1   "M10 source-drain voltage above saturation, P side"
     m10_overdrive_v    max 0.2   "M10 overdrive"
-    m8_overdrive_v     max 0.2   "M8 overdrive"
+    replica_ratio      min 1.1   "M2 over M3 at VREF, so the mirror returns their difference"
     row_margin_v       min 0.1   "input pair drain above saturation at five synapses"
+    bilinear_pct       max 10    "error against the best-fit bilinear product, stretch row"
 }
 
 # Targets and fixed choices of the sizing
@@ -29,9 +30,9 @@ set targets {
 proc choose_sizes {kit targets} {
     # Choices taken from the schematic study, with their reasons in doc/sizing.rst
     set sizes {
-        m1 {w 10 l 2} m2 {w 10 l 2}
-        m3 {w 1 l 18 series 6} m8 {units 2}
-        m9 {w 4 l 2} m10 {units 4}
+        m1 {w 0.5 l 18 series 6}
+        m8 {w 0.5 l 7.5 series 3}
+        m9 {w 4 l 2 units 2}
         m4 {w 24 l 4} m5 {w 24 l 4}
         m13 {w 60 l 4} m14 {w 60 l 4}
         neuron {w 3 l 12 fingers 4}
@@ -49,48 +50,39 @@ proc choose_sizes {kit targets} {
     return $sizes
 }
 
-proc worst_idd {kit sizes} {
-    set worst 0
-    foreach corner [sizing::corners $kit] {
-        set temp [sizing::corner_temp $corner]
-        foreach vw {0 3.3} {
-            foreach vin {1.55 1.75} {
-                set point [sizing::operating_point $kit $corner $temp $sizes $vw $vin]
-                set worst [expr {max($worst, [dict get $point idd])}]
-            }
-        }
-    }
-    return $worst
-}
-
 # Worst corner of each budget from the figures of every corner
 proc budget_figures {results} {
+    set supplies {}
+    foreach {corner figures} $results {
+        lappend supplies $corner [dict get $figures idd]
+    }
+    set worst [sizing::greatest $supplies]
+    set ratio {}
     foreach side {n p} {
-        set idd {}
         set fullscale {}
         foreach {corner figures} $results {
-            lappend idd $corner [dict get $figures idd_$side]
             lappend fullscale $corner [dict get $figures fullscale_$side]
         }
-        set worst($side) [sizing::greatest $idd]
-        set weakest($side) [sizing::least $fullscale]
+        set weakest [sizing::least $fullscale]
+        lappend ratio "[string toupper $side] [lindex $worst 0]/[lindex $weakest 0]" [expr {[lindex $worst 1] / [lindex $weakest 1]}]
     }
-    set lists {}
+
+    set lists [dict create ratio $ratio]
     foreach {corner figures} $results {
-        dict lappend lists idd_ua $corner [expr {1e6 * max([dict get $figures idd_n], [dict get $figures idd_p])}]
-        dict lappend lists fullscale_ua $corner [expr {1e6 * min([dict get $figures fullscale_n], [dict get $figures fullscale_p])}]
-        dict lappend lists crossing_low_v $corner [dict get $figures crossing]
-        dict lappend lists crossing_high_v $corner [dict get $figures crossing]
-        dict lappend lists edge_na $corner [expr {1e9 * min([dict get $figures edge_low], [dict get $figures edge_high])}]
-        dict lappend lists sigma_pct $corner [expr {max([dict get $figures sigma_n], [dict get $figures sigma_p])}]
-        dict lappend lists m10_margin_v $corner [dict get $figures m10_margin]
-        dict lappend lists m10_overdrive_v $corner [dict get $figures m10_overdrive]
-        dict lappend lists m8_overdrive_v $corner [dict get $figures m8_overdrive]
-        dict lappend lists row_margin_v $corner [expr {min([dict get $figures row_m4_margin], [dict get $figures row_m14_margin])}]
+        dict with figures {
+            dict lappend lists idd_ua $corner [expr {1e6 * $idd}]
+            dict lappend lists fullscale_ua $corner [expr {1e6 * min($fullscale_n, $fullscale_p)}]
+            dict lappend lists crossing_low_v $corner $crossing_low
+            dict lappend lists crossing_high_v $corner $crossing_high
+            dict lappend lists edge_na $corner [expr {1e9 * min($edge_low, $edge_high)}]
+            dict lappend lists sigma_pct $corner [expr {max($sigma_n, $sigma_p)}]
+            dict lappend lists m10_margin_v $corner $m10_margin
+            dict lappend lists m10_overdrive_v $corner $m10_overdrive
+            dict lappend lists replica_ratio $corner $replica_ratio
+            dict lappend lists row_margin_v $corner [expr {min($row_m4_margin, $row_m14_margin)}]
+            dict lappend lists bilinear_pct $corner $bilinear
+        }
     }
-    set ratio_n [expr {[lindex $worst(n) 1] / [lindex $weakest(n) 1]}]
-    set ratio_p [expr {[lindex $worst(p) 1] / [lindex $weakest(p) 1]}]
-    dict set lists ratio [list "N [lindex $worst(n) 0]/[lindex $weakest(n) 0]" $ratio_n "P [lindex $worst(p) 0]/[lindex $weakest(p) 0]" $ratio_p]
     return $lists
 }
 
@@ -123,12 +115,15 @@ set table1 {
 proc print_sizes {sizes table1} {
     puts "Device sizes (W/L in um) against Table 1 of the paper (0.35 um)"
     puts [format "  %-7s %-5s %-22s %s" device type "ascot-tiles" "Table 1"]
-    foreach device {m1 m2 m3 m8 m9 m10 m4 m5 m13 m14 m6 m7 m15 m16} {
-        set type [expr {$device in {m9 m10 m13 m14 m6 m7} ? "pfet" : "nfet"}]
+    foreach device {m1 m2 m8 m3 m9 m10 m4 m5 m13 m14 m6 m7 m15 m16} {
+        set type [expr {$device in {m1 m2 m4 m5 m15 m16} ? "nfet" : "pfet"}]
         switch -- $device {
-            m3 {set text "[dict get $sizes m3 series] x [dict get $sizes m3 w]/[expr {[dict get $sizes m3 l] / [dict get $sizes m3 series]}] in series"}
-            m8 {set text "[dict get $sizes m3 series] x [expr {[dict get $sizes m8 units] * [dict get $sizes m3 w]}]/[expr {[dict get $sizes m3 l] / [dict get $sizes m3 series]}] in series"}
-            m10 {set text "[dict get $sizes m10 units] x [dict get $sizes m9 w]/[dict get $sizes m9 l]"}
+            m1 - m2 - m8 - m3 {
+                set string [expr {$device in {m1 m2} ? "m1" : "m8"}]
+                set series [dict get $sizes $string series]
+                set text "$series x [dict get $sizes $string w]/[format %g [expr {[dict get $sizes $string l] / double($series)}]] in series"
+            }
+            m9 - m10 {set text "[dict get $sizes m9 units] x [dict get $sizes m9 w]/[dict get $sizes m9 l]"}
             m6 - m7 - m15 - m16 {set text "[dict get $sizes neuron fingers] x [dict get $sizes neuron w]/[dict get $sizes neuron l]"}
             default {set text "[dict get $sizes $device w]/[dict get $sizes $device l]"}
         }
@@ -137,15 +132,19 @@ proc print_sizes {sizes table1} {
 }
 
 proc print_corners {results} {
-    puts "\nReferenced steering, predicted at every corner"
-    puts [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner "Itail" "IDD N" "IDD P" "FS N" "FS P" "Vw0" "edge" "sig N" "sig P" "M10 hr" "M8 hr"]
-    puts [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" "" uA uA uA uA uA V nA % % V V]
+    puts "\nWeight stage, predicted at every corner"
+    set columns {corner "Tail 0" "Tail 3.3" "IDD" "FS N" "FS P" "Vw0 low" "Vw0 high" "bilin" "I2/I3" "edge" "sig N" "sig P" "M10 hr"}
+    set units {"" uA uA uA uA uA V V % "" nA % % V}
+    set layout "  %-8s %8s %8s %7s %7s %7s %8s %8s %7s %7s %7s %7s %7s %7s"
+    puts [format $layout {*}$columns]
+    puts [format $layout {*}$units]
     foreach {corner f} $results {
-        puts [format "  %-8s %7.3f %7.3f %7.3f %7.3f %7.3f %7.4f %7.0f %7.2f %7.2f %7.3f %7.3f" $corner \
-            [expr {1e6 * [dict get $f itail_n]}] [expr {1e6 * [dict get $f idd_n]}] [expr {1e6 * [dict get $f idd_p]}] \
-            [expr {1e6 * [dict get $f fullscale_n]}] [expr {1e6 * [dict get $f fullscale_p]}] [dict get $f crossing] \
-            [expr {1e9 * min([dict get $f edge_low], [dict get $f edge_high])}] [dict get $f sigma_n] [dict get $f sigma_p] \
-            [dict get $f m10_margin] [dict get $f m8_margin]]
+        dict with f {
+            puts [format "  %-8s %8.3f %8.3f %7.3f %7.3f %7.3f %8.4f %8.4f %7.1f %7.2f %7.0f %7.2f %7.2f %7.3f" $corner \
+                [expr {1e6 * $tail_p}] [expr {1e6 * $tail_n}] [expr {1e6 * $idd}] \
+                [expr {1e6 * $fullscale_n}] [expr {1e6 * $fullscale_p}] $crossing_low $crossing_high \
+                $bilinear $replica_ratio [expr {1e9 * min($edge_low, $edge_high)}] $sigma_n $sigma_p $m10_margin]
+        }
     }
     puts "\nNeuron at five synapses of full-scale current"
     puts [format "  %-8s %7s %7s %9s %9s %9s %9s" corner "A" "B" "M6 ovd" "M15 ovd" "M4 hr" "M14 hr"]
