@@ -62,9 +62,9 @@ still conducts. The input pairs and the neuron are unchanged.
      - 2 x 4/2
 
 The mirror only works while M2 carries more than M3, so the nfet strings are
-sized about 1.2 times stronger than a balanced pair at tt. At fs_hot (slow
-nfet, fast pfet) the ratio is smallest and M9 carries least, which is why the
-highest zero crossing is there.
+sized stronger than the pfet strings. The sizing model puts I2/I3 at VREF at
+1.24 at fs_hot (slow nfet, fast pfet), its smallest, and the highest zero
+crossing is at that corner too, where M9 carries least.
 
 How the law is measured
 -----------------------
@@ -158,12 +158,12 @@ set of parallel units as one device, and the area is the sum of W times L
      - 10.04 uA (ff_cold)
      - 1.25 uA (ss_hot)
      - +5.34 %, -6.63 %
-     - 703 um2
+     - 730 um2
 
-The figures of the landed pair's offset and the review case are from the
-sign-off run at commit 6554787 and from the study runs on the tree of commit
-b89422b, where all the ``low_wl`` and ``complementary`` rows were run too. The
-shipped stage's row is from the runs on the tree of commit bf03bc8. The
+The landed pair's offset is from the runs on the tree of commit 6554787 (see
+the sizing study), and every other figure of the first six rows from the
+study runs on the tree of commit b89422b. The shipped stage's row is from the
+runs at commit bf03bc8. The
 quadrant row holds for every candidate but ``low_wl_t3_narrow`` (M1 and M2 at
 1/8 with the review's tail), which reads -0.10 nA after the floor at sf_cold,
 so we do not list it above. The weakest quadrant figure of the others is
@@ -197,9 +197,12 @@ is set by three things, in this order:
 - The strings that feed T directly run in triode at the rail ends, because
   T sits near 0.6 V on the N side and 2.7 V on the P side. The slope near
   VREF is the sum of both strings' gm, while near the rails it is 2 K V(T)
-  of one string, about three times less at tt. A law computed with ideal
-  square-law devices and a perfect input stage misses by 9.5 % when both
-  strings stay saturated and by 16.7 % when they clamp at V(T) = 0.6 V.
+  of one string. After extraction at tt and Vin = 1.55 V the slope is
+  2.0 uA/V between Vw = 1.5 and 1.8 V and 0.58 uA/V between 0 and 0.5 V.
+  ``study/weight_law/ideal_law.tcl`` fits an ideal square-law stage with
+  equal K in both strings and a perfect input stage. It misses by 9.5 %
+  when both strings stay saturated and by 16.7 % when they clamp at
+  V(T) = 0.6 V.
 - V(T) follows Vin, so the tail current in triode changes with the input.
   At Vw = 0 V and tt, Iout is 1.79 uA at Vin = 1.55 V and -1.64 uA at
   1.75 V.
@@ -207,8 +210,9 @@ is set by three things, in this order:
   of the two halves follows the n-to-p skew. The worst corners are sf_cold
   on the schematic and ss_cold after extraction.
 
-The input pairs add a compression of 11 to 17 % at plus and minus 100 mV at
-tt, which the fit cannot absorb either.
+The input pairs add their own compression. At tt the output at Vin - Vref of
+plus or minus 100 mV is 11 to 17 % less than twice the output at 50 mV, which
+the fit cannot absorb either.
 
 Decision
 --------
@@ -251,9 +255,10 @@ The stretch row stays unmet at 43.0 % (ss_cold) and is listed in
 ``signoff/pending``. The three attempts above show why: a stage inside ten
 devices that holds its zero at VREF with like devices drives T straight from
 Vw-gated devices, and those clamp in triode against the input pair's source.
-Reaching 10 % needs the Vw devices kept in saturation, through a cascode or
-a mirror of their own, and a gain of each half that does not depend on the
-n-to-p ratio, which together take more devices than the split allows.
+Keeping the Vw devices saturated needs a cascode or a mirror of their own,
+and even the ideal saturated law misses by 9.5 %, so the row would also need
+a gain of each half that does not follow the n-to-p ratio. That takes more
+devices than the split allows.
 
 Weight law at tt
 ----------------
