@@ -27,15 +27,18 @@ Findings of the first review
        window of 1.50 to 1.80 V. At sf 27 C, Vw = 1.5 V and Vin = 1.75 V the
        output has the wrong sign.
      - Serious
-     - The shipped synapse steers the tail with a pair that compares Vw with
-       Vref. The published steering stays as a schematic-level cell for the
-       comparison.
+     - The shipped synapse holds its zero at Vref with like devices. It
+       first steered the tail with a pair that compares Vw with Vref, and
+       since the weight-law study with Vw-driven strings balanced against
+       their VREF replicas (page "Weight law"). The published steering
+       stays as a schematic-level cell for the comparison.
      - The quadrants bench (row quadrant_sign) and the crossing bench (own
        stretch row zero_crossing) run at all 11 corners, on the extracted
-       multiplier and on the schematic of the published steering. In the
-       sign-off run at commit 6554787 the referenced steering crosses zero
-       between 1.635 and 1.653 V and the published one between 1.20 and
-       1.72 V. The table is in the Sizing study, section "Zero crossing".
+       multiplier and on the schematic of the published steering. The
+       weight pair crossed zero between 1.635 and 1.653 V (sign-off run at
+       commit 6554787) and the published steering between 1.20 and 1.72 V.
+       The strings cross between 1.645 and 1.687 V (``signoff sim`` of the
+       crossing bench at commit 0145d17).
    * - R2
      - A P-pair well tied to T forward-biases the M13 drain by 0.8 to 1.0 V
        when the N side holds T low (Iout of -3.4 to -4.1 uA at Vw = 3.3 V).
@@ -44,7 +47,8 @@ Findings of the first review
      - M13 and M14 sit in an n-tap ring on the VDD rail, and LVS of the
        synapse and the multiplier compares their bulk pins. The full_scale
        row holds at every corner on the extracted multiplier (weakest
-       1.34 uA at ss_hot in the sign-off run at commit 6554787).
+       1.249 uA at ss_hot in the run ``signoff run signoff/otanps.toml
+       --only lvs,pex,spec`` at commit defa341).
    * - R3
      - With VIN shorted to VREF, two bench sources drive one node and
        ngspice stops on a singular matrix, which is a crash and not a catch.
@@ -69,13 +73,13 @@ Findings of the first review
      - Each side is budgeted as worst supply current over weakest full scale,
        with a target of 6 or less, and M3 and M10 keep an overdrive of 0.2 V
        or less.
-     - The sizing code prints the ratio for each side and the M10 and M8
-       headroom at every corner. On the extracted multiplier the worst
-       supply is 10.43 uA (sf_cold) and the weakest full scale 1.34 uA
-       (ss_hot), a ratio of 7.8, which misses the budget of 6 while both
-       limits are met (sign-off run at commit 6554787). M8
-       has its gate on VREF, so its overdrive is VREF - VT (about 0.9 V) at
-       every size and its budget of 0.2 V cannot be met in this wiring. See the Sizing
+     - The sizing code prints the ratio and the M10 headroom at every
+       corner. On the extracted multiplier the worst supply is 9.90 uA
+       (ff_cold) and the weakest full scale 1.249 uA (ss_hot), a ratio of
+       7.9, which misses the budget of 6 while both limits are met (run at
+       commit defa341). The weight pair had 10.43 uA and 1.34 uA, a ratio of
+       7.8 (sign-off run at commit 6554787). The M8 overdrive budget belonged
+       to the fixed sink of the weight pair and went with it. See the Sizing
        study, section "Budgets".
    * - R5
      - There was no offset budget. Paper-sized pairs give mean plus and minus
@@ -85,25 +89,25 @@ Findings of the first review
        corner, with long L in the pairs and mirrors.
      - offset_weight_high and offset_weight_low run with 40 samples at all
        11 corners on the extracted multiplier. The worst mean plus or minus
-       3 sigma is +6.1 % (high side, fs_hot) and -7.4 % (low side, ss_cold)
-       in the sign-off run at commit 6554787. The fault m4_width_doubled
-       shows that the high-side row catches a doubled M4.
+       3 sigma is +5.34 % (high side, fs_hot) and -7.41 % (low side, sf_hot)
+       in the run at commit defa341. The fault m4_width_doubled shows that
+       the high-side row catches a doubled M4.
    * - R6
      - A lone nfet switch (W/L 1/0.5, 500 fF, 10 us) writes 3.3 V as 2.15 V
        at fs -40 C, and a sign-only read still passes.
      - Serious
      - The hold cell uses a transmission gate with its own inverter, and the
        pattern bench reads every full-scale weight against the 1 uA limit.
-     - Not built yet. Step 6 adds the pattern_read and pattern_full_scale
-       rows at every corner.
+     - Not built yet. The row5_hold step adds the pattern_read and
+       pattern_full_scale rows at every corner.
    * - R7
      - A minimum-length switch leaks 540 pA at sf 85 C with 3.0 V stored,
        which would need 108 pF for 10 mV in 2 ms.
      - Minor
      - Switch L of 2 um or more and 2.5 pF or more of MIM. WBL is held at a
        fixed level during hold.
-     - Not built yet. Step 6 adds the retention bench (stretch row
-       weight_droop).
+     - Not built yet. The weight-hold step adds the retention bench
+       (stretch row weight_droop).
    * - R8
      - The shared neuron mirror compresses at five synapses of current. With
        1/2 mirrors the row gain error is -9.2 % at tt.
@@ -117,7 +121,7 @@ Findings of the first review
        mirror at 3 and 15 uA at every corner on the extracted neuron. With
        3/12 fingers, redrawn on the synapse tile's rails, the values lie
        between -0.34 % and +0.52 % in the sign-off run at commit 6554787.
-       Step 5 adds the row_gain row.
+       The five-synapse row step adds the row_gain row.
    * - R9
      - Decks that load the models with ``.lib`` spend about 3.5 s each, which
        would put a CI run at 50 to 65 minutes.
@@ -160,8 +164,79 @@ simulation.
        limit. The sizing code checks the 1 nA tail-current budget at
        Vw = 1.5 and 1.8 V.
      - The quadrants bench subtracts the 0.1 nA floor from every signed
-       current. Its weakest value on the extracted multiplier is 613 nA
-       (ss_hot) in the sign-off run at commit 6554787. The sizing code predicts the
-       net tail current at Vw = 1.5 and 1.8 V with T held at VREF (budget
-       edge_na, at least 1 nA), and its least value is 1.9 uA. The pattern
-       bench (step 6) must keep the same floor, as its pending row says.
+       current. Its weakest value on the extracted multiplier is 110.7 nA
+       (sf_hot) in the run at commit defa341 (613 nA with the weight pair).
+       The sizing code predicts the net tail current at Vw = 1.5 and 1.8 V
+       (budget edge_na, at least 1 nA), and its least value is 425 nA. The
+       pattern bench must keep the same floor, as its pending row says.
+
+Findings of the third review
+----------------------------
+
+The third review read the plan for the steps from the weight-law study on,
+with schematic runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - row5_hold holds 0.9, 0, 2.4, 3.3 and 1.2 V and synapse 1 puts out
+       nothing. Read with Vin1 at 1.75 V and the rest at Vref, the other
+       four synapses' offsets (-31 to -88 nA) have the expected sign, so
+       pattern_read passes with a dead synapse.
+     - Serious
+     - Each read is printed less a baseline read with every Vin at Vref,
+       times the expected sign, less the 0.1 nA floor. A fault that opens
+       one synapse's C in row5_hold must fail pattern_read.
+     - Not built yet. The row5_hold step adds the pattern bench and that
+       fault. The pending row of pattern_read keeps the floor rule.
+   * - T2
+     - With the weight pair's step-like law, Iout at Vw = 0, 0.9 and 1.2 V
+       agrees within 1 nA, so a hold switch without its pfet writes 3.3 V
+       as 1.87 to 2.03 V and still reads full scale. Both pattern rows pass.
+     - Serious
+     - The held nets W1 to W5 are labelled in row5_hold, each target is
+       written after the opposite rail, and the level after each write is
+       held within 50 mV of WBL by an own row, with a fault that removes
+       the switch pfet. The strings' law is graded now: at tt after
+       extraction and Vin = 1.75 V, Iout is -1.64, -1.06 and -0.51 uA at
+       Vw = 0, 1.0 and 1.4 V (bilinear bench at commit bf03bc8), so a weak
+       write also moves the read.
+     - Not built yet. The row5_hold step adds the write-level row and the
+       fault.
+   * - T3
+     - The weight pair at 2/8 puts S at 0.41 V at ss_hot, M3 leaves
+       saturation, and full scale at Vw = 0 drops to 0.92 uA (ss_hot) and
+       0.95 uA (fs_hot), with the law still flat below 1.2 V and above
+       2.1 V.
+     - Serious
+     - Recorded as an attempt of the weight-law study, with no layout.
+     - Our own runs of ``study/weight_law/low_wl_t3.spice`` give 0.896 uA
+       at ss_hot and 0.951 uA at fs_hot, and the best retuned pair misses
+       the bilinear row by 68.4 % (page "Weight law", runs on the tree of
+       commit b89422b).
+   * - T4
+     - A complementary stage inside ten devices balances an nfet tail
+       against a pfet tail at Vw = Vref, so its crossing follows the n-to-p
+       ratio (2.44 at fs_hot to 6.82 at sf_cold).
+     - Serious
+     - Every balance at Vw = Vref is between like devices, and each
+       candidate ran the crossing bench at sf_cold and fs_hot first.
+     - ``study/weight_law/complementary.spice`` crosses at 1.52 V (sf_cold)
+       and 1.74 V (fs_hot). The shipped strings balance n against n and p
+       against p within ten devices and cross between 1.645 and 1.687 V
+       after extraction (page "Weight law").
+   * - T5
+     - The fault stage took 872 of 1331 s of the CI run, and the budget of
+       the later steps left it out.
+     - Minor
+     - Each step reports the fault stage's time apart from the rest of the
+       CI run.
+     - The README's notes give both times for the run that closed the
+       weight-law step.
