@@ -2,8 +2,8 @@ Synapse tile and multiplier
 ===========================
 
 The synapse is one tile that abuts its neighbours in a row and the neuron at
-the row's end. It holds the ten devices of the referenced steering (see the
-sizing study) in five matched groups, each drawn by one library primitive and
+the row's end. It holds the ten devices of the string weight stage (see the
+page "Weight law") in five groups, each drawn by library primitives and
 enclosed by its own guard ring. The six rails run across the whole tile at
 fixed heights and reach both side edges, so tiles join by abutment alone. The
 multiplier is one synapse with the neuron abutted on its right.
@@ -11,11 +11,10 @@ multiplier is one synapse with the neuron abutted on its right.
 Floor plan
 ----------
 
-The tile has two bands. The pfet band at the top holds the P input pair and
-the steering mirror in n-tap rings, whose n-wells touch and so form one well
-tied to VDD. The weight pair sits in the same band under the mirror, in a
-p-tap ring. The nfet band at the bottom holds the N input pair and the tail
-strings. Between the bands a channel of 0.76 um (the spacing of n-well
+The tile has two bands. The pfet band at the top holds the P input pair, the
+replica mirror and, under the mirror, the M8 and M3 strings, each group in
+an n-tap ring. Their n-wells overlap and so form one well tied to VDD. The
+nfet band at the bottom holds the N input pair and the M1 and M2 strings. Between the bands a channel of 0.76 um (the spacing of n-well
 diffusion to p tap) carries the four signal rails over the facing ring sides.
 
 .. list-table:: Groups, with the lower-left corner of each ring's outer tap edge
@@ -37,26 +36,32 @@ diffusion to p tap) carries the four signal rails over the facing ring sides.
      - ``pair_cc n 6 4 2 1``, ABBA
      - p tap
      - (0.33, 0)
-   * - weight pair
-     - M1 (side A, gate VW, drain VDD), M2 (side B, gate VREF, drain P)
-     - ``pair_cc n 2.5 2 2 1``, ABBA
-     - p tap
-     - (46.08, 9.66)
-   * - steering mirror
-     - M9 (IN, on P), M10 (OUT, on T), ratio 4
-     - ``mirror p 2 2 4 1 out_top``
+   * - pfet strings
+     - M8 (upper string, gate VW, drain T), M3 (lower string, gate VREF,
+       drain D)
+     - ``device_array p 0.5 2.5 3 series``, twice
+     - n tap, shared
+     - (45.62, 16.82)
+   * - replica mirror
+     - M9 (IN, on D), M10 (OUT, on T), ratio 1
+     - ``mirror p 2 2 1 2 out_top``
      - n tap
      - (45.62, 22.96)
-   * - tail
-     - M8 (upper string, drain T), M3 (lower string, drain S)
-     - ``device_array n 2 3 6 series`` and ``n 1 3 6 series``
+   * - nfet strings
+     - M2 (upper string, gate VREF, drain D), M1 (lower string, gate VW,
+       drain T)
+     - ``device_array n 0.5 3 6 series``, twice
      - p tap, shared
      - (45.62, 0)
 
 Each pair puts the side whose gate is on VREF next to the channel, so its gate
-strip reaches the VREF rail by a short metal 2 stub or a riser. The weight
-pair's ring joins the tail ring across the channel on metal 1 for its VSS
-tie.
+strip reaches the VREF rail by a short metal 2 stub or a riser, and so does
+M2, the upper nfet string. The strings are 0.5 um wide, so their source
+buses run out to the left side of their ring on metal 1 instead of being
+strapped over their whole length, which would put wide metal 1 too close to
+the drain-end tie. The pfet strings' ring joins the mirror's ring on metal 1
+at its right side. Note that the ring check covers the pairs and mirrors but
+not the strings, although M1 against M2 and M8 against M3 are matched.
 
 Rails and pins
 --------------
@@ -95,43 +100,47 @@ Rails and pins
 
 VIN and VW enter from the top edge on metal 3, VIN at x = 20 um and VW at
 x = 50 um, each 0.33 um wide. The ports are VDD VSS VW VIN VREF A B C in that
-order, with the rails labelled at the left edge.
+order, with the rails labelled at the left edge. VW comes down on its riser
+past the pfet strings, where it takes the gate of M8, to the gate of M1 in
+the bottom band.
 
 Every connection that crosses a rail or another group's bus runs on a metal 3
 riser with a via 2 at each end, and a via 1 under it where the end is a gate
 bus on metal 1. The risers stand at fixed x: 16 (M14 gate to VREF), 20 (VIN),
 30 (M4 drain to A), 32 (M5 drain to C), 34 (M13 drain to C), 36 (M14 drain to
-B), 38 (T between the two pair sources), 50 (VW), 52 (M3 gate to VREF), 56
-(M2 gate to VREF), 64 (S), 66 (P) and 68 (M1 drain to the mirror's ring).
-Two short metal 3 bridges across the gap between the columns join T to the
-mirror output and to the M8 string. Note that metal 3 is therefore taken over
+B), 38 (T between the two pair sources), 50 (VW), 56 (M3 gate to VREF), 58
+(M8 drain to the mirror output, T), 60 (M3 drain to the mirror input, D) and
+64 (M2 drain to the mirror input, D). Two short metal 3 bridges across the
+gap between the columns join T to the mirror output and to the M1 string. Note that metal 3 is therefore taken over
 much of the tile, so a hold capacitor on metal 3 and above cannot sit over
 these risers.
 
 Size
 ----
 
-The tile is 75.32 um wide and 27.89 um high. Sign-off takes the box of the
+The tile is 73.83 um wide and 27.89 um high. Sign-off takes the box of the
 GDS that Magic writes, which grows a little with the implants, and gives
-2116.9 um2 against the limit of 2500 um2. The plan's budget was 2000 um2, so
-that budget is missed by 6 %. The P input pair (60/4 a side) takes 40 % of
-the tile with its ring.
+2081.0 um2 against the limit of 2500 um2 (run at commit defa341). The plan's
+budget was 2000 um2, so that budget is missed by 4 %. The P input pair
+(60/4 a side) takes 39 % of the tile with its ring. The weight pair's tile
+was 75.32 um wide (2116.9 um2).
 
 The neuron was redrawn on the same rail heights, 125.45 um wide (3527.3 um2),
-and the multiplier is 200.77 um by 27.89 um (5644.2 um2).
+and the multiplier is 199.28 um by 27.89 um (5602.3 um2 in the same run).
 
 Figures after extraction
 ------------------------
 
-The extracted figures are from ``signoff run signoff/otanps.toml`` on the
-tree of commit 6554787, on the multiplier with RC parasitics, at all 11
-corners, with 40 mismatch samples at every corner for the offset rows. The
-schematic figures are from ``signoff sim signoff/otanps.toml BENCH
---schematic`` on the same tree at every corner (with ``--samples 40`` for the
-offset). The margin is the distance of the extracted worst figure from its
-limit.
+The extracted figures are from ``signoff run signoff/otanps.toml --only
+lvs,pex,spec`` at commit defa341, on the multiplier with RC parasitics, at
+all 11 corners, with 40 mismatch samples at every corner for the offset rows.
+The bandwidth is from ``signoff sim signoff/otanps.toml bandwidth`` at commit
+0145d17. The schematic figures are from ``signoff sim signoff/otanps.toml
+BENCH --schematic`` at commit bf03bc8 at every corner (with ``--samples 40``
+for the offset), and the schematic bandwidth at commit 0145d17. The margin is
+the distance of the extracted worst figure from its limit.
 
-.. list-table:: Worst corner of every row, commit 6554787
+.. list-table:: Worst corner of every row
    :header-rows: 1
 
    * - Row
@@ -141,42 +150,52 @@ limit.
      - Schematic, worst
    * - supply_current
      - 12 uA or less
-     - 10.43 uA (sf_cold)
-     - 1.57 uA
-     - 10.46 uA (sf_cold)
+     - 9.90 uA (ff_cold)
+     - 2.10 uA
+     - 10.04 uA (ff_cold)
    * - full_scale
      - 1 uA or more
-     - 1.34 uA (ss_hot)
-     - 0.34 uA
-     - 1.37 uA (ss_hot)
+     - 1.249 uA (ss_hot)
+     - 0.249 uA
+     - 1.253 uA (ss_hot)
    * - offset_weight_high
      - within 10 %
-     - +6.12 % (fs_hot)
-     - 3.9 points
-     - +6.30 % (fs_cold)
+     - +5.34 % (fs_hot)
+     - 4.7 points
+     - +5.34 % (fs_hot)
    * - offset_weight_low
      - within 10 %
-     - -7.42 % (ss_cold)
+     - -7.41 % (sf_hot)
      - 2.6 points
-     - -6.56 % (ss_hot)
+     - -6.63 % (sf_hot)
    * - quadrant_sign
      - 0 nA or more, after the 0.1 nA floor
-     - 613 nA (ss_hot)
-     - 613 nA
-     - 632 nA (ss_hot)
+     - 110.7 nA (sf_hot)
+     - 110.7 nA
+     - 113.5 nA (fs_hot)
    * - synapse_area
      - 2500 um2 or less
-     - 2116.9 um2
-     - 383 um2
+     - 2081.0 um2
+     - 419 um2
      - not applicable
+   * - bilinear_error (stretch)
+     - 10 % or less
+     - 43.0 % (ss_cold), missed
+     - -33.0 points
+     - 46.0 % (sf_cold)
+   * - bandwidth (stretch)
+     - 1 MHz or more
+     - 1.835 MHz (ss_hot)
+     - 0.835 MHz
+     - 2.36 MHz (ss_hot)
    * - zero_crossing (stretch, 1.60 to 1.70 V)
      - budget of the plan
-     - 1.635 to 1.653 V
-     - 35 mV
-     - 1.635 to 1.655 V
+     - 1.645 to 1.687 V
+     - 13 mV
+     - 1.644 to 1.686 V
 
-Extraction changes the DC figures by 3 % or less. The offset rows move by up
-to 0.9 points, which we have not traced. Part of it may be sampling, because
+Extraction changes the DC figures by 1.5 % or less. The low offset row moves
+by 0.8 points, which we have not traced. Part of it may be sampling, because
 40 samples estimate sigma only to about 11 % and the extracted netlist need
 not assign each sample's draws to the same devices as the schematic.
 
@@ -191,28 +210,25 @@ its value at 100 Hz. A sweep that never falls that far, or whose low end is
 not flat within 0.1 dB by 1 kHz, makes the measure fail and voids the run.
 The stretch row bandwidth asks for 1 MHz or more.
 
-.. list-table:: Bandwidth, all 11 corners, commit e31b428
+.. list-table:: Bandwidth, all 11 corners, commit 0145d17
    :header-rows: 1
 
    * - Netlist
      - Worst
      - Point
      - Range over 66 values
-     - Wall time
    * - extracted (RC)
-     - 1.785 MHz (ss_hot)
-     - Vw = 0 V, Vin = 1.60 V
-     - 1.785 to 7.74 MHz
-     - 28 s
+     - 1.835 MHz (ss_hot)
+     - Vw = 3.3 V, Vin = 1.60 V
+     - 1.835 to 8.23 MHz
    * - schematic
-     - 2.447 MHz (ss_hot)
-     - Vw = 0 V, Vin = 1.60 V
-     - 2.447 to 11.54 MHz
-     - 5 s
+     - 2.362 MHz (ss_hot)
+     - Vw = 3.3 V, Vin = 1.60 V
+     - 2.362 to 15.57 MHz
 
 The commands were ``signoff sim signoff/otanps.toml bandwidth`` and the same
 with ``--schematic``, after ``make layout benches``. Extraction lowers the
-figure by about 20 % at tt (3.96 to 3.19 MHz at Vw = 3.3 V, Vin = 1.65 V).
+figure by about 20 % at tt (3.74 to 2.96 MHz at Vw = 3.3 V, Vin = 1.65 V).
 We have not traced which capacitance adds it. Note that the schematic devices
 carry no junction area (ad = as = 0), so only their gate capacitance loads
 the mirror nodes.
@@ -227,6 +243,8 @@ twice its frequency, and the response falls 3 dB at sqrt(2) times the pole.
 ``tests/bandwidth_hand.test`` holds this estimate against the schematic at tt
 with Vin = 1.65 V, and the ratio must lie between 0.8 and 1.25.
 
+The figures below are from that test's deck at commit 0145d17.
+
 .. list-table:: Hand estimate against simulation, schematic at tt, Vin = 1.65 V
    :header-rows: 1
 
@@ -238,19 +256,19 @@ with Vin = 1.65 V, and the ratio must lie between 0.8 and 1.25.
      - Simulated
      - Ratio
    * - A (Vw = 3.3 V)
-     - 9.76 uS
-     - 532 fF
-     - 2.92 MHz
-     - 4.13 MHz
-     - 3.96 MHz
-     - 1.04
+     - 9.54 uS
+     - 529 fF
+     - 2.87 MHz
+     - 4.06 MHz
+     - 3.74 MHz
+     - 1.09
    * - B (Vw = 0 V)
-     - 13.5 uS
+     - 12.8 uS
      - 615 fF
-     - 3.49 MHz
-     - 4.94 MHz
-     - 4.88 MHz
-     - 1.01
+     - 3.32 MHz
+     - 4.69 MHz
+     - 4.99 MHz
+     - 0.94
 
 Faults
 ------

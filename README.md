@@ -18,6 +18,7 @@ On a fresh machine, from the top of the checkout:
 | `make ringcheck` | builds every layout and checks that each matched mirror or pair sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice |
+| `tclsh study/weight_law/ideal_law.tcl` | prints the bilinear error of an ideal square-law weight stage, saturated and clamped |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 40 s on two cores) |
 
 Layouts are written to build/mag and are never committed. `make clean` removes
@@ -54,7 +55,8 @@ when any other tool or the sky130A PDK is missing.
 | layout/ | the rules table, the primitive library and one script per cell |
 | netlist/ | hand-written schematic netlists, one per cell, and the generated sizes file |
 | benches/ | ngspice testbenches run by signoff |
-| checks/ | our own checks that signoff does not make: the flat extraction and full-scale check, the mirror hand check, and the runner of our own ngspice decks at tt |
+| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror and bandwidth hand checks, and the runner of our own ngspice decks at tt |
+| study/ | the candidate weight stages of the weight-law study, one synapse netlist each, and the fit of an ideal law (doc/weight_law.rst) |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
