@@ -56,7 +56,7 @@ when any other tool or the sky130A PDK is missing.
 | netlist/ | hand-written schematic netlists, one per cell, and the generated sizes file |
 | benches/ | ngspice testbenches run by signoff |
 | checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror and bandwidth hand checks, and the runner of our own ngspice decks at tt |
-| study/ | the candidate weight stages of the weight-law study, one synapse netlist each, and the fit of an ideal law (doc/weight_law.rst) |
+| study/ | the candidate weight stages of the weight-law study, one synapse netlist each, and the fit of an ideal law (see the page "Weight law") |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
