@@ -60,8 +60,8 @@ M2, the upper nfet string. The strings are 0.5 um wide, so their source
 buses run out to the left side of their ring on metal 1 instead of being
 strapped over their whole length, which would put wide metal 1 too close to
 the drain-end tie. The pfet strings' ring joins the mirror's ring on metal 1
-at its right side. Note that the ring check covers the pairs and mirrors but
-not the strings, although M1 against M2 and M8 against M3 are matched.
+at its right side. M1 against M2 and M8 against M3 are matched, so the ring
+check takes device arrays as well as pairs and mirrors.
 
 Rails and pins
 --------------

@@ -127,7 +127,7 @@ proc ringcheck::children {cell} {
 # Device type of a matched primitive cell (n or p), "" for other cells and
 # "?" for a matched name without a readable type letter.
 proc ringcheck::matched_type {cell} {
-    if {![regexp {^ascot_(mirror|pair)_(.*)$} $cell -> - rest]} {
+    if {![regexp {^ascot_(mirror|pair|array)_(.*)$} $cell -> - rest]} {
         return ""
     }
     if {[regexp {^([np])_} $rest -> type]} {

@@ -138,6 +138,12 @@ ascot::rect mvndiff 0 0 2 1
 set untyped [ascot::finish ascot_pair_q_w2_l1_u1 [dict create cell ascot_pair_q_w2_l1_u1 type n bbox {0 0 2 1} pins {}]]
 one_cell rc_pair_untyped $untyped {}
 
+# device arrays, which the weight stage uses as matched strings
+set narray [ascot::device_array n 0.5 3 2 series]
+set parray [ascot::device_array p 0.5 2.5 2 series]
+one_cell rc_array $narray {ascot::ring_around $placed}
+one_cell rc_array_p_bare $parray {}
+
 # check runs
 
 proc check {cells {directory ""}} {
@@ -215,6 +221,10 @@ test pair-two-rows-passes {a two-row pfet pair in its n-tap ring passes} -body {
     outcome rc_pair_p
 } -match glob -result [list [list ok ascot_pair_p_w2_l1_u1_r2_0 "ntap ring in n-well*"] PASS]
 
+test array-passes {a series nfet string in its p-tap ring passes} -body {
+    outcome rc_array
+} -match glob -result [list [list ok ascot_array_n_w0p5_l3_n2_s_0 "ptap ring*"] PASS]
+
 # faults in the ring
 
 test bare-fails {a mirror with no ring fails} -body {
@@ -224,6 +234,10 @@ test bare-fails {a mirror with no ring fails} -body {
 test pair-bare-fails {a pair with no ring fails} -body {
     outcome rc_pair_bare
 } -match glob -result [list [list FAIL ascot_pair_p_w2_l1_u1_r2_0 "no closed ring of ntap*"] FAIL]
+
+test array-bare-fails {a pfet string with no ring fails} -body {
+    outcome rc_array_p_bare
+} -match glob -result [list [list FAIL ascot_array_p_w0p5_l2p5_n2_s_0 "no closed ring of ntap*"] FAIL]
 
 test open-side-fails {a ring without its top side fails and names the side} -body {
     outcome rc_open
