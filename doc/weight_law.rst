@@ -86,8 +86,10 @@ Candidates
 Every candidate keeps the input pairs (24/4 and 60/4) and the neuron. Each is
 a synapse netlist in ``study/weight_law``, copied over
 ``netlist/synapse.spice`` and run with ``signoff sim signoff/otanps.toml
-BENCH --schematic`` at all 11 corners, crossing at sf_cold and fs_hot first,
-with ``--samples 40`` for the offset. The device count counts a string or a
+BENCH --schematic`` at all 11 corners, with ``--samples 40`` for the offset.
+The study candidates ran the crossing bench at sf_cold and fs_hot first. The
+shipped stage ran it at all 11 corners in its first run, sf_cold and fs_hot
+among them. The device count counts a string or a
 set of parallel units as one device, and the area is the sum of W times L
 (the landed tile holds 806 um2 of gate in 2116.9 um2).
 
@@ -169,7 +171,12 @@ quadrant row holds for every candidate but ``low_wl_t3_narrow`` (M1 and M2 at
 so we do not list it above. The weakest quadrant figure of the others is
 19.8 nA (``complementary`` at sf_cold).
 
-Two screening runs moved only the input pairs of the shipped stage. At 12/8
+The sizes of the shipped stage trade the bilinear error against the zero
+crossing at fs_hot. In scratch sizings of the same stage (not in the
+repository), nfet strings about 30 % weaker than shipped gave a worst error
+of 38 % but a crossing of 1.79 V at fs_hot, and strings about 20 % stronger
+gave 45 % with a crossing of 1.695 V and a supply of 10.6 uA. Two screening
+runs moved only the input pairs of the shipped stage. At 12/8
 and 30/8 the full scale fell to 0.95 uA (ss_hot) and the bilinear error rose
 to 47.8 %, and with M4 and M5 at 48/2 it rose to 51.3 %.
 
