@@ -172,10 +172,11 @@ so we do not list it above. The weakest quadrant figure of the others is
 19.8 nA (``complementary`` at sf_cold).
 
 The sizes of the shipped stage trade the bilinear error against the zero
-crossing at fs_hot. In scratch sizings of the same stage (not in the
-repository), nfet strings about 30 % weaker than shipped gave a worst error
-of 38 % but a crossing of 1.79 V at fs_hot, and strings about 20 % stronger
-gave 45 % with a crossing of 1.695 V and a supply of 10.6 uA. Two screening
+crossing at fs_hot. In scratch sizings of the same stage with 1 um wide
+strings (not in the repository), an nfet string of L = 48 um against a pfet
+string of 12 um gave a worst error of 37.9 % but a crossing of 1.79 V at
+fs_hot, and an nfet string of 32 um against the same pfet gave 45.0 % with
+a crossing of 1.695 V and a supply of 10.6 uA. Two screening
 runs moved only the input pairs of the shipped stage. At 12/8
 and 30/8 the full scale fell to 0.95 uA (ss_hot) and the bilinear error rose
 to 47.8 %, and with M4 and M5 at 48/2 it rose to 51.3 %.
