@@ -275,7 +275,8 @@ Faults
 
 Four fault entries plant a deliberate bug in a copy of the project and
 rebuild the layouts. The first three were caught in ``signoff run
-signoff/otanps.toml --only faults`` on the tree of commit 6554787.
+signoff/otanps.toml --only faults`` at commit 34b1dde, in 1185 s on eight
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -285,10 +286,12 @@ signoff/otanps.toml --only faults`` on the tree of commit 6554787.
      - Caught by
    * - m4_width_doubled
      - a second M4 of the same size is placed in parallel with M4, in the
-       schematic and in the layout, so LVS still matches while M4 is twice
-       as wide as M5
-     - offset_weight_high, whose mean moves by the systematic offset of the
-       unequal pair
+       schematic and in the layout under the pfet strings, so LVS still
+       matches while M4 is twice as wide as M5. Its ring sits closer to the
+       strings' n-well than difftap.20 allows, which the copy does not need
+       to pass
+     - offset_weight_high, whose mean plus 3 sigma reaches 55.7 % at
+       ff_hot
    * - wire_b_open
      - the first micrometre of the neuron's B rail is erased, so wire B no
        longer joins the synapse to the neuron in the multiplier
@@ -307,7 +310,6 @@ parasitics and keeps merged ports merged. Magic then drops VREF from the
 ports and warns that VREF and VIN are shorted, so the check joins VREF back
 to VIN with a 0 V source and runs the fullscale bench at tt. The bench's
 10 kOhm resistors keep the two input sources apart. With the short the least
-signed Iout is -0.035 uA, against 1.815 uA on the clean layout and 1.822 uA
-on the schematic at tt (tests/fullscale_check.test, run at the commit that
-added the check).
+signed Iout is -0.036 uA, against 1.651 uA on the clean layout at tt (fault
+run at commit 34b1dde). The weight pair gave -0.035 and 1.815 uA.
 
