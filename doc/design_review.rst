@@ -62,9 +62,9 @@ Findings of the first review
        caught and stays open as a 'tool:' row. Our own check
        (make fullscale-check) extracts the flat layout itself, joins the
        merged ports again and runs the fullscale bench at tt. Under the
-       short the least signed Iout is -0.035 uA against the 1 uA limit,
-       and 1.815 uA without it (fault vin_vref_short_full_scale_own and
-       tests/fullscale_check.test).
+       short the least signed Iout is -0.036 uA against the 1 uA limit,
+       and 1.651 uA without it (fault vin_vref_short_full_scale_own in the
+       fault run at commit 34b1dde, and tests/fullscale_check.test).
    * - R4
      - The first figures gave a worst supply current of 18 uA against a
        weakest full scale of 1.2 uA (a ratio of 15 where 12 is allowed), and
