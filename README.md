@@ -64,22 +64,23 @@ when any other tool or the sky130A PDK is missing.
 
 ## Notes
 
-A whole run of `.ci/run` on a clean clone with an empty HOME took 26 min 8 s
-at commit 3968bff on a machine with eight cores, of which it used about two
-on average (3173 s of user and 78 s of system time). It was not pinned to two
-cores at that commit; its CPU time alone would take at least 27 minutes on
-two. The apt packages were already installed on that machine, so a fresh
-machine adds their download. That run built ten cells, ran 228 own tests,
-the ring check over the ten cells, the own full-scale check, and one sign-off
-run on 11 corners: the multiplier's rows on its extracted netlist, with 40
-mismatch samples at every corner for the offset rows, the published steering
-on the schematic, and the seven fault entries, of which the fault stage took
-1302 s. The statement of work allows 60 minutes, and `.ci/run` stops
-`make test` after 3500 s.
+A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
+cores with `taskset -c 0,1`, took 20 min 7 s (1207 s) at commit ed226cc, on
+a machine whose apt packages were already installed, so a fresh machine adds
+their download. `make test` took 1204 s of it. It built ten cells, ran 289
+own tests, the ring check over 23 instances in the ten cells, the own
+full-scale check, and one sign-off run on 11 corners: the multiplier's rows
+on its extracted netlist with 40 mismatch samples at every corner for the
+offset rows, the bilinear and bandwidth benches, the published steering on
+the schematic, and the seven fault entries. Signoff's spec stage took 667 s
+and its fault stage 522 s. The statement of work allows 60 minutes, and
+`.ci/run` stops `make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
 resistance and capacitance, at every corner. The published steering is kept
-as a schematic-level comparison and is measured by stretch rows.
+as a schematic-level comparison and is measured by stretch rows. The stretch
+row bilinear_error is measured and missed (43.0 % at ss_cold against 10 %),
+and stays in signoff/pending as unmet with the study behind it.
 
 signoff refuses to extract a layout whose ports are shorted, so the fault
 that shorts VIN to VREF cannot reach the full-scale row there. That fault's
