@@ -163,7 +163,8 @@ Ring check
 
 Extraction cannot see a guard ring, so ``make ringcheck`` runs
 layout/ringcheck.tcl in Magic over every built cell. It finds each matched
-primitive (cells named ``ascot_mirror_*`` and ``ascot_pair_*``) in the
+primitive (cells named ``ascot_mirror_*``, ``ascot_pair_*`` and
+``ascot_array_*``, since the weight stage matches its strings) in the
 hierarchy, takes its bounding box in the top cell, and floods the free space
 outward from the box on a grid cut at every tap edge. The ring is closed only
 when the flood cannot leave, so a side that is missing or drawn as contacts
