@@ -87,7 +87,6 @@ proc bilinear::gain {points vref} {
 # Mean of |Iout| at the corners of the input square: the least and greatest
 # Vw at the least and greatest Vin. A grid of one Vin has two such corners.
 proc bilinear::full_scale {points} {
-    variable tolerance
     set inputs {}
     set weights {}
     foreach {input weight current} $points {

@@ -59,9 +59,7 @@ set strings_box [list [expr {$right + $margin}] [expr {$strings_top - $margin - 
     [expr {$right + $margin + $pstring_w}] [expr {$strings_top - $margin}]]
 set m8_placed [ascot::place $pstring [lindex $strings_box 0] [expr {[lindex $strings_box 3] - $pstring_h}]]
 set m3_placed [ascot::place $pstring [lindex $strings_box 0] [lindex $strings_box 1]]
-set strings_ring [ascot::guard_ring ntap [list 0 0 [expr {[lindex $strings_box 2] - [lindex $strings_box 0]}] [expr {[lindex $strings_box 3] - [lindex $strings_box 1]}]]]
-lassign [dict get $strings_ring bbox] ring_x ring_y
-set strings_ring [ascot::place $strings_ring [expr {[lindex $strings_box 0] + $ring_x}] [expr {[lindex $strings_box 1] + $ring_y}]]
+set strings_ring [ascot::ring_around [dict create type p bbox $strings_box]]
 if {[lindex [dict get $strings_ring outer] 1] < $bottom} {
     error "synapse: the M8 and M3 strings do not fit under the mirror"
 }
@@ -103,13 +101,9 @@ ascot::strap $m S $mring
 
 # The narrow strings' source buses run out to their ring's left side, because
 # a strap over the whole bus is wide metal 1 too close to the drain-end tie.
-foreach placed [list $m1_placed $m2_placed] ring [list $tail_ring $tail_ring] {
+foreach {placed ring} [list $m1_placed $tail_ring $m2_placed $tail_ring $m8_placed $strings_ring $m3_placed $strings_ring] {
     lassign [ascot::pin $placed S] x1 y1 x2 y2
     ascot::rect metal1 [expr {[lindex [dict get $ring inner] 0] - 0.01}] $y1 $x2 $y2
-}
-foreach placed [list $m8_placed $m3_placed] {
-    lassign [ascot::pin $placed S] x1 y1 x2 y2
-    ascot::rect metal1 [expr {[lindex [dict get $strings_ring inner] 0] - 0.01}] $y1 $x2 $y2
 }
 
 # VREF: gates next to the channel by via 1, the rest by risers
