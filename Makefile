@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
 
-CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse multiplier
+CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse multiplier row5
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
 LIBRARY := $(filter-out layout/ringcheck.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
@@ -39,9 +39,11 @@ fullscale-check: build/mag/multiplier.mag
 # The neuron takes its rails from the synapse tile, and the multiplier places both.
 build/mag/neuron.mag: layout/cells/synapse.tcl
 build/mag/multiplier.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
+build/mag/row5.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
+	@tclsh netlist/row5.tcl | cmp -s - netlist/row5.spice || { echo "netlist: netlist/row5.spice differs from what netlist/row5.tcl types out"; exit 1; }
 
 # The published steering runs our benches with its own multiplier as the DUT.
 benches: $(PUBLISHED)
