@@ -3,8 +3,9 @@ five synapses on one neuron against five times the single synapse
 * The row and the multiplier are both extracted; each has its own sources,
 * with VIN and VREF through 10 kOhm.
 Xrow VDD VSS VW1 VW2 VW3 VW4 VW5 RIN1 RIN2 RIN3 RIN4 RIN5 RREF OUTR row5
-Xdut VDD VSS VWM RINM RREFM OUTM multiplier
+Xdut VDDM VSS VWM RINM RREFM OUTM multiplier
 Vdd VDD 0 {vdd}
+Vddm VDDM 0 {vdd}
 Vss VSS 0 0
 Vw1 VW1 0 3.3
 Vw2 VW2 0 3.3
@@ -34,6 +35,8 @@ Voutm OUTM 0 1.65
 .control
 * Gain: every Vw and every Vin of the row at one full-scale point, the
 * multiplier at the same point; 100 (I_row5 / (5 I_multiplier) - 1).
+* At each point the row's supply current is printed per synapse-neuron pair
+* (I_row5 / 5) beside the multiplier's, and the neuron's inputs A and B.
 foreach weight 0 3.3
   foreach k 1 2 3 4 5
     alter vw$k dc = $weight
@@ -48,6 +51,12 @@ foreach weight 0 3.3
     let gain = 100*(i(voutr)/(5*i(voutm)) - 1)
     echo "point vw $weight vin $input row5 $&i(voutr) multiplier $&i(voutm)"
     echo "gain_error_pct = $&gain"
+    let pair = -1e6*i(vdd)/5
+    let single = -1e6*i(vddm)
+    echo "supply vw $weight vin $input row5 per pair $&pair multiplier $&single"
+    echo "idd_per_pair_ua = $&pair"
+    let tail = v(xrow.xsynapse1.t)
+    echo "nodes vw $weight vin $input A $&v(xrow.a) B $&v(xrow.b) T1 $&tail"
   end
 end
 
@@ -63,6 +72,10 @@ foreach weight 0 3.3
   alter vwm dc = $weight
   alter vinm dc = 1.65
   op
+  let pair = -1e6*i(vdd)/5
+  let single = -1e6*i(vddm)
+  echo "supply vw $weight vin 1.65 row5 per pair $&pair multiplier $&single"
+  echo "idd_per_pair_ua = $&pair"
   let base = i(voutr)
   set base_row = $&base
   let base = i(voutm)
