@@ -121,7 +121,11 @@ Findings of the first review
        mirror at 3 and 15 uA at every corner on the extracted neuron. With
        3/12 fingers, redrawn on the synapse tile's rails, the values lie
        between -0.34 % and +0.52 % in the sign-off run at commit 6554787.
-       The five-synapse row step adds the row_gain row.
+       The row bench holds row_gain on the extracted row5 at every corner.
+       The worst is -1.287 % at ff_hot (`signoff sim ... row5` at commit
+       48620a4 and the CI run there). The headroom study of the page
+       "Five-synapse row" finds every neuron and pair device in saturation
+       at five synapses of current, with at least 0.38 V to spare.
    * - R9
      - Decks that load the models with ``.lib`` spend about 3.5 s each, which
        would put a CI run at 50 to 65 minutes.

@@ -19,6 +19,8 @@ On a fresh machine, from the top of the checkout:
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice |
 | `tclsh study/weight_law/ideal_law.tcl` | prints the bilinear error of an ideal square-law weight stage, saturated and clamped |
+| `signoff sim study/row5/headroom.toml headroom --schematic` | prints the saturation margins of the neuron and the input pairs in the five-synapse row at full scale, at every corner |
+| `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist (`make netlist` fails when the committed one differs) |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 40 s on two cores) |
 
 Layouts are written to build/mag and are never committed. `make clean` removes
@@ -53,10 +55,10 @@ when any other tool or the sky130A PDK is missing.
 | Folder | Contents |
 |---|---|
 | layout/ | the rules table, the primitive library and one script per cell |
-| netlist/ | hand-written schematic netlists, one per cell, and the generated sizes file |
+| netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the row's netlist with the script that types it out |
 | benches/ | ngspice testbenches run by signoff |
 | checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror and bandwidth hand checks, and the runner of our own ngspice decks at tt |
-| study/ | the candidate weight stages of the weight-law study, one synapse netlist each, and the fit of an ideal law (see the page "Weight law") |
+| study/ | the candidate weight stages of the weight-law study, one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
@@ -65,15 +67,18 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 20 min 7 s (1207 s) at commit ed226cc, on
+cores with `taskset -c 0,1`, took 22 min 1 s (1321 s) at commit 48620a4, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 1204 s of it. It built ten cells, ran 289
-own tests, the ring check over 23 instances in the ten cells, the own
+their download. `make test` took 1318 s of it. It built eleven cells, ran 295
+own tests, the ring check over 60 instances in eleven cells, the own
 full-scale check, and one sign-off run on 11 corners: the multiplier's rows
 on its extracted netlist with 40 mismatch samples at every corner for the
-offset rows, the bilinear and bandwidth benches, the published steering on
-the schematic, and the seven fault entries. Signoff's spec stage took 667 s
-and its fault stage 522 s. The statement of work allows 60 minutes, and
+offset rows, the bilinear and bandwidth benches, the row bench on the
+extracted row and multiplier, the published steering on the schematic, and
+the seven fault entries. Signoff's spec stage took 740 s and its fault stage
+562 s. Against the previous step (commit ed226cc, 1207 s) the row adds about
+114 s, of which 73 s in the spec stage and 40 s in the fault stage, where the
+row's DRC and LVS are run again. The statement of work allows 60 minutes, and
 `.ci/run` stops `make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
