@@ -100,6 +100,20 @@ proc ascot::label_port {name layer box} {
     uplevel #0 [list port make]
 }
 
+# A block's port on metal of its own, laid over a subcell's rail or pin
+proc ascot::own_port {name layer box} {
+    rect $layer {*}$box
+    label_port $name $layer $box
+}
+
+# Supply ports of a block of synapse tiles, 1 um at the left end of each rail
+proc ascot::supply_ports {rails} {
+    foreach name {VDD VSS} {
+        lassign [dict get $rails $name] layer x1 y1 x2 y2
+        own_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+    }
+}
+
 # parameter checks
 
 proc ascot::check_type {type} {

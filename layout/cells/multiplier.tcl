@@ -13,19 +13,12 @@ set width [lindex [dict get $tile bbox] 2]
 ascot::place [dict create cell neuron bbox [dict get $neuron_cell bbox] pins {}] $width 0
 
 # Labels sit on metal of this cell's own, laid over the rails and pins below.
-proc own_port {name layer box} {
-    ascot::rect $layer {*}$box
-    ascot::label_port $name $layer $box
-}
-foreach name {VDD VSS} {
-    lassign $rail($name) layer x1 y1 x2 y2
-    own_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
-}
+ascot::supply_ports [array get rail]
 foreach name {VW VIN} {
-    own_port $name {*}[dict get $tile pins $name]
+    ascot::own_port $name {*}[dict get $tile pins $name]
 }
 lassign $rail(VREF) layer x1 y1 x2 y2
-own_port VREF $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+ascot::own_port VREF $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
 lassign $rail(C) layer x1 y1 x2 y2
-own_port OUT $layer [list [expr {$width + 2}] $y1 [expr {$width + 3}] $y2]
+ascot::own_port OUT $layer [list [expr {$width + 2}] $y1 [expr {$width + 3}] $y2]
 ascot::finish multiplier [dict create cell multiplier bbox [list 0 0 [expr {$width + [lindex [dict get $neuron_cell bbox] 2]}] [lindex [dict get $tile bbox] 3]]]

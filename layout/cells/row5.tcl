@@ -21,25 +21,18 @@ ascot::place [dict create cell neuron bbox [dict get $neuron_cell bbox] pins {}]
 set width [expr {$neuron_x + [lindex [dict get $neuron_cell bbox] 2]}]
 
 # Labels sit on metal of this cell's own, laid over the rails and pins below.
-proc own_port {name layer box} {
-    ascot::rect $layer {*}$box
-    ascot::label_port $name $layer $box
-}
-foreach name {VDD VSS} {
-    lassign $rail($name) layer x1 y1 x2 y2
-    own_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
-}
+ascot::supply_ports [array get rail]
 for {set k 0} {$k < $count} {incr k} {
     set dx [expr {$k * $pitch}]
     foreach name {VW VIN} {
         lassign [dict get $tile pins $name] layer box
         lassign $box x1 y1 x2 y2
-        own_port $name[expr {$k + 1}] $layer [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+        ascot::own_port $name[expr {$k + 1}] $layer [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
     }
 }
 lassign $rail(VREF) layer x1 y1 x2 y2
-own_port VREF $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+ascot::own_port VREF $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
 lassign $rail(C) layer x1 y1 x2 y2
-own_port OUT $layer [list [expr {$neuron_x + 2}] $y1 [expr {$neuron_x + 3}] $y2]
+ascot::own_port OUT $layer [list [expr {$neuron_x + 2}] $y1 [expr {$neuron_x + 3}] $y2]
 puts [format "row5 %.3f x %.3f um, tile pitch %.3f um" $width $height $pitch]
 ascot::finish row5 [dict create cell row5 bbox [list 0 0 $width $height]]
