@@ -106,9 +106,9 @@ proc ascot::own_port {name layer box} {
     label_port $name $layer $box
 }
 
-# Supply ports of a block of synapse tiles, 1 um at the left end of each rail
-proc ascot::supply_ports {rails} {
-    foreach name {VDD VSS} {
+# Ports of a block of synapse tiles on 1 um at the left end of the named rails
+proc ascot::rail_ports {rails names} {
+    foreach name $names {
         lassign [dict get $rails $name] layer x1 y1 x2 y2
         own_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
     }

@@ -21,7 +21,7 @@ ascot::place [dict create cell neuron bbox [dict get $neuron_cell bbox] pins {}]
 set width [expr {$neuron_x + [lindex [dict get $neuron_cell bbox] 2]}]
 
 # Labels sit on metal of this cell's own, laid over the rails and pins below.
-ascot::supply_ports [array get rail]
+ascot::rail_ports [array get rail] {VDD VSS}
 for {set k 0} {$k < $count} {incr k} {
     set dx [expr {$k * $pitch}]
     foreach name {VW VIN} {
@@ -30,8 +30,7 @@ for {set k 0} {$k < $count} {incr k} {
         ascot::own_port $name[expr {$k + 1}] $layer [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
     }
 }
-lassign $rail(VREF) layer x1 y1 x2 y2
-ascot::own_port VREF $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
+ascot::rail_ports [array get rail] {VREF}
 lassign $rail(C) layer x1 y1 x2 y2
 ascot::own_port OUT $layer [list [expr {$neuron_x + 2}] $y1 [expr {$neuron_x + 3}] $y2]
 puts [format "row5 %.3f x %.3f um, tile pitch %.3f um" $width $height $pitch]
