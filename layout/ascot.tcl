@@ -100,6 +100,13 @@ proc ascot::label_port {name layer box} {
     uplevel #0 [list port make]
 }
 
+# A net name on metal, for probes after extraction, without a port
+proc ascot::label_net {name layer box} {
+    lassign $box x1 y1 x2 y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    uplevel #0 [list label $name c $layer]
+}
+
 # A block's port on metal of its own, laid over a subcell's rail or pin
 proc ascot::own_port {name layer box} {
     rect $layer {*}$box

@@ -1,4 +1,4 @@
-* synapse: OTANPS synapse with the tail steered by Vw-driven nfet and pfet strings against their VREF replicas
+* synapse: OTANPS synapse, Vw-driven strings against VREF replicas, each replica returned by a mirror of its own type
 .include otanps_sizes.spice
 .subckt synapse VDD VSS VW VIN VREF A B C
 
@@ -18,21 +18,25 @@ XM2d X24 VREF X23 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
 XM2e X25 VREF X24 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
 XM2f D VREF X25 VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m1} l={l_m1u}
 
-* M8, pfet driven by Vw, three units in series from VDD to T
+* M8, pfet driven by Vw, two units in series from VDD to T
 XM8a X81 VW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
-XM8b X82 VW X81 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
-XM8c T VW X82 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+XM8b T VW X81 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
 
-* M3, the replica of M8 on VREF, from VDD to D
+* M3, the replica of M8 on VREF, from VDD to E
 XM3a X31 VREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
-XM3b X32 VREF X31 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
-XM3c D VREF X32 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
+XM3b E VREF X31 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
 
-* M9 and M10 return the replica difference into T, two units a side
+* M9 and M10 return I2 into T, two units a side
 XM9a D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 XM9b D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 XM10a T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 XM10b T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+
+* M11 and M12 take I3 out of T, two units a side
+XM11a E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM11b E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM12a T E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM12b T E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
 
 * input pairs sharing the tail node T
 XM4 A VIN T VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m4} l={l_m4}

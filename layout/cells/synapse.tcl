@@ -1,4 +1,4 @@
-# synapse: OTANPS synapse tile with the tail steered by Vw-driven strings against their VREF replicas
+# synapse: OTANPS synapse tile, Vw-driven strings against VREF replicas returned by mirrors of their own type
 
 set channel_gap [ascot::rule difftap.20]
 set well_gap 0.5
@@ -10,8 +10,9 @@ set rail_space 0.16
 set ppair [ascot::pair_cc p 15 4 2 1]
 set npair [ascot::pair_cc n 6 4 2 1]
 set mirror [ascot::mirror p 2 2 1 2 out_top]
-set nstring [ascot::device_array n 0.5 3 6 series]
-set pstring [ascot::device_array p 0.5 2.5 3 series]
+set nmirror [ascot::mirror n 2 2 1 2 out_top]
+set nstring [ascot::device_array n 0.42 3 6 series]
+set pstring [ascot::device_array p 0.6 2.5 2 series]
 
 proc size_of {info} {
     lassign [dict get $info bbox] x1 y1 x2 y2
@@ -30,6 +31,7 @@ proc ringed {info x y} {
 lassign [size_of $npair] npair_w npair_h
 lassign [size_of $ppair] ppair_w ppair_h
 lassign [size_of $mirror] mirror_w mirror_h
+lassign [size_of $nmirror] nmirror_w nmirror_h
 lassign [size_of $nstring] nstring_w nstring_h
 lassign [size_of $pstring] pstring_w pstring_h
 
@@ -60,11 +62,16 @@ set strings_box [list [expr {$right + $margin}] [expr {$strings_top - $margin - 
 set m8_placed [ascot::place $pstring [lindex $strings_box 0] [expr {[lindex $strings_box 3] - $pstring_h}]]
 set m3_placed [ascot::place $pstring [lindex $strings_box 0] [lindex $strings_box 1]]
 set strings_ring [ascot::ring_around [dict create type p bbox $strings_box]]
-if {[lindex [dict get $strings_ring outer] 1] < $bottom} {
-    error "synapse: the M8 and M3 strings do not fit under the mirror"
+
+# M11 and M12 in a p-tap ring at the foot of the top band, clear of the
+# n-wells on its left and above
+set nmirror_left [expr {$right - $well_gap + $channel_gap}]
+lassign [ringed $nmirror $nmirror_left $bottom] nm nmring
+if {[lindex [dict get $nmring outer] 3] + $channel_gap > [lindex [dict get $strings_ring outer] 1]} {
+    error "synapse: the M11 and M12 mirror does not fit under the M8 and M3 strings"
 }
 
-set width [expr {max([lindex [dict get $mring bbox] 2], [lindex [dict get $strings_ring bbox] 2], [lindex [dict get $tail_ring bbox] 2])}]
+set width [expr {max([lindex [dict get $mring bbox] 2], [lindex [dict get $strings_ring bbox] 2], [lindex [dict get $tail_ring bbox] 2], [lindex [dict get $nmring bbox] 2])}]
 set height [expr {$top + $well}]
 puts [format "synapse tile %.3f x %.3f um" $width $height]
 
@@ -98,6 +105,11 @@ proc rail_y {name} {
 set x [expr {[lindex [dict get $strings_ring outer] 2] - $tap}]
 ascot::rect metal1 $x [expr {[lindex [dict get $strings_ring outer] 3] - $tap}] [expr {$x + $tap}] [expr {[lindex [dict get $mring outer] 1] + $tap}]
 ascot::strap $m S $mring
+ascot::strap $nm S $nmring
+
+# M11 and M12's ring reaches the nfet strings' ring on metal 1 under the channel rails
+set x [expr {[lindex [dict get $nmring outer] 2] - 2 * $tap}]
+ascot::rect metal1 $x [expr {[lindex [dict get $tail_ring outer] 3] - $tap}] [expr {$x + $tap}] [expr {[lindex [dict get $nmring outer] 1] + $tap}]
 
 # The narrow strings' source buses run out to their ring's left side, because
 # a strap over the whole bus is wide metal 1 too close to the drain-end tie.
@@ -116,7 +128,7 @@ proc vref_stub {placed pin x} {
 vref_stub $n GA 10
 vref_stub $m2_placed G 60
 ascot::riser 16 [pin_y $p GB] [rail_y VREF] first
-ascot::riser 56 [pin_y $m3_placed G] [rail_y VREF] first
+ascot::riser 54.2 [pin_y $m3_placed G] [rail_y VREF] first
 
 # drains to their rails
 ascot::riser 30 [pin_y $n DB] [rail_y A]
@@ -133,11 +145,14 @@ proc bridge {x1 y1 x2 y2} {
 }
 bridge 44.0 [pin_y $p S] 47.0 [pin_y $m OUT]
 bridge 44.0 [pin_y $n S] 47.0 [pin_y $m1_placed D]
-ascot::riser 58 [pin_y $m8_placed D] [pin_y $m OUT]
+ascot::riser 52 [pin_y $m8_placed D] [pin_y $m OUT]
+ascot::riser 52 [pin_y $nm OUT] [pin_y $m8_placed D]
 
-# D: the replicas' drains and the mirror input
+# D: M2's drain and the M9 diode; E: M3's drain and the M11 diode
 ascot::riser 64 [pin_y $m2_placed D] [pin_y $m IN]
-ascot::riser 60 [pin_y $m3_placed D] [pin_y $m IN]
+ascot::riser 56 [pin_y $nm IN] [pin_y $m3_placed D]
+ascot::label_net D metal3 [list 63.835 [pin_y $m2_placed D] 64.165 [expr {[pin_y $m2_placed D] + 1}]]
+ascot::label_net E metal3 [list 55.835 [pin_y $nm IN] 56.165 [expr {[pin_y $nm IN] + 1}]]
 
 # VIN and VW enter from the top edge on metal 3
 ascot::riser 20 [pin_y $n GB] [pin_y $p GA] {first second}
