@@ -9,7 +9,10 @@ namespace eval characterise {
 
     variable devices {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
     variable lengths {0.5 1 2 4 8 16}
-    variable width 10
+
+    # The pfet threshold falls by about 0.1 V from W = 10 um to 0.42 um, so the
+    # narrow widths of the weight stage's strings are characterised too.
+    variable widths {0.42 0.6 1 2 4 10}
     variable corners {
         tt      {tt 27}
         tt_cold {tt -40}
@@ -86,13 +89,12 @@ proc characterise::points {sweep} {
 }
 
 # Sweep deck
-# One deck per type and corner holds a diode-connected device and a
+# One deck per type, corner and width holds a diode-connected device and a
 # saturated device for every length. Names are strong_id_INDEX_POINT and
 # weak_id_INDEX_POINT, where INDEX counts the lengths from 0.
-proc characterise::sweep_deck {type corner lengths} {
+proc characterise::sweep_deck {type corner width lengths} {
     variable devices
     variable corners
-    variable width
     variable strong
     variable weak
 
@@ -100,7 +102,7 @@ proc characterise::sweep_deck {type corner lengths} {
     set model [dict get $devices $type]
     set sign [polarity $type]
 
-    set lines [list "characterise $type $corner ($process, $temperature C) sweeps for vt, n and kp"]
+    set lines [list "characterise $type $corner ($process, $temperature C) W=$width sweeps for vt, n and kp"]
     lappend lines [model_header $process $temperature 0 1]
     lappend lines ""
 
@@ -448,10 +450,9 @@ proc characterise::slope_factor {vgs ids vt temperature what} {
 }
 
 # Extraction
-# Returns a dict type -> corner -> length -> {vt n kp}.
-proc characterise::measure {types corner_names lengths folder} {
+# Returns a dict type -> corner -> width -> length -> {vt n kp}.
+proc characterise::measure {types corner_names widths lengths folder} {
     variable corners
-    variable width
     variable strong
     variable weak
 
@@ -459,15 +460,18 @@ proc characterise::measure {types corner_names lengths folder} {
     set keys {}
     foreach type $types {
         foreach corner $corner_names {
-            lappend runs [list [file join $folder ${type}_$corner] [sweep_deck $type $corner $lengths]]
-            lappend keys $type $corner
+            foreach width $widths {
+                lappend runs [list [file join $folder ${type}_${corner}_w$width] [sweep_deck $type $corner $width $lengths]]
+                lappend keys [list $type $corner $width]
+            }
         }
     }
     set outputs [run_decks $runs]
 
     set names [sweep_names $lengths]
     set results [dict create]
-    foreach {type corner} $keys run $runs output $outputs {
+    foreach key $keys run $runs output $outputs {
+        lassign $key type corner width
         set deck [relative [file join [lindex $run 0] run.sp]]
         set values [parse $output $names $deck]
         foreach {name sweep} [list strong $strong weak $weak] {
@@ -488,7 +492,7 @@ proc characterise::measure {types corner_names lengths folder} {
 
         set index 0
         foreach length $lengths {
-            set what "$type $corner L=$length ($deck)"
+            set what "$type $corner W=$width L=$length ($deck)"
             foreach {name sweep} [list strong $strong weak $weak] {
                 set count [points $sweep]
                 set ids($name) {}
@@ -504,7 +508,7 @@ proc characterise::measure {types corner_names lengths folder} {
                     error "characterise: $what gives $key = [set $key]"
                 }
             }
-            dict set results $type $corner $length [dict create vt $vt n $n kp $kp]
+            dict set results $type $corner $width $length [dict create vt $vt n $n kp $kp]
             incr index
         }
     }
@@ -556,15 +560,18 @@ proc characterise::format_params {params mismatch} {
     variable header
     variable devices
     variable corners
+    variable widths
     variable lengths
 
     set lines [list $header]
     foreach type [dict keys $devices] {
         foreach corner [dict keys $corners] {
-            foreach length $lengths {
-                set values [dict get $params $type $corner $length]
-                lappend lines [format "param %s %s %s {vt %.4f n %.3f kp %.3e}" $type $corner $length \
-                    [dict get $values vt] [dict get $values n] [dict get $values kp]]
+            foreach width $widths {
+                foreach length $lengths {
+                    set values [dict get $params $type $corner $width $length]
+                    lappend lines [format "param %s %s {w %s l %s} {vt %.4f n %.3f kp %.3e}" $type $corner $width $length \
+                        [dict get $values vt] [dict get $values n] [dict get $values kp]]
+                }
             }
         }
     }
@@ -577,14 +584,15 @@ proc characterise::format_params {params mismatch} {
     return [join $lines \n]\n
 }
 
-# Reads a kit file into a dict with param -> type -> corner -> length ->
+# Reads a kit file into a dict with param -> type -> corner -> width -> length ->
 # {vt n kp} and mismatch -> type -> {avt_mv_um samples width length corner}.
-# Every line is checked, and every type, corner and length must be present.
+# Every line is checked, and every type, corner, width and length must be present.
 proc characterise::read_params {{path ""}} {
     variable output
     variable header
     variable devices
     variable corners
+    variable widths
     variable lengths
 
     if {$path eq ""} {
@@ -615,14 +623,16 @@ proc characterise::read_params {{path ""}} {
                 if {$count != 5} {
                     error "kit parameters: $where is garbled, a param line has 5 words"
                 }
-                lassign $line -> type corner length values
+                lassign $line -> type corner geometry values
                 check_word $where type $type [dict keys $devices]
                 check_word $where corner $corner [dict keys $corners]
+                lassign [check_geometry $where $geometry] width length
+                check_word $where width $width $widths
                 check_word $where length $length $lengths
-                if {[dict exists $kit param $type $corner $length]} {
-                    error "kit parameters: $where repeats $type $corner $length"
+                if {[dict exists $kit param $type $corner $width $length]} {
+                    error "kit parameters: $where repeats $type $corner W=$width L=$length"
                 }
-                dict set kit param $type $corner $length [check_values $where $values {vt n kp}]
+                dict set kit param $type $corner $width $length [check_values $where $values {vt n kp}]
             }
             mismatch {
                 if {$count != 3} {
@@ -648,9 +658,11 @@ proc characterise::read_params {{path ""}} {
 
     foreach type [dict keys $devices] {
         foreach corner [dict keys $corners] {
-            foreach length $lengths {
-                if {![dict exists $kit param $type $corner $length]} {
-                    error "kit parameters: $path has no param line for $type $corner $length"
+            foreach width $widths {
+                foreach length $lengths {
+                    if {![dict exists $kit param $type $corner $width $length]} {
+                        error "kit parameters: $path has no param line for $type $corner W=$width L=$length"
+                    }
                 }
             }
         }
@@ -665,6 +677,24 @@ proc characterise::check_word {where what word allowed} {
     if {$word ni $allowed} {
         error "kit parameters: $where has $what '$word', not one of $allowed"
     }
+}
+
+# Width and length of a param line, as the words written in the kit file
+proc characterise::check_geometry {where geometry} {
+    if {[catch {dict size $geometry}]} {
+        error "kit parameters: $where is garbled, its geometry is not key-value pairs"
+    }
+    foreach key [dict keys $geometry] {
+        if {$key ni {w l}} {
+            error "kit parameters: $where has an unknown geometry key $key"
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $geometry $key]} {
+            error "kit parameters: $where has no $key"
+        }
+    }
+    list [dict get $geometry w] [dict get $geometry l]
 }
 
 proc characterise::check_values {where values keys} {
@@ -696,13 +726,14 @@ proc characterise::main {} {
     variable output
     variable devices
     variable corners
+    variable widths
     variable lengths
 
     set start [clock milliseconds]
     set folder [file join $root build characterise kit]
     file mkdir $folder
 
-    set params [measure [dict keys $devices] [dict keys $corners] $lengths $folder]
+    set params [measure [dict keys $devices] [dict keys $corners] $widths $lengths $folder]
     set mismatch [mismatch [dict keys $devices] $folder]
 
     # The file is read back before the rename, so a run never leaves a partial or unreadable kit.
@@ -714,10 +745,12 @@ proc characterise::main {} {
     file rename -force $partial $output
 
     foreach type [dict keys $devices] {
-        foreach length $lengths {
-            set values [dict get $params $type tt $length]
-            puts [format "characterise: %s tt L=%-3s vt %.4f V  n %.3f  kp %.3e A/V^2" $type $length \
-                [dict get $values vt] [dict get $values n] [dict get $values kp]]
+        foreach width $widths {
+            foreach length $lengths {
+                set values [dict get $params $type tt $width $length]
+                puts [format "characterise: %s tt W=%-4s L=%-3s vt %.4f V  n %.3f  kp %.3e A/V^2" $type $width $length \
+                    [dict get $values vt] [dict get $values n] [dict get $values kp]]
+            }
         }
         puts [format "characterise: %s pair avt %.2f mV um" $type [dict get $mismatch $type avt_mv_um]]
     }

@@ -18,7 +18,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 # Kit parameter file
 
-# Every line is "param TYPE CORNER LENGTH {vt V n N kp KP}" or
+# Every line is "param TYPE CORNER {w W l L} {vt V n N kp KP}" or
 # "mismatch TYPE {avt_mv_um A ...}". Anything else is an error, never skipped.
 proc sizing::read_kit {path} {
     variable number
@@ -43,12 +43,21 @@ proc sizing::read_kit {path} {
         switch -- [lindex $line 0] {
             param {
                 if {$size != 5} {
-                    error "read_kit: $path:$count needs type, corner, length and values"
+                    error "read_kit: $path:$count needs type, corner, geometry and values"
                 }
-                lassign $line - type corner length values
+                lassign $line - type corner geometry values
                 check_type $type
-                if {![regexp $number $length] || $length <= 0} {
-                    error "read_kit: $path:$count has a bad length '$length'"
+                if {[catch {dict size $geometry}]} {
+                    error "read_kit: $path:$count has a garbled geometry '$geometry'"
+                }
+                foreach key {w l} name {width length} {
+                    if {![dict exists $geometry $key]} {
+                        error "read_kit: $path:$count has no $name"
+                    }
+                    set $name [dict get $geometry $key]
+                    if {![regexp $number [set $name]] || [set $name] <= 0} {
+                        error "read_kit: $path:$count has a bad $name '[set $name]'"
+                    }
                 }
                 foreach key {vt n kp} {
                     if {[catch {dict get $values $key} value] || ![regexp $number $value]} {
@@ -58,7 +67,7 @@ proc sizing::read_kit {path} {
                         error "read_kit: $path:$count has $key = $value, which must be positive"
                     }
                 }
-                dict set kit params $type $corner [expr {double($length)}] $values
+                dict set kit params $type $corner [expr {double($width)}] [expr {double($length)}] $values
             }
             mismatch {
                 lassign $line - type values
@@ -95,32 +104,107 @@ proc sizing::corners {kit} {
     dict keys [dict get $kit params nfet]
 }
 
-# Parameters at any length, linear in 1/L between the characterised lengths
-# and held at the end values outside them.
-proc sizing::device_params {kit type corner length} {
+# Parameters at any width and length. At each characterised width they are
+# linear in 1/L between the characterised lengths, and across widths linear
+# in 1/W, each held at the end values outside the table.
+proc sizing::device_params {kit type corner width length} {
+    variable cached_kit
+    variable cache
+
+    # The results are kept for the last kit seen, because the solvers ask for
+    # the same few devices many thousand times. Any other kit clears them.
+    if {![info exists cached_kit] || $cached_kit ne $kit} {
+        array unset cache
+        set cached_kit $kit
+    }
+    set key [list $type $corner $width $length]
+    if {[info exists cache($key)]} {
+        return $cache($key)
+    }
+
     check_type $type
     if {![dict exists $kit params $type $corner]} {
         error "device_params: no $type parameters at corner $corner"
     }
-    set table [dict get $kit params $type $corner]
-    set known [lsort -real [dict keys $table]]
-    if {$length <= [lindex $known 0]} {
-        return [dict get $table [lindex $known 0]]
+    if {!([string is double -strict $width] && $width > 0 && [string is double -strict $length] && $length > 0)} {
+        error "device_params: W = '$width' and L = '$length' must be positive numbers"
     }
-    if {$length >= [lindex $known end]} {
-        return [dict get $table [lindex $known end]]
+    set table [dict get $kit params $type $corner]
+    lassign [bracket [dict keys $table] $width] narrow wide across
+    set ends {}
+    foreach known [list $narrow $wide] {
+        set row [dict get $table $known]
+        lassign [bracket [dict keys $row] $length] short long along
+        lappend ends [blend [dict get $row $short] [dict get $row $long] $along]
+    }
+    set cache($key) [blend {*}$ends $across]
+}
+
+# Neighbours of a value among the known ones, and the weight of the upper
+# one, linear in the reciprocal
+proc sizing::bracket {known value} {
+    set known [lsort -real $known]
+    if {$value <= [lindex $known 0]} {
+        return [list [lindex $known 0] [lindex $known 0] 0.0]
+    }
+    if {$value >= [lindex $known end]} {
+        return [list [lindex $known end] [lindex $known end] 0.0]
     }
     foreach low [lrange $known 0 end-1] high [lrange $known 1 end] {
-        if {$length >= $low && $length <= $high} {
-            set weight [expr {(1.0/$low - 1.0/$length) / (1.0/$low - 1.0/$high)}]
-            set result {}
-            foreach key {vt n kp} {
-                set a [dict get $table $low $key]
-                set b [dict get $table $high $key]
-                dict set result $key [expr {$a + $weight * ($b - $a)}]
-            }
-            return $result
+        if {$value <= $high} {
+            return [list $low $high [expr {(1.0/$low - 1.0/$value) / (1.0/$low - 1.0/$high)}]]
         }
+    }
+}
+
+proc sizing::blend {low high weight} {
+    set result {}
+    foreach key {vt n kp} {
+        set a [dict get $low $key]
+        dict set result $key [expr {$a + $weight * ([dict get $high $key] - $a)}]
+    }
+    return $result
+}
+
+# Device shapes
+# A shape is {W L} for one device, or {W L unit_W unit_L} for units in
+# parallel or in series. The current uses the whole W and L, while the
+# parameters are looked up at the unit's width and length, because a string
+# of short units does not behave like one long device.
+proc sizing::unit_shape {shape} {
+    switch -- [llength $shape] {
+        2 {return [list {*}$shape {*}$shape]}
+        4 {return $shape}
+        default {error "shape: expected {W L} or {W L unit_W unit_L}, not '$shape'"}
+    }
+}
+
+proc sizing::shape_params {kit type corner shape} {
+    lassign [unit_shape $shape] - - width length
+    device_params $kit $type $corner $width $length
+}
+
+proc sizing::specific_current {kit corner temp type shape} {
+    lassign [unit_shape $shape] W L
+    set params [shape_params $kit $type $corner $shape]
+    set ut [thermal_voltage $temp]
+    expr {2.0 * [dict get $params n] * [dict get $params kp] * double($W) / $L * $ut * $ut}
+}
+
+# Supply
+# The model reads the supply from sizing::vdd. This runs a script at another
+# supply and restores the old one afterwards, also after an error.
+proc sizing::with_supply {supply script} {
+    variable vdd
+    if {!([string is double -strict $supply] && $supply > 0)} {
+        error "with_supply: the supply must be a positive number, not '$supply'"
+    }
+    set saved $vdd
+    set vdd $supply
+    try {
+        uplevel 1 $script
+    } finally {
+        set vdd $saved
     }
 }
 
@@ -134,12 +218,11 @@ proc sizing::thermal_voltage {temp} {
 # Forward minus reverse EKV current of one device, drain to source for the
 # nfet and source to drain for the pfet. Voltages are node voltages, and the
 # pfet bulk is VDD.
-proc sizing::current {kit corner temp type W L vg vs vd {vb ""}} {
+proc sizing::current {kit corner temp type shape vg vs vd {vb ""}} {
     variable vdd
-    set params [device_params $kit $type $corner $L]
+    set params [shape_params $kit $type $corner $shape]
     set vt [dict get $params vt]
     set n [dict get $params n]
-    set kp [dict get $params kp]
     set ut [thermal_voltage $temp]
     if {$type eq "pfet"} {
         if {$vb eq ""} {
@@ -154,7 +237,7 @@ proc sizing::current {kit corner temp type W L vg vs vd {vb ""}} {
         set vd [expr {$vd - $vb}]
     }
     set pinch [expr {($vg - $vt) / $n}]
-    set ispec [expr {2.0 * $n * $kp * double($W) / $L * $ut * $ut}]
+    set ispec [specific_current $kit $corner $temp $type $shape]
     expr {$ispec * ([ekv_f [expr {($pinch - $vs) / $ut}]] - [ekv_f [expr {($pinch - $vd) / $ut}]])}
 }
 
@@ -168,29 +251,26 @@ proc sizing::ekv_f {x} {
 }
 
 # Inversion coefficient in saturation, and the drain saturation voltage that goes with it
-proc sizing::inversion {kit corner temp type W L current} {
-    set params [device_params $kit $type $corner $L]
-    set ut [thermal_voltage $temp]
-    set ispec [expr {2.0 * [dict get $params n] * [dict get $params kp] * double($W) / $L * $ut * $ut}]
-    expr {abs($current) / $ispec}
+proc sizing::inversion {kit corner temp type shape current} {
+    expr {abs($current) / [specific_current $kit $corner $temp $type $shape]}
 }
 
-proc sizing::saturation_voltage {kit corner temp type W L current} {
-    set ic [inversion $kit $corner $temp $type $W $L $current]
+proc sizing::saturation_voltage {kit corner temp type shape current} {
+    set ic [inversion $kit $corner $temp $type $shape $current]
     expr {[thermal_voltage $temp] * (2.0 * sqrt($ic + 0.25) + 3.0)}
 }
 
 # Gate voltage of a diode-connected device (source at its rail) carrying a current
-proc sizing::diode_voltage {kit corner temp type W L current} {
+proc sizing::diode_voltage {kit corner temp type shape current} {
     variable vdd
     if {$type eq "nfet"} {
-        return [solve [list apply {{kit corner temp W L current v} {
-            expr {[sizing::current $kit $corner $temp nfet $W $L $v 0 $v] - $current}
-        }} $kit $corner $temp $W $L $current] 0.0 $vdd]
+        return [solve [list apply {{kit corner temp shape current v} {
+            expr {[sizing::current $kit $corner $temp nfet $shape $v 0 $v] - $current}
+        }} $kit $corner $temp $shape $current] 0.0 $vdd]
     }
-    solve [list apply {{kit corner temp W L current v} {
-        expr {$current - [sizing::current $kit $corner $temp pfet $W $L $v $sizing::vdd $v]}
-    }} $kit $corner $temp $W $L $current] 0.0 $vdd
+    solve [list apply {{kit corner temp shape current v} {
+        expr {$current - [sizing::current $kit $corner $temp pfet $shape $v $sizing::vdd $v]}
+    }} $kit $corner $temp $shape $current] 0.0 $vdd
 }
 
 # Bisection for a root of an increasing function on [low, high]
@@ -248,9 +328,11 @@ proc sizing::budget {value kind bound} {
 # Weight stage
 
 # Sizes are a dict of devices, each with w and l in um. A string of units in
-# series is one device of the whole length l, with its unit count as series.
-# M2 and M3 are replicas of M1 and M8, M10 a copy of M9, and the neuron
-# mirrors are given as fingers.
+# series is one device of the whole length l, with its unit count as series,
+# and a device of units in parallel has w per unit and the count as units.
+# M2 and M3 are replicas of M1 and M8, M10 a copy of M9 and M12 of M11, and
+# the neuron mirrors are given as fingers. Sizes with m11 describe the
+# twelve-device stage, and sizes without it the ten-device one (synapse10).
 proc sizing::size_of {sizes device key} {
     if {![dict exists $sizes $device $key]} {
         error "sizes: $device has no $key"
@@ -263,45 +345,94 @@ proc sizing::geometry {sizes device} {
         m2 {set device m1}
         m3 {set device m8}
         m10 {set device m9}
+        m12 {set device m11}
     }
     set w [size_of $sizes $device w]
-    if {$device eq "m9"} {
-        set w [expr {$w * [size_of $sizes m9 units]}]
+    set l [size_of $sizes $device l]
+    set whole_w $w
+    set unit_l $l
+    if {[dict exists $sizes $device units]} {
+        set whole_w [expr {$w * [size_of $sizes $device units]}]
     }
-    list $w [size_of $sizes $device l]
+    if {[dict exists $sizes $device series]} {
+        set unit_l [expr {double($l) / [size_of $sizes $device series]}]
+    }
+    list $whole_w $l $w $unit_l
 }
 
-# Replica branch at VREF: M2 sinks from D, M3 sources into it, and the M9
-# diode takes the difference. When M3 outweighs M2, D rises to VDD and M9
+proc sizing::twelve_device {sizes} {
+    dict exists $sizes m11
+}
+
+# Replica branch at VREF
+# In the twelve-device stage M2 feeds the M9 diode at D and M3 feeds the M11
+# diode at E, so each replica is returned by a mirror of its own type. In the
+# ten-device stage M2 sinks from D, M3 sources into it, and the M9 diode
+# takes the difference. There, when M3 outweighs M2, D rises to VDD and M9
 # carries nothing.
 proc sizing::replica {kit corner temp sizes} {
     variable vref
     variable vdd
-    lassign [geometry $sizes m2] w2 l2
-    lassign [geometry $sizes m3] w3 l3
-    lassign [geometry $sizes m9] w9 l9
-    set function [list apply {{kit corner temp w2 l2 w3 l3 w9 l9 d} {
-        expr {[sizing::current $kit $corner $temp nfet $w2 $l2 $sizing::vref 0 $d]
-              - [sizing::current $kit $corner $temp pfet $w3 $l3 $sizing::vref $sizing::vdd $d]
-              - [sizing::current $kit $corner $temp pfet $w9 $l9 $d $sizing::vdd $d]}
-    }} $kit $corner $temp $w2 $l2 $w3 $l3 $w9 $l9]
-    set d [solve $function 0.0 $vdd]
+    set s2 [geometry $sizes m2]
+    set s3 [geometry $sizes m3]
+    set s9 [geometry $sizes m9]
+
+    if {[twelve_device $sizes]} {
+        set s11 [geometry $sizes m11]
+        set d [solve [list apply {{kit corner temp s2 s9 d} {
+            expr {[sizing::current $kit $corner $temp nfet $s2 $sizing::vref 0 $d]
+                  - [sizing::current $kit $corner $temp pfet $s9 $d $sizing::vdd $d]}
+        }} $kit $corner $temp $s2 $s9] 0.0 $vdd]
+        set e [solve [list apply {{kit corner temp s3 s11 e} {
+            expr {[sizing::current $kit $corner $temp nfet $s11 $e 0 $e]
+                  - [sizing::current $kit $corner $temp pfet $s3 $sizing::vref $sizing::vdd $e]}
+        }} $kit $corner $temp $s3 $s11] 0.0 $vdd]
+        return [dict create d $d e $e \
+            i2 [current $kit $corner $temp nfet $s2 $vref 0 $d] \
+            i3 [current $kit $corner $temp pfet $s3 $vref $vdd $e] \
+            i9 [current $kit $corner $temp pfet $s9 $d $vdd $d] \
+            i11 [current $kit $corner $temp nfet $s11 $e 0 $e]]
+    }
+
+    set d [solve [list apply {{kit corner temp s2 s3 s9 d} {
+        expr {[sizing::current $kit $corner $temp nfet $s2 $sizing::vref 0 $d]
+              - [sizing::current $kit $corner $temp pfet $s3 $sizing::vref $sizing::vdd $d]
+              - [sizing::current $kit $corner $temp pfet $s9 $d $sizing::vdd $d]}
+    }} $kit $corner $temp $s2 $s3 $s9] 0.0 $vdd]
     dict create d $d \
-        i2 [current $kit $corner $temp nfet $w2 $l2 $vref 0 $d] \
-        i3 [current $kit $corner $temp pfet $w3 $l3 $vref $vdd $d] \
-        i9 [current $kit $corner $temp pfet $w9 $l9 $d $vdd $d]
+        i2 [current $kit $corner $temp nfet $s2 $vref 0 $d] \
+        i3 [current $kit $corner $temp pfet $s3 $vref $vdd $d] \
+        i9 [current $kit $corner $temp pfet $s9 $d $vdd $d]
 }
 
-# Net current into T: M8 and M10 source, M1 sinks. Positive feeds the P pair.
+# Replica ratio as the architecture's budget defines it: I2(VREF)/I3(VREF)
+# of the two replica strings, each with its drain held at VREF
+proc sizing::replica_ratio {kit corner sizes supply} {
+    variable vref
+    set temp [corner_temp $corner]
+    with_supply $supply {
+        set i2 [current $kit $corner $temp nfet [geometry $sizes m2] $vref 0 $vref]
+        set i3 [current $kit $corner $temp pfet [geometry $sizes m3] $vref $supply $vref]
+    }
+    expr {$i2 / $i3}
+}
+
+# Net current into T: M8 and M10 source, M1 and, in the twelve-device stage,
+# M12 sink. Positive feeds the P pair.
 proc sizing::stage_tail {kit corner temp sizes replica vw t} {
     variable vdd
-    lassign [geometry $sizes m1] w1 l1
-    lassign [geometry $sizes m8] w8 l8
-    lassign [geometry $sizes m10] w10 l10
-    set i1 [current $kit $corner $temp nfet $w1 $l1 $vw 0 $t]
-    set i8 [current $kit $corner $temp pfet $w8 $l8 $vw $vdd $t]
-    set i10 [current $kit $corner $temp pfet $w10 $l10 [dict get $replica d] $vdd $t]
-    dict create i1 $i1 i8 $i8 i10 $i10 net [expr {$i8 + $i10 - $i1}]
+    set i1 [current $kit $corner $temp nfet [geometry $sizes m1] $vw 0 $t]
+    set i8 [current $kit $corner $temp pfet [geometry $sizes m8] $vw $vdd $t]
+    set i10 [current $kit $corner $temp pfet [geometry $sizes m10] [dict get $replica d] $vdd $t]
+    set stage [dict create i1 $i1 i8 $i8 i10 $i10]
+    if {[twelve_device $sizes]} {
+        set i12 [current $kit $corner $temp nfet [geometry $sizes m12] [dict get $replica e] 0 $t]
+        dict set stage i12 $i12
+        dict set stage net [expr {$i8 + $i10 - $i1 - $i12}]
+    } else {
+        dict set stage net [expr {$i8 + $i10 - $i1}]
+    }
+    return $stage
 }
 
 proc sizing::net_tail {kit corner temp sizes vw t} {
@@ -312,13 +443,13 @@ proc sizing::net_tail {kit corner temp sizes vw t} {
 proc sizing::pairs {kit corner temp sizes vin t} {
     variable vref
     variable vdd
-    lassign [geometry $sizes m4] w4 l4
-    lassign [geometry $sizes m13] w13 l13
+    set s4 [geometry $sizes m4]
+    set s13 [geometry $sizes m13]
     dict create \
-        i4 [current $kit $corner $temp nfet $w4 $l4 $vin $t $vdd] \
-        i5 [current $kit $corner $temp nfet $w4 $l4 $vref $t $vdd] \
-        i13 [current $kit $corner $temp pfet $w13 $l13 $vin $t 0] \
-        i14 [current $kit $corner $temp pfet $w13 $l13 $vref $t 0]
+        i4 [current $kit $corner $temp nfet $s4 $vin $t $vdd] \
+        i5 [current $kit $corner $temp nfet $s4 $vref $t $vdd] \
+        i13 [current $kit $corner $temp pfet $s13 $vin $t 0] \
+        i14 [current $kit $corner $temp pfet $s13 $vref $t 0]
 }
 
 # Operating point with T solved from its current balance
@@ -420,42 +551,46 @@ proc sizing::evaluate {kit corner sizes} {
     dict set figures edge_low [net_tail $kit $corner $temp $sizes 1.5 $vref]
     dict set figures edge_high [expr {-[net_tail $kit $corner $temp $sizes 1.8 $vref]}]
 
-    set replica [dict get $figures centre_n]
-    dict set figures replica_ratio [expr {[dict get $replica i2] / [dict get $replica i3]}]
-
     headroom $kit $corner $temp $sizes figures
     offset_sigma $kit $corner $temp $sizes figures
     return $figures
 }
 
-# M10 on the P side with T at its highest, and the neuron mirrors at five
-# synapses of full-scale current
+# M10 on the P side with T at its highest, M12 on the N side with T at its
+# lowest, and the neuron mirrors at five synapses of full-scale current
 proc sizing::headroom {kit corner temp sizes figuresName} {
     upvar 1 $figuresName figures
     variable vdd
-    lassign [geometry $sizes m10] w10 l10
+    set s10 [geometry $sizes m10]
 
     set point [operating_point $kit $corner $temp $sizes 0 1.75]
     dict set figures m10_vsd [expr {$vdd - [dict get $point t]}]
-    dict set figures m10_margin [expr {$vdd - [dict get $point t] - [saturation_voltage $kit $corner $temp pfet $w10 $l10 [dict get $point i10]]}]
-    set vt10 [dict get [device_params $kit pfet $corner $l10] vt]
+    dict set figures m10_margin [expr {$vdd - [dict get $point t] - [saturation_voltage $kit $corner $temp pfet $s10 [dict get $point i10]]}]
+    set vt10 [dict get [shape_params $kit pfet $corner $s10] vt]
     dict set figures m10_overdrive [expr {$vdd - [dict get $point d] - $vt10}]
 
-    set w6 [expr {[size_of $sizes neuron w] * [size_of $sizes neuron fingers]}]
+    if {[twelve_device $sizes]} {
+        set point [operating_point $kit $corner $temp $sizes 3.3 1.55]
+        set s12 [geometry $sizes m12]
+        dict set figures m12_margin [expr {[dict get $point t] - [saturation_voltage $kit $corner $temp nfet $s12 [dict get $point i12]]}]
+    }
+
+    set w6 [size_of $sizes neuron w]
     set l6 [size_of $sizes neuron l]
+    set s6 [list [expr {$w6 * [size_of $sizes neuron fingers]}] $l6 $w6 $l6]
     set point [operating_point $kit $corner $temp $sizes 3.3 1.75]
     set current [expr {5.0 * [dict get $point i4]}]
-    set a [expr {$vdd - [diode_voltage $kit $corner $temp pfet $w6 $l6 $current]}]
+    set a [expr {$vdd - [diode_voltage $kit $corner $temp pfet $s6 $current]}]
     dict set figures row_a $a
-    dict set figures row_m4_margin [expr {$a - [dict get $point t] - [saturation_voltage $kit $corner $temp nfet [size_of $sizes m4 w] [size_of $sizes m4 l] [dict get $point i4]]}]
-    dict set figures row_m6_overdrive [expr {$vdd - $a - [dict get [device_params $kit pfet $corner $l6] vt]}]
+    dict set figures row_m4_margin [expr {$a - [dict get $point t] - [saturation_voltage $kit $corner $temp nfet [geometry $sizes m4] [dict get $point i4]]}]
+    dict set figures row_m6_overdrive [expr {$vdd - $a - [dict get [shape_params $kit pfet $corner $s6] vt]}]
 
     set point [operating_point $kit $corner $temp $sizes 0 1.55]
     set current [expr {5.0 * [dict get $point i14]}]
-    set b [diode_voltage $kit $corner $temp nfet $w6 $l6 $current]
+    set b [diode_voltage $kit $corner $temp nfet $s6 $current]
     dict set figures row_b $b
-    dict set figures row_m14_margin [expr {[dict get $point t] - $b - [saturation_voltage $kit $corner $temp pfet [size_of $sizes m13 w] [size_of $sizes m13 l] [dict get $point i14]]}]
-    dict set figures row_m15_overdrive [expr {$b - [dict get [device_params $kit nfet $corner $l6] vt]}]
+    dict set figures row_m14_margin [expr {[dict get $point t] - $b - [saturation_voltage $kit $corner $temp pfet [geometry $sizes m13] [dict get $point i14]]}]
+    dict set figures row_m15_overdrive [expr {$b - [dict get [shape_params $kit nfet $corner $s6] vt]}]
 }
 
 # Offset sigma in percent of full scale from the input pair and the neuron
@@ -465,13 +600,14 @@ proc sizing::offset_sigma {kit corner temp sizes figuresName} {
     set fingers [size_of $sizes neuron fingers]
     set w6 [size_of $sizes neuron w]
     set l6 [size_of $sizes neuron l]
+    set s6 [list [expr {$w6 * $fingers}] $l6 $w6 $l6]
     foreach side {n p} pair {m4 m13} type {nfet pfet} mirror {pfet nfet} current {i4 i14} {
         set area [expr {[size_of $sizes $pair w] * [size_of $sizes $pair l]}]
         set pair_mv [expr {[dict get $kit mismatch $type] / sqrt($area)}]
         set mirror_mv [expr {[dict get $kit mismatch $mirror] / sqrt($w6 * $l6 * $fingers)}]
         set centre [dict get $figures centre_$side]
         set id [dict get $centre $current]
-        set gm_over_id [gm_over_id $kit $corner $temp $mirror [expr {$w6 * $fingers}] $l6 $id]
+        set gm_over_id [gm_over_id $kit $corner $temp $mirror $s6 $id]
         set from_pair [expr {[dict get $figures slope_$side] * $pair_mv * 1e-3}]
         set from_mirror [expr {$id * $gm_over_id * $mirror_mv * 1e-3}]
         set fullscale [dict get $figures fullscale_mean_$side]
@@ -480,16 +616,16 @@ proc sizing::offset_sigma {kit corner temp sizes figuresName} {
     }
 }
 
-proc sizing::gm_over_id {kit corner temp type W L current} {
+proc sizing::gm_over_id {kit corner temp type shape current} {
     variable vdd
-    set vg [diode_voltage $kit $corner $temp $type $W $L $current]
+    set vg [diode_voltage $kit $corner $temp $type $shape $current]
     set step 1e-3
     if {$type eq "nfet"} {
-        set high [current $kit $corner $temp nfet $W $L [expr {$vg + $step}] 0 $vdd]
-        set low [current $kit $corner $temp nfet $W $L [expr {$vg - $step}] 0 $vdd]
+        set high [current $kit $corner $temp nfet $shape [expr {$vg + $step}] 0 $vdd]
+        set low [current $kit $corner $temp nfet $shape [expr {$vg - $step}] 0 $vdd]
     } else {
-        set high [current $kit $corner $temp pfet $W $L [expr {$vg - $step}] $vdd 0]
-        set low [current $kit $corner $temp pfet $W $L [expr {$vg + $step}] $vdd 0]
+        set high [current $kit $corner $temp pfet $shape [expr {$vg - $step}] $vdd 0]
+        set low [current $kit $corner $temp pfet $shape [expr {$vg + $step}] $vdd 0]
     }
     expr {log($high / $low) / (2.0 * $step)}
 }
@@ -498,8 +634,9 @@ proc sizing::gm_over_id {kit corner temp type W L current} {
 
 # Equations (1) and (2) in strong inversion, and the sink and source that the
 # stacks feed into T when solved with the full device model
-proc sizing::beta {kit corner type W L} {
-    expr {[dict get [device_params $kit $type $corner $L] kp] * double($W) / $L}
+proc sizing::beta {kit corner type shape} {
+    lassign [unit_shape $shape] W L
+    expr {[dict get [shape_params $kit $type $corner $shape] kp] * double($W) / $L}
 }
 
 proc sizing::series_beta {beta_top beta_diode n} {
@@ -512,18 +649,19 @@ proc sizing::published_equations {kit corner sizes} {
     foreach device {m1 m2 m3 m4 m8 m9 m10 m13} {
         set w($device) [size_of $sizes $device w]
         set l($device) [size_of $sizes $device l]
+        set s($device) [list $w($device) $l($device)]
     }
-    set pn [device_params $kit nfet $corner $l(m2)]
-    set pp [device_params $kit pfet $corner $l(m9)]
+    set pn [shape_params $kit nfet $corner $s(m2)]
+    set pp [shape_params $kit pfet $corner $s(m9)]
     set n [dict get $pn n]
-    set vt1 [dict get [device_params $kit nfet $corner $l(m1)] vt]
+    set vt1 [dict get [shape_params $kit nfet $corner $s(m1)] vt]
     set vt2 [dict get $pn vt]
-    set vt8 [dict get [device_params $kit pfet $corner $l(m8)] vt]
+    set vt8 [dict get [shape_params $kit pfet $corner $s(m8)] vt]
     set vt9 [dict get $pp vt]
     set np [dict get $pp n]
 
-    set beta_n [series_beta [beta $kit $corner nfet $w(m1) $l(m1)] [beta $kit $corner nfet $w(m2) $l(m2)] $n]
-    set beta_p [series_beta [beta $kit $corner pfet $w(m8) $l(m8)] [beta $kit $corner pfet $w(m9) $l(m9)] $np]
+    set beta_n [series_beta [beta $kit $corner nfet $s(m1)] [beta $kit $corner nfet $s(m2)] $n]
+    set beta_p [series_beta [beta $kit $corner pfet $s(m8)] [beta $kit $corner pfet $s(m9)] $np]
     set on_n [expr {$vt1 + $n * $vt2}]
     set off_p [expr {$vdd - ($vt8 + $np * $vt9)}]
 
@@ -535,7 +673,7 @@ proc sizing::published_equations {kit corner sizes} {
 
     # equations (3) to (5) on the N side at Vw = VDD and Vin = 1.75 V
     set beta_x [expr {$sink / pow($vdd - $vref, 2)}]
-    set beta_y [expr {sqrt([beta $kit $corner nfet $w(m4) $l(m4)] / $n)}]
+    set beta_y [expr {sqrt([beta $kit $corner nfet $s(m4)] / $n)}]
     set fullscale [expr {$beta_y * sqrt($beta_x) * ($vdd - $vref) * 0.1}]
     dict create on_n $on_n off_p $off_p i1 $i1 i2 $i2 sink $sink source $source \
         beta_n $beta_n beta_p $beta_p beta_x $beta_x beta_y $beta_y fullscale $fullscale
@@ -546,19 +684,18 @@ proc sizing::published_net {kit corner temp sizes vw} {
     variable vdd
     variable vref
     foreach device {m1 m2 m3 m8 m9 m10} {
-        set w($device) [size_of $sizes $device w]
-        set l($device) [size_of $sizes $device l]
+        set s($device) [list [size_of $sizes $device w] [size_of $sizes $device l]]
     }
-    set node_n [solve [list apply {{kit corner temp w1 l1 w2 l2 vw x} {
-        expr {[sizing::current $kit $corner $temp nfet $w2 $l2 $x 0 $x]
-              - [sizing::current $kit $corner $temp nfet $w1 $l1 $vw $x $sizing::vdd]}
-    }} $kit $corner $temp $w(m1) $l(m1) $w(m2) $l(m2) $vw] 0.0 $vdd]
-    set node_p [solve [list apply {{kit corner temp w8 l8 w9 l9 vw x} {
-        expr {[sizing::current $kit $corner $temp pfet $w8 $l8 $vw $x 0]
-              - [sizing::current $kit $corner $temp pfet $w9 $l9 $x $sizing::vdd $x]}
-    }} $kit $corner $temp $w(m8) $l(m8) $w(m9) $l(m9) $vw] 0.0 $vdd]
-    set sink [current $kit $corner $temp nfet $w(m3) $l(m3) $node_n 0 $vref]
-    set source [current $kit $corner $temp pfet $w(m10) $l(m10) $node_p $vdd $vref]
+    set node_n [solve [list apply {{kit corner temp s1 s2 vw x} {
+        expr {[sizing::current $kit $corner $temp nfet $s2 $x 0 $x]
+              - [sizing::current $kit $corner $temp nfet $s1 $vw $x $sizing::vdd]}
+    }} $kit $corner $temp $s(m1) $s(m2) $vw] 0.0 $vdd]
+    set node_p [solve [list apply {{kit corner temp s8 s9 vw x} {
+        expr {[sizing::current $kit $corner $temp pfet $s8 $vw $x 0]
+              - [sizing::current $kit $corner $temp pfet $s9 $x $sizing::vdd $x]}
+    }} $kit $corner $temp $s(m8) $s(m9) $vw] 0.0 $vdd]
+    set sink [current $kit $corner $temp nfet $s(m3) $node_n 0 $vref]
+    set source [current $kit $corner $temp pfet $s(m10) $node_p $vdd $vref]
     expr {$sink - $source}
 }
 
@@ -578,7 +715,7 @@ proc sizing::write_sizes {path sizes generator} {
         dict set values w_$device [size_of $sizes $device w]
         dict set values l_${device}u [expr {[size_of $sizes $device l] / double($series)}]
     }
-    foreach device {m9 m4 m13} {
+    foreach device {m9 m11 m4 m13} {
         dict set values w_$device [size_of $sizes $device w]
         dict set values l_$device [size_of $sizes $device l]
     }
@@ -589,8 +726,8 @@ proc sizing::write_sizes {path sizes generator} {
     set temporary $path.new
     set channel [open $temporary w]
     puts $channel "* Generated by $generator from the sizing model; do not edit by hand."
-    puts $channel "* M1 and M2 are strings of [size_of $sizes m1 series] units of l_m1u, M8 and M3 strings of [size_of $sizes m8 series] units of"
-    puts $channel "* l_m8u, and M9 and M10 [size_of $sizes m9 units] units each, as drawn in the synapse netlist."
+    puts $channel "* M1 and M2 are strings of [size_of $sizes m1 series] units of l_m1u, and M8 and M3 strings of [size_of $sizes m8 series] units of l_m8u."
+    puts $channel "* M9 and M10 have [size_of $sizes m9 units] units each, and M11 and M12 [size_of $sizes m11 units] units each, as drawn in the synapse netlist."
     puts $channel ".param [join $names { }]"
     close $channel
     file rename -force $temporary $path

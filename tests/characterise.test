@@ -16,23 +16,25 @@ proc within {value reference fraction} {
 }
 
 # Fresh extraction at tt
-test characterise-1.0 "tt, L = 4 extraction runs" -body {
-    set fresh [characterise::measure {nfet pfet} {tt} {4} $folder]
+test characterise-1.0 "tt, L = 4 extraction runs at the narrowest and the widest width" -body {
+    set fresh [characterise::measure {nfet pfet} {tt} {0.42 10} {4} $folder]
     format ok
 } -result ok
 
 set index 0
 foreach type {nfet pfet} {
-    foreach key {vt n kp} {
-        incr index
-        test characterise-1.$index "$type tt L = 4 $key matches the kit file within 1 %" -body {
-            set value [dict get $fresh $type tt 4 $key]
-            set stored [dict get $kit param $type tt 4 $key]
-            if {![within $value $stored 0.01]} {
-                error "fresh $value against stored $stored"
-            }
-            format ok
-        } -result ok
+    foreach width {0.42 10} {
+        foreach key {vt n kp} {
+            incr index
+            test characterise-1.$index "$type tt W = $width L = 4 $key matches the kit file within 1 %" -body {
+                set value [dict get $fresh $type tt $width 4 $key]
+                set stored [dict get $kit param $type tt $width 4 $key]
+                if {![within $value $stored 0.01]} {
+                    error "fresh $value against stored $stored"
+                }
+                format ok
+            } -result ok
+        }
     }
 }
 
@@ -58,7 +60,7 @@ proc hand_deck {type vgs} {
 set overdrive 0.5
 set runs {}
 foreach type {nfet pfet} {
-    set vt [dict get $kit param $type tt 4 vt]
+    set vt [dict get $kit param $type tt 10 4 vt]
     lappend runs [list [file join $folder hand_$type] [hand_deck $type [expr {$vt + $overdrive}]]]
 }
 test characterise-2.0 "hand-check decks run" -body {
@@ -71,7 +73,7 @@ foreach type {nfet pfet} output $outputs {
     incr index
     test characterise-2.$index "$type square law at vt + $overdrive V agrees with ngspice within 15 %" -body {
         set simulated [dict get [characterise::parse $output {id} "the $type hand-check deck"] id]
-        set values [dict get $kit param $type tt 4]
+        set values [dict get $kit param $type tt 10 4]
         set predicted [expr {[dict get $values kp] * 10 / (2 * [dict get $values n] * 4) * $overdrive ** 2}]
         if {![within $predicted $simulated 0.15]} {
             error "predicted $predicted A against simulated $simulated A"
@@ -81,15 +83,17 @@ foreach type {nfet pfet} output $outputs {
 }
 
 # Reader of the kit file
-test characterise-3.1 "the kit file holds every type, corner and length" -body {
+test characterise-3.1 "the kit file holds every type, corner, width and length" -body {
     set count 0
     dict for {type corners} [dict get $kit param] {
-        dict for {corner lengths} $corners {
-            incr count [dict size $lengths]
+        dict for {corner widths} $corners {
+            dict for {width lengths} $widths {
+                incr count [dict size $lengths]
+            }
         }
     }
     list $count [dict size [dict get $kit mismatch]]
-} -result {132 2}
+} -result {792 2}
 
 test characterise-3.2 "a missing kit file is an error" -body {
     characterise::read_params [file join $cases no_such_file.tcl]
@@ -102,6 +106,29 @@ test characterise-3.3 "a garbled line is an error" -body {
 test characterise-3.4 "a missing key is an error" -body {
     characterise::read_params [file join $cases missing_key.tcl]
 } -returnCodes error -match glob -result "*missing_key.tcl:3 has no kp"
+
+test characterise-3.5 "a param line without a width is an error" -body {
+    characterise::read_params [file join $cases no_width.tcl]
+} -returnCodes error -match glob -result "*no_width.tcl:3 has no w"
+
+test characterise-3.6 "a width that was not characterised is an error" -body {
+    characterise::read_params [file join $cases odd_width.tcl]
+} -returnCodes error -match glob -result "*odd_width.tcl:3 has width '0.43', not one of 0.42 0.6 1 2 4 10"
+
+test characterise-3.7 "a param line of the old format, a length without a width, is an error" -body {
+    characterise::read_params [file join $cases no_geometry.tcl]
+} -returnCodes error -match glob -result "*no_geometry.tcl:3 is garbled, its geometry is not key-value pairs"
+
+test characterise-3.8 "a kit file without one of the widths is an error" -body {
+    set channel [open $characterise::output]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set path [file join $folder no_0.6.tcl]
+    set channel [open $path w]
+    puts $channel [join [lsearch -all -inline -not $lines "param * \{w 0.6 *"] \n]
+    close $channel
+    characterise::read_params $path
+} -returnCodes error -match glob -result "*no_0.6.tcl has no param line for nfet tt W=0.6 L=0.5"
 
 # Pair mismatch against the model
 # The model gives 8.2 mV um per nfet and 12 mV um per pfet, so a pair

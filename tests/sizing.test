@@ -1,4 +1,4 @@
-# Sizing code: kit reader, worst-case pickers, budgets, generated sizes and one prediction against ngspice
+# Sizing code: kit reader, worst-case pickers, budgets, generated sizes and predictions against ngspice
 
 package require tcltest
 namespace import tcltest::*
@@ -8,9 +8,11 @@ set root [file dirname $tests]
 set cases [file join $tests cases sizing]
 source [file join [file dirname $tests] checks deck.tcl]
 source [file join $root sizing size.tcl]
+source [file join $root checks replica.tcl]
 
 set kit [sizing::read_kit [file join $root sizing kit_params.tcl]]
 set sizes [choose_sizes $kit $targets]
+set landed [synapse10_sizes $sizes]
 
 # Kit parameter file
 
@@ -47,26 +49,119 @@ test sizing-kit-8 "size.tcl exits non-zero on a missing kit file" -body {
     dict get $options -errorcode
 } -match glob -result "CHILDSTATUS * 1"
 
-# Length interpolation
+test sizing-kit-9 "a param line without a width fails" -body {
+    sizing::read_kit [file join $cases kit_no_width.tcl]
+} -returnCodes error -match glob -result "*kit_no_width.tcl:1 has no width"
+
+test sizing-kit-10 "a garbled width fails" -body {
+    sizing::read_kit [file join $cases kit_garbled_width.tcl]
+} -returnCodes error -match glob -result "*kit_garbled_width.tcl:1 has a bad width '0.4x'"
+
+test sizing-kit-11 "a zero width fails" -body {
+    sizing::read_kit [file join $cases kit_zero_width.tcl]
+} -returnCodes error -match glob -result "*kit_zero_width.tcl:1 has a bad width '0'"
+
+test sizing-kit-12 "a param line of the old format, a length without a width, fails" -body {
+    sizing::read_kit [file join $cases kit_no_geometry.tcl]
+} -returnCodes error -match glob -result "*kit_no_geometry.tcl:1 has a garbled geometry '4'"
+
+test sizing-kit-13 "the committed kit file has the narrow widths at every corner" -body {
+    set missing {}
+    foreach corner [sizing::corners $kit] {
+        foreach type {nfet pfet} {
+            set widths [lsort -real [dict keys [dict get $kit params $type $corner]]]
+            if {$widths ne {0.42 0.6 1.0 2.0 4.0 10.0}} {
+                lappend missing "$type $corner $widths"
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# Length and width interpolation
 
 set two [sizing::read_kit [file join $cases kit_two_lengths.tcl]]
+set wide [sizing::read_kit [file join $cases kit_two_widths.tcl]]
 
 test sizing-length-1 "a length between two characterised ones lies between their values" -body {
-    set vt [dict get [sizing::device_params $two nfet tt 3] vt]
+    set vt [dict get [sizing::device_params $two nfet tt 10 3] vt]
     expr {$vt > 0.70 && $vt < 0.80}
 } -result 1
 
 test sizing-length-2 "interpolation is linear in 1/L" -body {
-    format %.4f [dict get [sizing::device_params $two nfet tt [expr {8.0 / 3.0}]] vt]
+    format %.4f [dict get [sizing::device_params $two nfet tt 10 [expr {8.0 / 3.0}]] vt]
 } -result 0.7500
 
 test sizing-length-3 "lengths outside the table take the end values" -body {
-    list [dict get [sizing::device_params $two nfet tt 1] vt] [dict get [sizing::device_params $two nfet tt 16] vt]
-} -result {0.70 0.80}
+    list [dict get [sizing::device_params $two nfet tt 10 1] vt] [dict get [sizing::device_params $two nfet tt 10 16] vt]
+} -result {0.7 0.8}
 
 test sizing-length-4 "an unknown corner fails" -body {
-    sizing::device_params $two nfet nokit 4
+    sizing::device_params $two nfet nokit 10 4
 } -returnCodes error -match glob -result "*no nfet parameters at corner nokit"
+
+test sizing-width-1 "interpolation is linear in 1/W" -body {
+    format %.4f [dict get [sizing::device_params $wide nfet tt 0.8 4] vt]
+} -result 0.7500
+
+test sizing-width-2 "widths outside the table take the end values" -body {
+    list [dict get [sizing::device_params $wide nfet tt 0.42 4] vt] [dict get [sizing::device_params $wide nfet tt 10 4] vt]
+} -result {0.7 0.8}
+
+test sizing-width-3 "width and length are interpolated together" -body {
+    set values [sizing::device_params $wide nfet tt 0.8 [expr {8.0 / 3.0}]]
+    list [format %.4f [dict get $values vt]] [format %.3f [dict get $values n]] [format %.3e [dict get $values kp]]
+} -result {0.7000 2.100 1.500e-04}
+
+test sizing-width-6 "a second kit never takes the parameters kept for the first" -body {
+    lmap table [list $two $wide $two] {dict get [sizing::device_params $table nfet tt 0.5 4] vt}
+} -result {0.8 0.7 0.8}
+
+test sizing-width-4 "a zero width fails" -body {
+    sizing::device_params $wide nfet tt 0 4
+} -returnCodes error -match glob -result "device_params: W = '0' and L = '4' must be positive numbers"
+
+test sizing-width-5 "a garbled length fails" -body {
+    sizing::device_params $wide nfet tt 0.8 x
+} -returnCodes error -match glob -result "device_params: W = '0.8' and L = 'x' must be positive numbers"
+
+# Shapes of strings and units
+
+test sizing-shape-1 "a string is one device of its whole length, with its unit's width and length" -body {
+    list [sizing::geometry $sizes m1] [sizing::geometry $sizes m3] [sizing::geometry $sizes m10] [sizing::geometry $sizes m12] [sizing::geometry $sizes m4]
+} -result {{0.42 18 0.42 3.0} {0.6 5 0.6 2.5} {8 2 4 2} {4 2 2 2} {24 4 24 4}}
+
+test sizing-shape-2 "a string takes its unit's parameters and the current of its whole length" -body {
+    set string [sizing::current $kit fs_hot 85 nfet {0.42 18 0.42 3} 1.65 0 1.65]
+    set unit [sizing::current $kit fs_hot 85 nfet {0.42 3} 1.65 0 1.65]
+    set long [sizing::current $kit fs_hot 85 nfet {0.42 18} 1.65 0 1.65]
+    list [format %.6f [expr {$string / $unit}]] [expr {abs($long / $string - 1) > 0.02}]
+} -result {0.166667 1}
+
+test sizing-shape-3 "a shape of three numbers fails" -body {
+    sizing::current $kit tt 27 nfet {0.42 18 3} 1.65 0 1.65
+} -returnCodes error -result "shape: expected {W L} or {W L unit_W unit_L}, not '0.42 18 3'"
+
+# Supply
+
+test sizing-supply-1 "a script runs at the given supply and the supply is restored" -body {
+    set inside [sizing::with_supply 3.6 {set sizing::vdd}]
+    list $inside $sizing::vdd
+} -result {3.6 3.3}
+
+test sizing-supply-2 "the supply is restored after an error" -body {
+    catch {sizing::with_supply 3.0 {error broken}} message
+    list $message $sizing::vdd
+} -result {broken 3.3}
+
+test sizing-supply-3 "a garbled supply fails" -body {
+    sizing::with_supply 3.x {set sizing::vdd}
+} -returnCodes error -result "with_supply: the supply must be a positive number, not '3.x'"
+
+test sizing-supply-4 "the replica ratio falls as the supply rises, and the supply is restored" -body {
+    set ratios [lmap supply {3.0 3.3 3.6} {sizing::replica_ratio $kit tt $landed $supply}]
+    list [expr {[lindex $ratios 0] > [lindex $ratios 1] && [lindex $ratios 1] > [lindex $ratios 2]}] $sizing::vdd
+} -result {1 3.3}
 
 # Worst and least, in both orders
 
@@ -129,18 +224,25 @@ test sizing-sizes-1 "the committed sizes file is what size.tcl writes" -body {
     expr {$built eq $committed}
 } -result 1
 
-test sizing-sizes-2 "the synapse netlist draws the strings and the mirror with the unit counts of the sizing" -body {
+test sizing-sizes-2 "the synapse netlist draws the strings and the mirrors with the unit counts of the sizing" -body {
     set channel [open [file join $root netlist synapse.spice]]
     set text [read $channel]
     close $channel
-    list [regexp -all -line {^XM1[a-z] \S+ VW \S+ VSS sky130_fd_pr__nfet_g5v0d10v5 w=\{w_m1\} l=\{l_m1u\}$} $text] \
-        [regexp -all -line {^XM2[a-z] \S+ VREF \S+ VSS sky130_fd_pr__nfet_g5v0d10v5 w=\{w_m1\} l=\{l_m1u\}$} $text] \
-        [regexp -all -line {^XM8[a-z] \S+ VW \S+ VDD sky130_fd_pr__pfet_g5v0d10v5 w=\{w_m8\} l=\{l_m8u\}$} $text] \
-        [regexp -all -line {^XM3[a-z] \S+ VREF \S+ VDD sky130_fd_pr__pfet_g5v0d10v5 w=\{w_m8\} l=\{l_m8u\}$} $text] \
-        [regexp -all -line {^XM9[a-z] D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=\{w_m9\} l=\{l_m9\}$} $text] \
-        [regexp -all -line {^XM10[a-z] T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=\{w_m9\} l=\{l_m9\}$} $text]
-} -result [list [dict get $sizes m1 series] [dict get $sizes m1 series] [dict get $sizes m8 series] \
-    [dict get $sizes m8 series] [dict get $sizes m9 units] [dict get $sizes m9 units]]
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+    list [regexp -all -line "^XM1\[a-z\] \\S+ VW \\S+ VSS $nfet w=\\{w_m1\\} l=\\{l_m1u\\}\$" $text] \
+        [regexp -all -line "^XM2\[a-z\] \\S+ VREF \\S+ VSS $nfet w=\\{w_m1\\} l=\\{l_m1u\\}\$" $text] \
+        [regexp -all -line "^XM2\[a-z\] D VREF " $text] \
+        [regexp -all -line "^XM8\[a-z\] \\S+ VW \\S+ VDD $pfet w=\\{w_m8\\} l=\\{l_m8u\\}\$" $text] \
+        [regexp -all -line "^XM3\[a-z\] \\S+ VREF \\S+ VDD $pfet w=\\{w_m8\\} l=\\{l_m8u\\}\$" $text] \
+        [regexp -all -line "^XM3\[a-z\] E VREF " $text] \
+        [regexp -all -line "^XM9\[a-z\] D D VDD VDD $pfet w=\\{w_m9\\} l=\\{l_m9\\}\$" $text] \
+        [regexp -all -line "^XM10\[a-z\] T D VDD VDD $pfet w=\\{w_m9\\} l=\\{l_m9\\}\$" $text] \
+        [regexp -all -line "^XM11\[a-z\] E E VSS VSS $nfet w=\\{w_m11\\} l=\\{l_m11\\}\$" $text] \
+        [regexp -all -line "^XM12\[a-z\] T E VSS VSS $nfet w=\\{w_m11\\} l=\\{l_m11\\}\$" $text]
+} -result [list [dict get $sizes m1 series] [dict get $sizes m1 series] 1 [dict get $sizes m8 series] \
+    [dict get $sizes m8 series] 1 [dict get $sizes m9 units] [dict get $sizes m9 units] \
+    [dict get $sizes m11 units] [dict get $sizes m11 units]]
 
 test sizing-sizes-3 "a missing size fails" -body {
     sizing::size_of {m1 {w 10}} m1 l
@@ -161,25 +263,61 @@ test sizing-sizes-4 "the sizes file gives exactly the parameters the synapse net
 } -result same
 
 test sizing-sizes-5 "a string without its unit count fails" -body {
-    sizing::write_sizes [file join $root build tests broken.spice] [dict set sizes m8 {w 0.5 l 7.5}] sizing/size.tcl
+    sizing::write_sizes [file join $root build tests broken.spice] [dict replace $sizes m8 {w 0.5 l 7.5}] sizing/size.tcl
 } -returnCodes error -result "sizes: m8 has no series"
+
+test sizing-sizes-6 "the sizes file gives the parameters in the agreed order, with unit lengths for the strings" -body {
+    set path [file join $root build tests sizes.spice]
+    file mkdir [file dirname $path]
+    sizing::write_sizes $path $sizes sizing/size.tcl
+    set channel [open $path]
+    regexp -line {^\.param (.*)$} [read $channel] -> line
+    close $channel
+    list [lmap word $line {lindex [split $word =] 0}] [lmap word $line {lindex [split $word =] 1}]
+} -result {{w_m1 l_m1u w_m8 l_m8u w_m9 l_m9 w_m11 l_m11 w_m4 l_m4 w_m13 l_m13} {0.42 3 0.6 2.5 4 2 2 2 24 4 60 4}}
+
+test sizing-sizes-7 "sizes without M11 cannot be written for the shipped netlist" -body {
+    sizing::write_sizes [file join $root build tests broken.spice] $landed sizing/size.tcl
+} -returnCodes error -result "sizes: m11 has no w"
 
 # Weight stage
 
 test sizing-stage-1 "the stage feeds T at zero weight and drains it at full weight" -body {
-    list [expr {[sizing::net_tail $kit tt 27 $sizes 0 2.7] > 0}] [expr {[sizing::net_tail $kit tt 27 $sizes 3.3 0.6] < 0}]
+    list [expr {[sizing::net_tail $kit tt 27 $sizes 0 2.7] > 0}] [expr {[sizing::net_tail $kit tt 27 $sizes 3.3 0.6] < 0}] \
+        [expr {[sizing::net_tail $kit tt 27 $landed 0 2.7] > 0}] [expr {[sizing::net_tail $kit tt 27 $landed 3.3 0.6] < 0}]
+} -result {1 1 1 1}
+
+test sizing-stage-2 "at Vw = VREF with T at VREF the like devices balance, in both stages" -body {
+    list [expr {abs([sizing::net_tail $kit fs_hot 85 $sizes 1.65 1.65]) < 1e-12}] \
+        [expr {abs([sizing::net_tail $kit sf_cold -40 $landed 1.65 1.65]) < 1e-12}]
 } -result {1 1}
 
-test sizing-stage-2 "at Vw = VREF with T at VREF the like devices balance" -body {
-    expr {abs([sizing::net_tail $kit tt 27 $sizes 1.65 1.65]) < 1e-12}
-} -result 1
-
-test sizing-stage-3 "a replica M3 wider than M2 can carry leaves M9 with nothing" -body {
-    set wide [dict replace $sizes m8 {w 5 l 7.5 series 3}]
+test sizing-stage-3 "in the ten-device stage a replica M3 wider than M2 can carry leaves M9 with nothing" -body {
+    set wide [dict replace $landed m8 {w 5 l 7.5 series 3}]
     set replica [sizing::replica $kit tt 27 $wide]
     list [expr {[dict get $replica i9] < 1e-12}] [expr {[dict get $replica d] > 3.2}] \
-        [expr {[dict get $replica i2] / [dict get $replica i3] < 1.1}]
-} -result {1 1 1}
+        [expr {[dict get $replica i2] / [dict get $replica i3] < 1.1}] [dict exists $replica e]
+} -result {1 1 1 0}
+
+test sizing-stage-5 "in the twelve-device stage M9 carries I2 and M11 carries I3, whichever is larger" -body {
+    set result {}
+    foreach m8 {{w 0.6 l 5 series 2} {w 0.1 l 5 series 2}} {
+        set replica [sizing::replica $kit fs_hot 85 [dict replace $sizes m8 $m8]]
+        dict with replica {
+            lappend result [expr {$i2 > $i3}] [expr {abs($i9 / $i2 - 1) < 1e-4}] [expr {abs($i11 / $i3 - 1) < 1e-4}]
+        }
+    }
+    set result
+} -result {0 1 1 1 1 1}
+
+test sizing-stage-6 "the twelve-device tail is I8 - I1 + I10 - I12, and the ten-device one has no M12" -body {
+    set replica [sizing::replica $kit tt 27 $sizes]
+    set stage [sizing::stage_tail $kit tt 27 $sizes $replica 2.0 1.2]
+    set ten [sizing::stage_tail $kit tt 27 $landed [sizing::replica $kit tt 27 $landed] 2.0 1.2]
+    dict with stage {
+        list [expr {abs($net - ($i8 - $i1 + $i10 - $i12)) < 1e-15}] [expr {$i12 > 0}] [dict exists $ten i12]
+    }
+} -result {1 1 0}
 
 test sizing-stage-4 "an unknown corner fails" -body {
     sizing::operating_point $kit nokit 27 $sizes 3.3 1.65
@@ -190,20 +328,43 @@ test sizing-stage-4 "an unknown corner fails" -body {
 proc corner_figures {idd fullscale_n fullscale_p} {
     dict create idd $idd fullscale_n $fullscale_n fullscale_p $fullscale_p \
         crossing_low 1.64 crossing_high 1.66 edge_low 1e-7 edge_high 1e-7 sigma_n 1.5 sigma_p 1.5 \
-        m10_margin 0.2 m10_overdrive 0.1 replica_ratio 2 row_m4_margin 1 row_m14_margin 1 bilinear 30
+        m10_margin 0.2 m10_overdrive 0.1 row_m4_margin 1 row_m14_margin 1 bilinear 30
 }
 
+set ratios {{tt 3.3 V} 1.5}
+
 test sizing-worst-1 "the ratio takes the worst supply and the weakest full scale, worst corner first" -body {
-    dict get [budget_figures [list ff_cold [corner_figures 8.0 4.0 2.0] ss_hot [corner_figures 4.0 1.0 4.0]]] ratio
+    dict get [budget_figures [list ff_cold [corner_figures 8.0 4.0 2.0] ss_hot [corner_figures 4.0 1.0 4.0]] $ratios] ratio
 } -result {{N ff_cold/ss_hot} 8.0 {P ff_cold/ff_cold} 4.0}
 
 test sizing-worst-2 "the ratio takes the worst supply and the weakest full scale, worst corner second" -body {
-    dict get [budget_figures [list ss_hot [corner_figures 4.0 1.0 4.0] ff_cold [corner_figures 8.0 4.0 2.0]]] ratio
+    dict get [budget_figures [list ss_hot [corner_figures 4.0 1.0 4.0] ff_cold [corner_figures 8.0 4.0 2.0]] $ratios] ratio
 } -result {{N ff_cold/ss_hot} 8.0 {P ff_cold/ff_cold} 4.0}
 
 test sizing-worst-3 "a corner without a figure fails" -body {
-    budget_figures [list tt [dict remove [corner_figures 5e-6 1e-6 1e-6] bilinear]]
+    budget_figures [list tt [dict remove [corner_figures 5e-6 1e-6 1e-6] bilinear]] $ratios
 } -returnCodes error -match glob -result "*bilinear*"
+
+test sizing-worst-4 "the replica budget takes the least ratio over corners and supplies, least first" -body {
+    set lists [budget_figures [list tt [corner_figures 5e-6 2e-6 2e-6]] {{fs_hot 3.6 V} 0.5 {fs_hot 3.0 V} 1.8 {sf_cold 3.0 V} 15}]
+    sizing::least [dict get $lists replica_ratio]
+} -result {{fs_hot 3.6 V} 0.5}
+
+test sizing-worst-5 "the replica budget takes the least ratio over corners and supplies, least last" -body {
+    set lists [budget_figures [list tt [corner_figures 5e-6 2e-6 2e-6]] {{sf_cold 3.0 V} 15 {fs_hot 3.0 V} 1.8 {fs_hot 3.6 V} 0.5}]
+    sizing::least [dict get $lists replica_ratio]
+} -result {{fs_hot 3.6 V} 0.5}
+
+test sizing-worst-6 "budgets without replica ratios fail" -body {
+    budget_figures [list tt [corner_figures 5e-6 2e-6 2e-6]] {}
+} -returnCodes error -result "budget_figures: no replica ratios"
+
+test sizing-worst-7 "the replica ratios are keyed by corner and supply, and the ten-device ones differ from the shipped ones" -body {
+    set shipped [replica_ratios $kit $sizes $supplies]
+    set ten [replica_ratios $kit $landed $supplies]
+    list [llength $shipped] [lindex $shipped 0] [lindex $shipped end-1] \
+        [expr {[dict get $ten {fs_hot 3.3 V}] > [dict get $shipped {fs_hot 3.3 V}]}]
+} -result {66 {tt 3.0 V} {fs_hot 3.6 V} 1}
 
 # Predicted net tail at full weight against ngspice at tt
 
@@ -228,5 +389,65 @@ test sizing-tail-1 "predicted net tail at Vw = 3.3 V and T = 0.6 V is within a f
 test sizing-tail-2 "the allowance refuses a factor of two either way and a change of sign" -body {
     list [within_factor -2.0 -1.0] [within_factor -0.5 -1.0] [within_factor 1.0 -1.0] [within_factor -1.7 -1.0]
 } -result {0 0 0 1}
+
+# Replica ratio against ngspice
+# checks/replica.tcl draws the two replica strings unit by unit, with the
+# gates and both drains at VREF, and runs them at one corner and supply.
+
+proc within_fraction {predicted simulated fraction} {
+    if {$simulated == 0 || $predicted / $simulated <= 0} {
+        return 0
+    }
+    expr {abs($predicted / $simulated - 1) <= $fraction}
+}
+
+set index 0
+foreach {name stage corner supply} [list \
+    landed $landed fs_hot 3.3 \
+    shipped $sizes fs_hot 3.3 \
+    landed $landed sf_cold 3.0] {
+    incr index
+    test sizing-replica-$index "$name strings at $corner and $supply V, the model within 10 % of ngspice" -body {
+        set folder [file join $root build tests replica_${name}_${corner}_$supply]
+        set simulated [lindex [replica::simulate [list [list $folder [replica::deck $corner $supply $stage]]]] 0]
+        set predicted [sizing::replica_ratio $kit $corner $stage $supply]
+        if {![within_fraction $predicted $simulated 0.10]} {
+            error [format "predicted %.3f against simulated %.3f" $predicted $simulated]
+        }
+        format ok
+    } -result ok
+}
+
+test sizing-replica-4 "the allowance refuses 0.849 read as 1.24, a step past 10 % either way and a change of sign" -body {
+    list [within_fraction 1.24 0.849 0.10] [within_fraction [expr {0.849 * 1.101}] 0.849 0.10] \
+        [within_fraction [expr {0.849 * 0.899}] 0.849 0.10] [within_fraction -0.849 0.849 0.10] \
+        [within_fraction 0.849 0 0.10] [within_fraction [expr {0.849 * 1.099}] 0.849 0.10]
+} -result {0 0 0 0 0 1}
+
+test sizing-replica-5 "a missing ngspice fails the comparison" -body {
+    set empty [file join $root build tests no_ngspice]
+    file mkdir $empty
+    set path $::env(PATH)
+    set ::env(PATH) $empty
+    try {
+        replica::simulate [list [list [file join $root build tests replica_no_ngspice] [replica::deck fs_hot 3.3 $landed]]]
+    } finally {
+        set ::env(PATH) $path
+    }
+} -returnCodes error -match glob -result "*couldn't execute*ngspice*"
+
+test sizing-replica-6 "a deck that ngspice cannot load fails the comparison" -body {
+    set text [string map {parameters_fet_fs parameters_fet_nokit} [replica::deck fs_hot 3.3 $landed]]
+    replica::simulate [list [list [file join $root build tests replica_nokit] $text]]
+} -returnCodes error -match glob -result "*ngspice failed*"
+
+test sizing-replica-7 "a run that does not print I3 fails the comparison" -body {
+    set text [string map {{echo "i3 = $&i3"} {}} [replica::deck fs_hot 3.3 $landed]]
+    replica::simulate [list [list [file join $root build tests replica_no_i3] $text]]
+} -returnCodes error -match glob -result "*no line gives i3"
+
+test sizing-replica-8 "a run that gives a replica current of the wrong sign fails" -body {
+    replica::ratio "i2 = 6.1e-07\ni3 = -7.2e-07\n" run.sp
+} -returnCodes error -result "replica: run.sp gives I2 = 6.1e-7 A and I3 = -7.2e-7 A, not both positive"
 
 cleanupTests
