@@ -2,25 +2,31 @@ Sizing study
 ============
 
 The synapse steers its tail node T with a weight stage of four strings and
-a mirror. M1 (nfet) and M8 (pfet) have Vw on their gates and sink from and
-source into T. M2 and M3 are their replicas with VREF on the gate, and the
-M9 and M10 mirror returns the difference of the replicas into T, so the net
-current into T is
+two mirrors. M1 (nfet) and M8 (pfet) have Vw on their gates and sink from and
+source into T. M2 and M3 are their replicas with VREF on the gate, and each
+replica is returned through a mirror of its own type. M2 feeds the pfet
+diode M9 at D, and M10 sources I2 into T. M3 feeds the nfet diode M11 at E,
+and M12 sinks I3 out of T. The net current into T is
 
     I8(Vw) - I1(Vw) + I2(VREF) - I3(VREF)
 
 At Vw = VREF every term has a like partner (n against n, p against p, and
-the 1:1 mirror), so the net current is zero whatever the skew between the
-n and p thresholds. Where both Vw strings conduct, the net current is close
+the two 1:1 mirrors), so the net current is zero whatever the skew between
+the n and p thresholds. Where both Vw strings conduct, the net current is close
 to a difference of squares and so nearly linear in Vw. Above VREF the net
 current leaves T, T falls to about 0.6 V and the N pair (M4, M5) conducts.
 Below VREF it enters T, T rises to about 2.7 V and the P pair (M13, M14)
 conducts. At those levels M1 (N side) or M8 (P side) runs in triode, which
-compresses the weight law near the ends of the Vw range. The mirror only
-works while M2 carries more than M3, because otherwise D rises to VDD and
-M9 turns off, so I2 must exceed I3 at every corner.
+compresses the weight law near the ends of the Vw range. Because each
+replica has its own mirror, this stage works whichever of I2 and I3 is
+larger.
 
-This stage replaced the weight pair referred to VREF (commit 8546576). The
+The ten-device stage stays in the library as synapse10. It has the M9 and
+M10 mirror only, with M2 and M3 sharing D, so the mirror returns I2 - I3.
+That works only while M2 carries more than M3, because otherwise D rises to
+VDD and M9 turns off.
+
+The strings replaced the weight pair referred to VREF (commit 8546576). The
 pair compared Vw with VREF over a tail, so its weight law was a tanh of
 Vw - VREF and far from a bilinear product. Its netlist is kept in
 ``study/weight_law/referenced_pair.spice``, and the zero-crossing and row
@@ -33,33 +39,56 @@ Kit parameters
 
 ``sizing/characterise.tcl`` fits the parameters that equations (1) to (5) of
 "OTANPS synapse linear relation multiplier circuit" (section "Circuit
-equation") need, at every corner and at L of 0.5, 1, 2, 4, 8 and 16 um, and
-writes them to ``sizing/kit_params.tcl``. The threshold and the transfer
-parameter come from a fit of sqrt(Id) against VGS of a diode-connected
-device, and the slope factor n from the weak-inversion slope. The mismatch
-coefficient of a pair comes from 200 fixed-seed Monte Carlo samples at tt.
+equation") need, at every corner, at W of 0.42, 0.6, 1, 2, 4 and 10 um and
+at L of 0.5, 1, 2, 4, 8 and 16 um, and writes them to
+``sizing/kit_params.tcl``. Each line of that file gives the width and
+length it was fitted at, for example
+``param pfet tt {w 0.42 l 4} {vt 0.8911 n 1.686 kp 5.202e-05}``. The
+threshold and the transfer parameter come from a fit of sqrt(Id) against
+VGS of a diode-connected device, and the slope factor n from the
+weak-inversion slope. The mismatch coefficient of a pair comes from 200
+fixed-seed Monte Carlo samples at tt, at W = 10 um only.
 
-.. list-table:: Kit parameters at tt, from the committed kit file
+The narrow widths are there for the weight stage's strings. At every corner
+the pfet threshold is 0.07 to 0.11 V lower at W of 1 um and below than at
+10 um, while the nfet threshold moves by up to 0.05 V either way, so a model
+fitted at 10 um alone makes the pfet strings too weak. The table is from
+``tclsh sizing/characterise.tcl`` at commit 30b9028, which took 58 s with
+its six jobs on an eight-core machine.
+
+.. list-table:: Kit parameters at tt and L = 4 um
    :header-rows: 1
 
    * - Device
-     - L (um)
+     - W (um)
      - VT (V)
      - n
      - KP (uA/V2)
      - A_VT of a pair (mV um)
    * - nfet_g5v0d10v5
-     - 4
+     - 10
      - 0.766
      - 2.22
      - 199
      - 13.2
+   * - nfet_g5v0d10v5
+     - 0.42
+     - 0.762
+     - 2.34
+     - 185
+     - not fitted
    * - pfet_g5v0d10v5
-     - 4
+     - 10
      - 0.979
      - 1.83
      - 56.4
      - 19.1
+   * - pfet_g5v0d10v5
+     - 0.42
+     - 0.891
+     - 1.69
+     - 52.0
+     - not fitted
 
 The nfet's n is taken near threshold, where the long devices show 2.2,
 while deep in weak inversion they show about 1.2. The sizing model uses n
@@ -69,12 +98,17 @@ and overestimates the tail current. The comparison below shows how far.
 Sizes
 -----
 
-``tclsh sizing/size.tcl`` prints the sizes beside Table 1, prints the
-predictions at every corner and writes ``netlist/otanps_sizes.spice``, which
-the synapse netlist includes. ``--no-write`` leaves the file alone. The
-input-pair widths are derived from the Pelgrom area for an input-referred
-pair sigma of 1.35 mV (N) and 1.25 mV (P) at L = 4 um. The other sizes are
-choices of the schematic study.
+``tclsh sizing/size.tcl`` prints the sizes of the shipped stage beside
+Table 1, prints the predictions at every corner and writes
+``netlist/otanps_sizes.spice``, which the synapse netlist includes. The
+strings' lengths are written per unit (``l_m1u`` and ``l_m8u``).
+``--no-write`` leaves the file alone, and ``--synapse10`` prints the same
+figures for the ten-device stage without writing. The input-pair widths are
+derived from the Pelgrom area for an input-referred pair sigma of 1.35 mV
+(N) and 1.25 mV (P) at L = 4 um. The string and mirror sizes of the shipped
+stage are provisional and are kept together in ``choose_sizes``. synapse10
+keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
+3 x 0.5/2.5 for M8 and M3.
 
 .. list-table:: Device sizes, W/L in um
    :header-rows: 1
@@ -87,30 +121,37 @@ choices of the schematic study.
      - Reason
    * - M1, M2
      - nfet
-     - 6 x 0.5/3 in series
+     - 6 x 0.42/3 in series
      - 1/1, 4/8
      - A long, narrow string keeps the tail at a few uA with Vw at the
        rail. M2 is a replica of M1 on VREF.
    * - M8, M3
      - pfet
-     - 3 x 0.5/2.5 in series
+     - 2 x 0.6/2.5 in series
      - 1/1, 1/8
-     - The pfet KP is about a quarter of the nfet's, so a shorter string
-       gives a tail at Vw = 0 close to the one at 3.3 V (3.0 and 3.4 uA
-       predicted at tt). M3 is a replica of M8 on VREF.
+     - The pfet KP is about a quarter of the nfet's, so the string has
+       about five times the W/L of M1, which gives a tail at Vw = 0 close
+       to the one at 3.3 V (4.34 and 3.96 uA predicted at tt). M3 is a
+       replica of M8 on VREF.
    * - M9, M10
      - pfet
      - 2 x 4/2 each
      - 4/8, 4/8
-     - A 1:1 mirror, which the balance at Vw = VREF needs. At about
-       0.5 uA it runs in moderate inversion with an overdrive under
-       0.1 V, which leaves M10 headroom with T at its P-side level.
+     - A 1:1 mirror, which the balance at Vw = VREF needs. It runs in
+       moderate inversion with an overdrive of 0.103 V or less. The
+       headroom of M10 with T at its P-side level is a budget below.
+   * - M11, M12
+     - nfet
+     - 2 x 2/2 each
+     - none
+     - A 1:1 mirror that takes I3 out of T. M12 keeps at least 0.19 V of
+       drain voltage above saturation with T at its N-side level.
    * - M4, M5
      - nfet
      - 24/4
      - 3/3
      - Pelgrom area, and wide enough for moderate inversion. The full
-       scale at 100 mV is about half the tail (1.87 uA of 3.42 uA
+       scale at 100 mV is about half the tail (2.15 uA of 3.96 uA
        predicted at tt).
    * - M13, M14
      - pfet
@@ -128,13 +169,24 @@ choices of the schematic study.
 Model of the weight stage
 -------------------------
 
-``sizing/otanps.tcl`` solves the replica branch for the node D first, then
-solves T from the balance of the weight stage and the two input pairs, all
-with the EKV model, which covers the triode of M1 and M8. A string is one
-device of the summed length (18 um for M1, 7.5 um for M8). Lengths beyond
-16 um take the 16 um parameters. The input pairs are the same full EKV
-devices as before, not a tanh approximation, so the compression of the
-pair at 100 mV is in the law too.
+``sizing/otanps.tcl`` solves the replica branch first, then solves T from
+the balance of the weight stage and the two input pairs, all with the EKV
+model, which covers the triode of M1 and M8. In the shipped stage the
+replica branch is two separate solves, D from M2 against the M9 diode and E
+from M3 against the M11 diode, and the net current into T is
+I8 - I1 + I10 - I12. Sizes without M11 give synapse10, where D is solved
+from M2, M3 and the M9 diode together and the net current is
+I8 - I1 + I10.
+
+A string carries the current of one device of its summed width and length
+(0.42/18 for M1, 0.6/5 for M8), but its vt, n and kp are looked up at its
+unit's width and length (0.42/3 and 0.6/2.5), because in the kit's models a
+string of short units does not behave like one long device. Units in
+parallel are looked up at the unit's width too. Between the characterised
+widths and lengths the parameters are linear in 1/W and in 1/L, and outside
+them they are held at the end values. The input pairs are the same full EKV
+devices as before, not a tanh approximation, so the compression of the pair
+at 100 mV is in the law too.
 
 The predicted weight law is Iout on the grid of the bilinear bench (Vw from
 0 to 3.3 V in 0.1 V steps, Vin of 1.55, 1.60, 1.65, 1.70 and 1.75 V), and
@@ -144,19 +196,22 @@ estimate is the largest current from VDD on the same grid, which takes in
 the crowbar current through M8 and M1 near the middle of the Vw range.
 
 The model has no channel-length modulation, so at Vw = VREF the like
-devices balance exactly and the predicted crossing is 1.650 V at every
-corner. The simulated crossings move with the drain voltages of M9, M10 and
-the strings, and the model cannot follow them.
+devices balance exactly and the predicted crossing of the shipped stage is
+1.650 V at every corner. In synapse10 this holds only while M2 outweighs M3.
+The simulated crossings move with the drain voltages of the mirrors and the
+strings, and the model cannot follow them.
 
 Predicted against simulated
 ---------------------------
 
-The simulated figures of the weight stage come from ``signoff sim
-signoff/otanps.toml supply fullscale crossing bilinear --schematic`` at all
-11 corners on the tree of commit 8546576, and the net tail current from
-``tests/sizing.test``, which holds T at 0.6 V with a source at Vw = 3.3 V
-and accepts the prediction within a factor of 1.75 of ngspice. The predicted
-figures are the printout of ``tclsh sizing/size.tcl --no-write``.
+The simulated figures of the weight stage are those of synapse10, from
+``signoff sim signoff/otanps.toml supply fullscale crossing bilinear
+--schematic`` at all 11 corners on the tree of commit 8546576, so the
+predictions beside them are those of ``tclsh sizing/size.tcl --synapse10
+--no-write`` at commit 30b9028. The net tail current is the exception. It
+is from the test sizing-tail-1 of ``tests/sizing.test`` at commit 1cbbd42,
+which holds T at 0.6 V with a source at Vw = 3.3 V in the shipped stage and
+accepts the prediction within a factor of 1.75 of ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -164,33 +219,34 @@ figures are the printout of ``tclsh sizing/size.tcl --no-write``.
    * - Figure
      - Predicted
      - Simulated
-   * - Net current into T at Vw = 3.3 V, T = 0.6 V, tt
-     - -4.88 uA
-     - -3.06 uA
+   * - Net current into T at Vw = 3.3 V, T = 0.6 V, tt, shipped stage
+     - -5.24 uA
+     - -3.04 uA
    * - Supply, worst corner
-     - 10.8 uA (sf_cold)
+     - 11.6 uA (ff_cold)
      - 10.04 uA (ff_cold)
    * - Full scale, weakest corner
-     - 1.33 uA (ss_hot)
+     - 1.32 uA (ss_hot)
      - 1.25 uA (ss_hot)
    * - Zero crossing, all corners
-     - 1.650 V
+     - 1.650 V, and 1.683 V at fs_hot
      - 1.644 to 1.686 V
    * - Bilinear error, all corners
-     - 20.1 to 36.0 % (worst sf_cold)
+     - 19.9 to 38.2 % (worst sf_cold)
      - 26.0 to 46.0 % (worst sf_cold)
    * - Published crossing, sf_cold and fs_hot
-     - 1.07 V and 1.68 V
+     - 1.12 V and 1.81 V
      - 1.20 V and 1.71 V
 
 The published crossings are from the sign-off run at commit 6554787.
 
-The model overestimates the sink of M1 in triode by about 60 %, and it puts
-T on the N side at 0.40 V where ngspice gives about 0.6 V, so the two errors
-partly cancel in the full scale and the supply. It finds the weakest corner
-of the full scale and the worst corner of the bilinear error, but puts the
-worst supply at sf_cold, where ngspice gives 9.64 uA against 10.04 uA at
-ff_cold.
+The model overestimates the sink of M1 in triode by about 70 % in the
+shipped stage, close to the 1.75 allowance of the tail test. Note that the
+lookup at the 3 um unit raises this, because the unit has a larger n and kp
+than the 16 um device that the whole-length lookup took. The model finds the worst corner of the supply, the weakest corner of the full
+scale and the worst corner of the bilinear error. At fs_hot it now predicts
+that M3 outweighs M2 in synapse10, so D rises to VDD and the crossing moves
+up to 1.683 V, which is where ngspice puts the highest crossing too.
 
 .. list-table:: Bilinear error in percent of full scale
    :header-rows: 1
@@ -199,50 +255,115 @@ ff_cold.
      - Predicted
      - Simulated
    * - tt
-     - 20.1
+     - 28.5
      - 35.9
    * - tt_cold
-     - 30.8
+     - 34.3
      - 43.5
    * - tt_hot
-     - 24.1
+     - 25.1
      - 30.5
    * - ss_cold
-     - 32.6
+     - 35.7
      - 44.7
    * - ss_hot
-     - 23.7
+     - 26.0
      - 30.9
    * - ff_cold
-     - 29.3
+     - 32.9
      - 41.1
    * - ff_hot
-     - 24.9
+     - 24.0
      - 29.4
    * - sf_cold
-     - 36.0
+     - 38.2
      - 46.0
    * - sf_hot
-     - 21.4
+     - 27.4
      - 31.5
    * - fs_cold
-     - 25.8
+     - 30.2
      - 41.1
    * - fs_hot
-     - 27.2
+     - 19.9
      - 26.0
 
-The prediction is low by 10 to 16 points at tt and the cold corners and by
-4 to 10 points at the hot ones, except fs_hot, where it is 1 point high.
-Like the simulation, it puts the cold corners worst. Both are far above the
-stretch row's 10 %, so this stage misses that row whichever figure is
-taken.
+The prediction is low by 7 to 11 points at tt and the cold corners and by
+4 to 6 points at the hot ones. Like the simulation, it puts the cold
+corners worst. Both are far above the stretch row's 10 %, so this stage
+misses that row whichever figure is taken.
+
+Replica ratio
+-------------
+
+The replica ratio is I2(VREF)/I3(VREF), the current of the M2 string over
+that of the M3 string with both gates and both drains at VREF, as the budget
+of the ascot-tiles architecture defines it. The architecture asks for 1.2 or
+more at every corner from 3.0 to 3.6 V, or a stage that balances both
+polarities. The shipped stage is of the second kind, so the ratio is a
+budget for synapse10 only. VREF stays at 1.65 V while the supply moves, so
+the pfet string gets stronger and the ratio falls as the supply rises.
+
+``tclsh checks/replica.tcl`` draws the two strings unit by unit in ngspice
+at every corner and at 3.0, 3.3 and 3.6 V, and prints the model's ratio
+beside each. The table is its printout at commit 30b9028.
+
+.. list-table:: Replica ratio, model against ngspice
+   :header-rows: 1
+
+   * - Corner and supply
+     - Shipped, model
+     - Shipped, ngspice
+     - synapse10, model
+     - synapse10, ngspice
+   * - tt, 3.3 V
+     - 0.704
+     - 0.687
+     - 1.496
+     - 1.473
+   * - sf_cold, 3.0 V
+     - 6.73
+     - 7.27
+     - 14.3
+     - 15.5
+   * - fs_cold, 3.6 V
+     - 0.272
+     - 0.265
+     - 0.585
+     - 0.574
+   * - fs_hot, 3.3 V
+     - 0.402
+     - 0.393
+     - 0.867
+     - 0.849
+   * - fs_hot, 3.6 V (least)
+     - 0.233
+     - 0.232
+     - 0.501
+     - 0.498
+
+Over all 66 points the model is within 4 % of ngspice, except at 3.0 V at
+ss_cold (4 to 5 % low) and sf_cold (7 to 8 % low), where the pfet strings
+carry least. Before the narrow widths were characterised, the model put the
+ratio of synapse10 at 1.24 at fs_hot and 3.3 V (``tclsh sizing/size.tcl
+--no-write`` at commit 66db075), against 0.849 in ngspice. It used the
+10 um parameters, which make the narrow pfet too weak, and it looked the
+string up at its whole length.
+
+synapse10 falls below 1.2 at 12 of its 33 points in both the model and
+ngspice, at every corner but sf_cold at 3.6 V, and at fs_cold and fs_hot at
+3.3 V. At fs_hot and 3.3 V it is below 1, so its mirror turns off there.
+``tests/sizing.test`` holds the model within 10 % of ngspice for the
+synapse10 strings at fs_hot and 3.3 V and at sf_cold and 3.0 V, and for the
+shipped strings at fs_hot and 3.3 V.
 
 Budgets
 -------
 
 The sizing code checks the budgets of the plan at their worst predicted
-corner.
+corner, for the shipped stage at its provisional sizes. The table is the
+printout of ``tclsh sizing/size.tcl`` at commit 30b9028, which also wrote
+the committed sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -253,15 +374,15 @@ corner.
      - Result
    * - Supply over the weight range
      - 9 uA or less
-     - 10.8 uA (sf_cold)
+     - 12.7 uA (ff_cold)
      - missed
    * - Full scale
      - 1.5 uA or more
-     - 1.33 uA (ss_hot)
-     - missed
+     - 1.54 uA (ss_hot)
+     - met
    * - Worst supply over weakest full scale
      - 6 or less
-     - 8.1 (N side)
+     - 8.26 (N side, ff_cold over ss_hot)
      - missed
    * - Zero crossing
      - 1.60 to 1.70 V
@@ -269,39 +390,40 @@ corner.
      - met
    * - Net tail at Vw = 1.5 and 1.8 V, T at VREF
      - 1 nA or more
-     - 425 nA (ss_hot)
+     - 512 nA (ss_hot)
      - met
    * - Offset sigma
      - 2.5 % or less
-     - 1.70 % (ss_hot)
+     - 1.70 % (ss_cold)
      - met
    * - M10 drain above saturation, P side
      - 0.1 V or more
-     - 0.093 V (sf_cold)
+     - 0.078 V (sf_cold)
      - missed
    * - M10 overdrive
      - 0.2 V or less
-     - 0.094 V (sf_cold)
+     - 0.103 V (sf_cold)
      - met
-   * - I2 over I3 at VREF
-     - 1.1 or more
-     - 1.24 (fs_hot)
-     - met
+   * - Replica ratio of synapse10, 3.0 to 3.6 V
+     - 1.2 or more
+     - 0.501 (fs_hot, 3.6 V)
+     - missed
    * - Input pair drain above saturation at five synapses
      - 0.1 V or more
-     - 1.13 V (fs_hot)
+     - 1.28 V (fs_hot)
      - met
    * - Bilinear error
      - 10 % or less
-     - 36.0 % (sf_cold)
+     - 30.3 % (fs_hot)
      - missed
 
 The supply, full-scale and ratio budgets are tighter than the sign-off
-limits (12 uA and 1 uA), which the schematic meets. The replica budget
-leaves 10 % above the bound of 1 for the error of the model, because the
-stage stops balancing once M3 outweighs M2. The budget on the overdrive of
-the old fixed sink M8 was dropped with it. The bilinear budget is the
-stretch row's limit, and this stage misses it by a wide margin.
+limits (12 uA and 1 uA). The replica budget is the architecture's bound,
+taken on the model, which is within 8 % of ngspice (section "Replica
+ratio"). It applies to synapse10 only, and synapse10 misses it. The budget
+on the overdrive of the old fixed sink M8 was dropped with it. The bilinear
+budget is the stretch row's limit, and both stages miss it by a wide
+margin.
 
 Zero crossing
 -------------

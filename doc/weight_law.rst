@@ -62,9 +62,12 @@ still conducts. The input pairs and the neuron are unchanged.
      - 2 x 4/2
 
 The mirror only works while M2 carries more than M3, so the nfet strings are
-sized stronger than the pfet strings. The sizing model puts I2/I3 at VREF at
-1.24 at fs_hot (slow nfet, fast pfet), its smallest, and the highest zero
-crossing is at that corner too, where M9 carries least.
+sized stronger than the pfet strings. The sizing model of the time put I2/I3
+at VREF at 1.24 at fs_hot (slow nfet, fast pfet), its smallest. With both
+drains at VREF, ngspice gives 0.849 there, and so does the model once the
+narrow widths are characterised (page "Sizing study", section "Replica
+ratio"), so at fs_hot M3 outweighs M2 and M9 turns off. The highest zero
+crossing is at that corner too.
 
 How the law is measured
 -----------------------

@@ -17,11 +17,12 @@ On a fresh machine, from the top of the checkout:
 | `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run |
 | `make ringcheck` | builds every layout and checks that each mirror, pair and device array sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
-| `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice |
+| `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice (`--synapse10` prints the ten-device stage and writes nothing) |
+| `tclsh checks/replica.tcl` | runs the weight stage's replica strings in ngspice at every corner and at 3.0, 3.3 and 3.6 V, beside the sizing model's ratio |
 | `tclsh study/weight_law/ideal_law.tcl` | prints the bilinear error of an ideal square-law weight stage, saturated and clamped |
 | `signoff sim study/row5/headroom.toml headroom --schematic` | prints the saturation margins of the neuron and the input pairs in the five-synapse row at full scale, at every corner |
 | `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist (`make netlist` fails when the committed one differs) |
-| `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 40 s on two cores) |
+| `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 60 s with its six jobs on eight cores) |
 
 Layouts are written to build/mag and are never committed. `make clean` removes
 build/.
