@@ -53,7 +53,7 @@ The narrow widths are there for the weight stage's strings. At every corner
 the pfet threshold is 0.07 to 0.11 V lower at W of 1 um and below than at
 10 um, while the nfet threshold moves by up to 0.05 V either way, so a model
 fitted at 10 um alone makes the pfet strings too weak. The table is from
-``tclsh sizing/characterise.tcl`` at commit 30b9028, which took 58 s with
+``tclsh sizing/characterise.tcl`` at commit c72efe0, which took 58 s with
 its six jobs on an eight-core machine.
 
 .. list-table:: Kit parameters at tt and L = 4 um
@@ -106,7 +106,8 @@ strings' lengths are written per unit (``l_m1u`` and ``l_m8u``).
 figures for the ten-device stage without writing. The input-pair widths are
 derived from the Pelgrom area for an input-referred pair sigma of 1.35 mV
 (N) and 1.25 mV (P) at L = 4 um. The string and mirror sizes of the shipped
-stage are provisional and are kept together in ``choose_sizes``. synapse10
+stage come from the candidate runs on the page "Weight law" and are kept
+together in ``choose_sizes``. synapse10
 keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
 3 x 0.5/2.5 for M8 and M3.
 
@@ -142,9 +143,9 @@ keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
        headroom of M10 with T at its P-side level is a budget below.
    * - M11, M12
      - nfet
-     - 2 x 2/2 each
+     - 2 x 4/2 each
      - none
-     - A 1:1 mirror that takes I3 out of T. M12 keeps at least 0.19 V of
+     - A 1:1 mirror that takes I3 out of T. M12 keeps at least 0.205 V of
        drain voltage above saturation with T at its N-side level.
    * - M4, M5
      - nfet
@@ -208,8 +209,8 @@ The simulated figures of the weight stage are those of synapse10, from
 ``signoff sim signoff/otanps.toml supply fullscale crossing bilinear
 --schematic`` at all 11 corners on the tree of commit 8546576, so the
 predictions beside them are those of ``tclsh sizing/size.tcl --synapse10
---no-write`` at commit 30b9028. The net tail current is the exception. It
-is from the test sizing-tail-1 of ``tests/sizing.test`` at commit 1cbbd42,
+--no-write`` at commit c72efe0. The net tail current is the exception. It
+is from the test sizing-tail-1 of ``tests/sizing.test`` at commit c72efe0,
 which holds T at 0.6 V with a source at Vw = 3.3 V in the shipped stage and
 accepts the prediction within a factor of 1.75 of ngspice.
 
@@ -298,7 +299,7 @@ Replica ratio
 
 The replica ratio is I2(VREF)/I3(VREF), the current of the M2 string over
 that of the M3 string with both gates and both drains at VREF, as the budget
-of the ascot-tiles architecture defines it. The architecture asks for 1.2 or
+of the ascot-tiles architecture (section "Budgets") defines it. It asks for 1.2 or
 more at every corner from 3.0 to 3.6 V, or a stage that balances both
 polarities. The shipped stage is of the second kind, so the ratio is a
 budget for synapse10 only. VREF stays at 1.65 V while the supply moves, so
@@ -306,7 +307,7 @@ the pfet string gets stronger and the ratio falls as the supply rises.
 
 ``tclsh checks/replica.tcl`` draws the two strings unit by unit in ngspice
 at every corner and at 3.0, 3.3 and 3.6 V, and prints the model's ratio
-beside each. The table is its printout at commit 30b9028.
+beside each. The table is its printout at commit c72efe0.
 
 .. list-table:: Replica ratio, model against ngspice
    :header-rows: 1
@@ -361,9 +362,9 @@ Budgets
 -------
 
 The sizing code checks the budgets of the plan at their worst predicted
-corner, for the shipped stage at its provisional sizes. The table is the
-printout of ``tclsh sizing/size.tcl`` at commit 30b9028, which also wrote
-the committed sizes file.
+corner, for the shipped stage. The table is the printout of ``tclsh
+sizing/size.tcl`` at commit c72efe0, which also wrote the committed sizes
+file.
 
 .. list-table::
    :header-rows: 1
