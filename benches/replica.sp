@@ -20,14 +20,18 @@ Vw VW 0 0
 Vin VIN 0 1.65
 Vref VREF 0 1.65
 
-* Copies of the M9 diode (two units of 4/2) and of the M11 diode, on a supply
-* of their own, later biased at the tiles' D and E.
+* Copies of the M9 diode (four fingers of 2/2, as drawn) and of the M11
+* diode, on a supply of their own, later biased at the tiles' D and E.
 Vddc VDDC 0 {vdd}
-XC9a DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
-XC9b DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
+XC9a DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XC9b DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XC9c DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XC9d DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 Vdcopy DCOPY 0 0
-XC11a ECOPY ECOPY 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XC11b ECOPY ECOPY 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XC11a ECOPY ECOPY 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+XC11b ECOPY ECOPY 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+XC11c ECOPY ECOPY 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+XC11d ECOPY ECOPY 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 Vecopy ECOPY 0 0
 
 .control

@@ -37,8 +37,10 @@ Findings of the first review
        multiplier and on the schematic of the published steering. The
        weight pair crossed zero between 1.635 and 1.653 V (sign-off run at
        commit 6554787) and the published steering between 1.20 and 1.72 V.
-       The strings cross between 1.645 and 1.687 V (``signoff sim`` of the
-       crossing bench at commit 0145d17).
+       The ten-device strings crossed between 1.645 and 1.687 V
+       (``signoff sim`` of the crossing bench at commit 0145d17), and the
+       twelve-device stage crosses between 1.630 and 1.676 V (sign-off run
+       at commit 640931c).
    * - R2
      - A P-pair well tied to T forward-biases the M13 drain by 0.8 to 1.0 V
        when the N side holds T low (Iout of -3.4 to -4.1 uA at Vw = 3.3 V).
@@ -48,7 +50,8 @@ Findings of the first review
        synapse and the multiplier compares their bulk pins. The full_scale
        row holds at every corner on the extracted multiplier (weakest
        1.249 uA at ss_hot in the run ``signoff run signoff/otanps.toml
-       --only lvs,pex,spec`` at commit defa341).
+       --only lvs,pex,spec`` at commit defa341, and 1.494 uA with the
+       twelve-device stage in the sign-off run at commit 640931c).
    * - R3
      - With VIN shorted to VREF, two bench sources drive one node and
        ngspice stops on a singular matrix, which is a crash and not a catch.
@@ -168,8 +171,9 @@ simulation.
        limit. The sizing code checks the 1 nA tail-current budget at
        Vw = 1.5 and 1.8 V.
      - The quadrants bench subtracts the 0.1 nA floor from every signed
-       current. Its weakest value on the extracted multiplier is 110.7 nA
-       (sf_hot) in the run at commit defa341 (613 nA with the weight pair).
+       current. Its weakest value on the extracted multiplier is 125.2 nA
+       (sf_hot) in the sign-off run at commit 640931c (110.7 nA with the
+       ten-device strings at commit defa341, 613 nA with the weight pair).
        The sizing code predicts the net tail current at Vw = 1.5 and 1.8 V
        (budget edge_na, at least 1 nA), and its least value is 425 nA. The
        pattern bench must keep the same floor, as its pending row says.
@@ -244,3 +248,69 @@ with schematic runs of its own.
        CI run.
      - The README's notes give both times for the run that closed the
        weight-law step.
+
+Findings of the fourth review
+-----------------------------
+
+The fourth review took the supply over 3.0 to 3.6 V (3.3 V within 10 %) and
+worked its cases in ngspice runs of its own, U1 and U2 also on the extracted
+multiplier at commit 66db075.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - In the ten-device stage the replica mirror M9/M10 returns only a
+       positive I2 - I3. At fs 85 C and 3.3 V, I2/I3 with both drains at
+       VREF is 0.85 (the sizing model said 1.24), V(D) is 2.81 V and M9 is
+       off, so the zero follows the n-to-p ratio. At 3.6 V the crossing
+       reaches 1.835 V and the quadrant sign fails at Vw = 1.8 V (-75.2 nA
+       after the floor, extracted).
+     - Serious
+     - The shipped stage returns each replica through a mirror of its own
+       type (M9/M10 for M2, M11/M12 for M3), so it balances both
+       polarities with twelve devices. The ten-device tile stays in the
+       library as synapse10. The sizing model fits narrow widths and looks
+       strings up at their unit length, and now gives 0.867 against
+       ngspice's 0.849.
+     - Own rows quadrant_sign_supply_ends (binding) and
+       zero_crossing_supply_ends (stretch) at fs_hot and ss_hot, 3.0 and
+       3.6 V: 106.7 nA and 1.626 to 1.670 V (run at commit 640931c). The
+       stretch row replica_ratio reads 1.00 on synapse10 at fs_hot and
+       stays pending. tests/sizing.test holds the model's ratio within
+       10 % of ngspice. Page "Weight law", section "Replica balance over
+       the supply".
+   * - U2
+     - At ss 85 C, 3.0 V, Vw = 0 and Vin = 1.75 V full scale is 0.895 uA
+       (extracted). T sits at 2.72 V and leaves 0.28 V across the M8
+       string and M10.
+     - Serious
+     - The pfet strings are two units of 0.6/2.5 in place of three of
+       0.5/2.5, so M8 carries more current in triode, and the nfet strings
+       6 x 0.42/3 keep the supply at 3.3 V under 12 uA. M10 keeps the
+       headroom budget in the model at every corner but sf_cold (0.078
+       against 0.1 V).
+     - Own binding row full_scale_supply_ends at fs_hot and ss_hot, 3.0
+       and 3.6 V: 1.100 uA at ss_hot and 3.0 V (run at commit 640931c).
+   * - U3
+     - A Verilog-A model fitted at 3.3 V with one neuron an instance misses
+       by 12.6 % at 3.6 V and sums 16 synapses linearly, where the neuron
+       compresses them by half.
+     - Serious
+     - The model is to be split as the layout is and fitted over 3.0 to
+       3.6 V.
+     - Not built yet. The Verilog-A step adds the model and model_error.
+   * - U4
+     - At 3.0 V with 3.3 V stored at 85 C, the hold switch's pfet drain is
+       forward-biased to its well and the droop is -23 to -42 mV over 2 ms.
+     - Minor
+     - The written level is limited to VDD, droop is taken from the level
+       after switch-off, and the injection budget is 7 mV.
+     - Not built yet. The weight-hold step and the corner-crossing study
+       add the benches.

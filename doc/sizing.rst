@@ -136,14 +136,14 @@ keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
        replica of M8 on VREF.
    * - M9, M10
      - pfet
-     - 2 x 4/2 each
+     - 4 x 2/2 each
      - 4/8, 4/8
      - A 1:1 mirror, which the balance at Vw = VREF needs. It runs in
        moderate inversion with an overdrive of 0.103 V or less. The
        headroom of M10 with T at its P-side level is a budget below.
    * - M11, M12
      - nfet
-     - 2 x 4/2 each
+     - 4 x 2/2 each
      - none
      - A 1:1 mirror that takes I3 out of T. M12 keeps at least 0.205 V of
        drain voltage above saturation with T at its N-side level.

@@ -1,19 +1,23 @@
 Weight law
 ==========
 
-The synapse now steers its tail node T with two strings driven by Vw and two
+The synapse steers its tail node T with two strings driven by Vw and two
 replicas of them gated from VREF. M1 (nfet) sinks from T and M8 (pfet)
 sources into T, both with Vw on their gates. M2 and M3 are the same strings
-with VREF on their gates, and the 1:1 mirror M9/M10 returns the difference of
-their currents into T. The net current into T is therefore
+with VREF on their gates. Each replica is returned into T by a 1:1 mirror of
+its own type: the pfet mirror M9/M10 copies the current of M2 (node D) into
+T, and the nfet mirror M11/M12 takes the current of M3 (node E) out of T.
+The net current into T is therefore
 
     I_T = I8(Vw) - I1(Vw) + I2(VREF) - I3(VREF)
 
 At Vw = VREF the nfet terms cancel and so do the pfet terms, so the zero is
-held by like devices and does not follow the n-to-p skew. Away from VREF the
-law is close to a difference of squares, which is linear where both strings
-conduct (about 0.8 to 2.3 V) and keeps growing beyond, because one string
-still conducts. The input pairs and the neuron are unchanged.
+held by like devices and does not follow the n-to-p skew. Each mirror
+carries a whole string current, so the balance holds whichever replica is
+the stronger. Away from VREF the law is close to a difference of squares,
+which is linear where both strings conduct and keeps growing beyond,
+because one string still conducts. The input pairs and the neuron are those
+of the first layout.
 
 .. list-table:: Weight stage, W/L in um
    :header-rows: 1
@@ -29,7 +33,7 @@ still conducts. The input pairs and the neuron are unchanged.
      - T
      - VW
      - VSS
-     - 6 x 0.5/3 in series
+     - 6 x 0.42/3 in series
    * - M2
      - n
      - D
@@ -41,10 +45,10 @@ still conducts. The input pairs and the neuron are unchanged.
      - T
      - VW
      - VDD
-     - 3 x 0.5/2.5 in series
+     - 2 x 0.6/2.5 in series
    * - M3
      - p
-     - D
+     - E
      - VREF
      - VDD
      - as M8
@@ -53,21 +57,31 @@ still conducts. The input pairs and the neuron are unchanged.
      - D
      - D
      - VDD
-     - 2 x 4/2
+     - 4 x 2/2
    * - M10
      - p
      - T
      - D
      - VDD
-     - 2 x 4/2
+     - 4 x 2/2
+   * - M11
+     - n
+     - E
+     - E
+     - VSS
+     - 4 x 2/2
+   * - M12
+     - n
+     - T
+     - E
+     - VSS
+     - 4 x 2/2
 
-The mirror only works while M2 carries more than M3, so the nfet strings are
-sized stronger than the pfet strings. The sizing model of the time put I2/I3
-at VREF at 1.24 at fs_hot (slow nfet, fast pfet), its smallest. With both
-drains at VREF, ngspice gives 0.849 there, and so does the model once the
-narrow widths are characterised (page "Sizing study", section "Replica
-ratio"), so at fs_hot M3 outweighs M2 and M9 turns off. The highest zero
-crossing is at that corner too.
+The stage has twelve devices, two more than the split of the reference
+circuit. The ten-device stage that it replaced returned only the difference
+I2 - I3 through M9/M10, with M2 and M3 both on D. It stays in the library as
+the tile synapse10, clean in DRC, LVS and extraction, and the section
+"Replica balance over the supply" below gives the reason for the change.
 
 How the law is measured
 -----------------------

@@ -26,17 +26,25 @@ XM8b T VW X81 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
 XM3a X31 VREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
 XM3b E VREF X31 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m8} l={l_m8u}
 
-* M9 and M10 return I2 into T, two units a side
+* M9 and M10 return I2 into T, four fingers a side
 XM9a D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 XM9b D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM9c D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM9d D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 XM10a T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 XM10b T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM10c T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
+XM10d T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={w_m9} l={l_m9}
 
-* M11 and M12 take I3 out of T, two units a side
+* M11 and M12 take I3 out of T, four fingers a side
 XM11a E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
 XM11b E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM11c E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM11d E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
 XM12a T E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
 XM12b T E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM12c T E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
+XM12d T E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m11} l={l_m11}
 
 * input pairs sharing the tail node T
 XM4 A VIN T VSS sky130_fd_pr__nfet_g5v0d10v5 w={w_m4} l={l_m4}

@@ -27,11 +27,15 @@ XM3a X31 VREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2.5
 XM3b X32 VREF X31 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2.5
 XM3c D VREF X32 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2.5
 
-* M9 and M10 return the replica difference into T, two units a side
-XM9a D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
-XM9b D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
-XM10a T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
-XM10b T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
+* M9 and M10 return the replica difference into T, four fingers a side
+XM9a D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM9b D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM9c D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM9d D D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM10a T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM10b T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM10c T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XM10d T D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 
 * input pairs sharing the tail node T
 XM4 A VIN T VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4

@@ -36,8 +36,8 @@ proc choose_sizes {kit targets} {
     set sizes {
         m1 {w 0.42 l 18 series 6}
         m8 {w 0.6 l 5 series 2}
-        m9 {w 4 l 2 units 2}
-        m11 {w 4 l 2 units 2}
+        m9 {w 2 l 2 units 4}
+        m11 {w 2 l 2 units 4}
         m4 {w 24 l 4} m5 {w 24 l 4}
         m13 {w 60 l 4} m14 {w 60 l 4}
         neuron {w 3 l 12 fingers 4}

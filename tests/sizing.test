@@ -129,7 +129,7 @@ test sizing-width-5 "a garbled length fails" -body {
 
 test sizing-shape-1 "a string is one device of its whole length, with its unit's width and length" -body {
     list [sizing::geometry $sizes m1] [sizing::geometry $sizes m3] [sizing::geometry $sizes m10] [sizing::geometry $sizes m12] [sizing::geometry $sizes m4]
-} -result {{0.42 18 0.42 3.0} {0.6 5 0.6 2.5} {8 2 4 2} {8 2 4 2} {24 4 24 4}}
+} -result {{0.42 18 0.42 3.0} {0.6 5 0.6 2.5} {8 2 2 2} {8 2 2 2} {24 4 24 4}}
 
 test sizing-shape-2 "a string takes its unit's parameters and the current of its whole length" -body {
     set string [sizing::current $kit fs_hot 85 nfet {0.42 18 0.42 3} 1.65 0 1.65]
@@ -274,7 +274,7 @@ test sizing-sizes-6 "the sizes file gives the parameters in the agreed order, wi
     regexp -line {^\.param (.*)$} [read $channel] -> line
     close $channel
     list [lmap word $line {lindex [split $word =] 0}] [lmap word $line {lindex [split $word =] 1}]
-} -result {{w_m1 l_m1u w_m8 l_m8u w_m9 l_m9 w_m11 l_m11 w_m4 l_m4 w_m13 l_m13} {0.42 3 0.6 2.5 4 2 4 2 24 4 60 4}}
+} -result {{w_m1 l_m1u w_m8 l_m8u w_m9 l_m9 w_m11 l_m11 w_m4 l_m4 w_m13 l_m13} {0.42 3 0.6 2.5 2 2 2 2 24 4 60 4}}
 
 test sizing-sizes-7 "sizes without M11 cannot be written for the shipped netlist" -body {
     sizing::write_sizes [file join $root build tests broken.spice] $landed sizing/size.tcl
