@@ -2,8 +2,8 @@ Synapse tile and multiplier
 ===========================
 
 The synapse is one tile that abuts its neighbours in a row and the neuron at
-the row's end. It holds the ten devices of the string weight stage (see the
-page "Weight law") in five groups, each drawn by library primitives and
+the row's end. It holds the twelve devices of the string weight stage (see
+the page "Weight law") in six groups, each drawn by library primitives and
 enclosed by its own guard ring. The six rails run across the whole tile at
 fixed heights and reach both side edges, so tiles join by abutment alone. The
 multiplier is one synapse with the neuron abutted on its right.
@@ -12,10 +12,14 @@ Floor plan
 ----------
 
 The tile has two bands. The pfet band at the top holds the P input pair, the
-replica mirror and, under the mirror, the M8 and M3 strings, each group in
-an n-tap ring. Their n-wells overlap and so form one well tied to VDD. The
-nfet band at the bottom holds the N input pair and the M1 and M2 strings. Between the bands a channel of 0.76 um (the spacing of n-well
-diffusion to p tap) carries the four signal rails over the facing ring sides.
+pfet replica mirror and, under the mirror, the M8 and M3 strings, each group
+in an n-tap ring. Their n-wells overlap and so form one well tied to VDD.
+The nfet mirror M11/M12 sits at the foot of that band in a p-tap ring,
+0.76 um clear of the n-tap rings on its left and above, and a metal 1 strap
+under the channel rails ties its ring to the ring of the nfet strings. The
+nfet band at the bottom holds the N input pair and the M1 and M2 strings.
+Between the bands a channel of 0.76 um (the spacing of n-well diffusion to
+p tap) carries the four signal rails over the facing ring sides.
 
 .. list-table:: Groups, with the lower-left corner of each ring's outer tap edge
    :header-rows: 1
@@ -38,30 +42,40 @@ diffusion to p tap) carries the four signal rails over the facing ring sides.
      - (0.33, 0)
    * - pfet strings
      - M8 (upper string, gate VW, drain T), M3 (lower string, gate VREF,
-       drain D)
-     - ``device_array p 0.5 2.5 3 series``, twice
+       drain E)
+     - ``device_array p 0.6 2.5 2 series``, twice
      - n tap, shared
-     - (45.62, 16.82)
-   * - replica mirror
+     - (45.62, 16.62)
+   * - pfet replica mirror
      - M9 (IN, on D), M10 (OUT, on T), ratio 1
      - ``mirror p 2 2 1 2 out_top``
      - n tap
      - (45.62, 22.96)
+   * - nfet replica mirror
+     - M11 (IN, on E), M12 (OUT, on T), ratio 1
+     - ``mirror n 2 2 1 2 out_top``
+     - p tap
+     - (45.88, 9.66)
    * - nfet strings
      - M2 (upper string, gate VREF, drain D), M1 (lower string, gate VW,
        drain T)
-     - ``device_array n 0.5 3 6 series``, twice
+     - ``device_array n 0.42 3 6 series``, twice
      - p tap, shared
      - (45.62, 0)
 
 Each pair puts the side whose gate is on VREF next to the channel, so its gate
 strip reaches the VREF rail by a short metal 2 stub or a riser, and so does
-M2, the upper nfet string. The strings are 0.5 um wide, so their source
+M2, the upper nfet string. The strings are 0.42 and 0.6 um wide, so their source
 buses run out to the left side of their ring on metal 1 instead of being
 strapped over their whole length, which would put wide metal 1 too close to
 the drain-end tie. The pfet strings' ring joins the mirror's ring on metal 1
 at its right side. M1 against M2 and M8 against M3 are matched, so the ring
 check takes device arrays as well as pairs and mirrors.
+
+The ten-device tile synapse10 has the same floor plan without the nfet
+mirror, with its strings at 6 x 0.5/3 and 3 x 0.5/2.5 and M3's drain on D.
+It is built, checked in DRC, LVS and extraction and measured by the replica
+bench in every CI run, but no block places it.
 
 Rails and pins
 --------------
@@ -108,9 +122,10 @@ Every connection that crosses a rail or another group's bus runs on a metal 3
 riser with a via 2 at each end, and a via 1 under it where the end is a gate
 bus on metal 1. The risers stand at fixed x: 16 (M14 gate to VREF), 20 (VIN),
 30 (M4 drain to A), 32 (M5 drain to C), 34 (M13 drain to C), 36 (M14 drain to
-B), 38 (T between the two pair sources), 50 (VW), 56 (M3 gate to VREF), 58
-(M8 drain to the mirror output, T), 60 (M3 drain to the mirror input, D) and
-64 (M2 drain to the mirror input, D). Two short metal 3 bridges across the
+B), 38 (T between the two pair sources), 50 (VW), 52 (T, from the M12 output
+past the M8 drain to the M10 output), 54.2 (M3 gate to VREF), 56 (M3 drain to
+the M11 input, E) and 64 (M2 drain to the M9 input, D). D and E carry net
+labels on their risers, so that benches can read them after extraction. Two short metal 3 bridges across the
 gap between the columns join T to the mirror output and to the M1 string. Note that metal 3 is therefore taken over
 much of the tile, so a hold capacitor on metal 3 and above cannot sit over
 these risers.
@@ -131,14 +146,13 @@ and the multiplier is 199.28 um by 27.89 um (5602.3 um2 in the same run).
 Figures after extraction
 ------------------------
 
-The extracted figures are from ``signoff run signoff/otanps.toml --only
-lvs,pex,spec`` at commit defa341, on the multiplier with RC parasitics, at
-all 11 corners, with 40 mismatch samples at every corner for the offset rows.
-The bandwidth is from ``signoff sim signoff/otanps.toml bandwidth`` at commit
-0145d17. The schematic figures are from ``signoff sim signoff/otanps.toml
-BENCH --schematic`` at commit bf03bc8 at every corner (with ``--samples 40``
-for the offset), and the schematic bandwidth at commit 0145d17. The margin is
-the distance of the extracted worst figure from its limit.
+The extracted figures are from ``signoff run signoff/otanps.toml`` at
+commit 640931c, on the multiplier with RC parasitics, at all 11 corners,
+with 40 mismatch samples at every corner for the offset rows. The schematic
+figures are from ``signoff sim signoff/otanps.toml BENCH --schematic`` at
+commit 52fdb25 at every corner (with ``--samples 40`` for the offset). The
+margin is the distance of the extracted worst figure from its limit. The
+rows at the supply ends are on the page "Weight law".
 
 .. list-table:: Worst corner of every row
    :header-rows: 1
@@ -150,29 +164,29 @@ the distance of the extracted worst figure from its limit.
      - Schematic, worst
    * - supply_current
      - 12 uA or less
-     - 9.90 uA (ff_cold)
-     - 2.10 uA
-     - 10.04 uA (ff_cold)
+     - 11.01 uA (ff_cold)
+     - 0.99 uA
+     - 11.10 uA (ff_cold)
    * - full_scale
      - 1 uA or more
-     - 1.249 uA (ss_hot)
-     - 0.249 uA
-     - 1.253 uA (ss_hot)
+     - 1.494 uA (ss_hot)
+     - 0.494 uA
+     - 1.495 uA (ss_hot)
    * - offset_weight_high
      - within 10 %
-     - +5.34 % (fs_hot)
-     - 4.7 points
-     - +5.34 % (fs_hot)
+     - +5.79 % (fs_cold)
+     - 4.2 points
+     - +5.83 % (fs_hot)
    * - offset_weight_low
      - within 10 %
-     - -7.41 % (sf_hot)
-     - 2.6 points
-     - -6.63 % (sf_hot)
+     - -6.41 % (sf_hot)
+     - 3.6 points
+     - -6.88 % (sf_hot)
    * - quadrant_sign
      - 0 nA or more, after the 0.1 nA floor
-     - 110.7 nA (sf_hot)
-     - 110.7 nA
-     - 113.5 nA (fs_hot)
+     - 125.2 nA (sf_hot)
+     - 125.2 nA
+     - 123.7 nA (ss_hot)
    * - synapse_area
      - 2500 um2 or less
      - 2081.0 um2
@@ -180,24 +194,23 @@ the distance of the extracted worst figure from its limit.
      - not applicable
    * - bilinear_error (stretch)
      - 10 % or less
-     - 43.0 % (ss_cold), missed
-     - -33.0 points
-     - 46.0 % (sf_cold)
+     - 29.97 % (sf_cold), missed
+     - -20.0 points
+     - 29.77 % (sf_cold)
    * - bandwidth (stretch)
      - 1 MHz or more
-     - 1.835 MHz (ss_hot)
-     - 0.835 MHz
-     - 2.36 MHz (ss_hot)
+     - 1.839 MHz (ss_hot)
+     - 0.839 MHz
+     - 2.34 MHz (ss_hot)
    * - zero_crossing (stretch, 1.60 to 1.70 V)
      - budget of the plan
-     - 1.645 to 1.687 V
-     - 13 mV
-     - 1.644 to 1.686 V
+     - 1.630 to 1.676 V
+     - 24 mV
+     - 1.630 to 1.672 V
 
-Extraction changes the DC figures by 1.5 % or less. The low offset row moves
-by 0.8 points, which we have not traced. Part of it may be sampling, because
-40 samples estimate sigma only to about 11 % and the extracted netlist need
-not assign each sample's draws to the same devices as the schematic.
+Extraction changes the DC figures by 1 % or less. The ten-device tile gave
+9.90 uA of supply, 1.249 uA of full scale and 43.0 % of bilinear error in
+the run at commit defa341.
 
 Bandwidth
 ---------
@@ -210,7 +223,7 @@ its value at 100 Hz. A sweep that never falls that far, or whose low end is
 not flat within 0.1 dB by 1 kHz, makes the measure fail and voids the run.
 The stretch row bandwidth asks for 1 MHz or more.
 
-.. list-table:: Bandwidth, all 11 corners, commit 0145d17
+.. list-table:: Bandwidth of the ten-device stage, all 11 corners, commit 0145d17
    :header-rows: 1
 
    * - Netlist
@@ -231,7 +244,9 @@ with ``--schematic``, after ``make layout benches``. Extraction lowers the
 figure by about 20 % at tt (3.74 to 2.96 MHz at Vw = 3.3 V, Vin = 1.65 V).
 We have not traced which capacitance adds it. Note that the schematic devices
 carry no junction area (ad = as = 0), so only their gate capacitance loads
-the mirror nodes.
+the mirror nodes. The twelve-device stage leaves the neuron's nodes as they
+were, and its worst figure is 1.839 MHz extracted and 2.34 MHz on the
+schematic, both at ss_hot (runs of the section above).
 
 The dominant pole is at the gate node of the active neuron mirror: node A
 (M6/M7) when Vw = 3.3 V and the N pair carries the signal, node B (M15/M16)
@@ -276,7 +291,8 @@ Faults
 Four fault entries plant a deliberate bug in a copy of the project and
 rebuild the layouts. The first three were caught in ``signoff run
 signoff/otanps.toml --only faults`` at commit 34b1dde, in 1185 s on eight
-cores.
+cores, and again with the twelve-device stage in ``signoff run
+signoff/otanps.toml`` at commit 640931c.
 
 .. list-table::
    :header-rows: 1
@@ -286,12 +302,12 @@ cores.
      - Caught by
    * - m4_width_doubled
      - a second M4 of the same size is placed in parallel with M4, in the
-       schematic and in the layout under the pfet strings, so LVS still
-       matches while M4 is twice as wide as M5. Its ring sits closer to the
-       strings' n-well than difftap.20 allows, which the copy does not need
-       to pass
-     - offset_weight_high, whose mean plus 3 sigma reaches 55.7 % at
-       ff_hot
+       schematic and in the layout under the tile, so LVS still matches
+       while M4 is twice as wide as M5. Its p-tap ring lies over the VSS
+       rail, whose contacts it overlaps, which the copy does not need to
+       pass in DRC
+     - offset_weight_high, whose mean plus 3 sigma reaches 55.3 % at
+       ff_hot (run at commit 640931c)
    * - wire_b_open
      - the first micrometre of the neuron's B rail is erased, so wire B no
        longer joins the synapse to the neuron in the multiplier
