@@ -1,0 +1,5 @@
+replica bench with a copy of M9 at the wrong length
+XC9a DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XC9b DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XC9c DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XC9d DCOPY DCOPY VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
