@@ -161,7 +161,14 @@ longer rails to the neuron (not traced further).
 
 The row draws 9.86 uA per synapse-neuron pair at ff_cold (Vw = 3.3 V,
 Vin = 1.75 V), against 9.90 uA for the multiplier at the same point and the
-12 uA limit. The row shares one neuron, whose mirrors draw no bias of their
+12 uA limit.
+
+The figures above are of the row of ten-device tiles. With the twelve-device
+stage (page "Weight law") the worst row_gain is -1.318 % (ff_hot), the worst
+row5_position -0.884 % (ff_cold) and the supply 10.96 uA a pair (ff_cold),
+against 11.01 uA for the multiplier, in ``signoff run signoff/otanps.toml``
+at commit 640931c. The headroom study below has not been run again for the
+new stage. The row shares one neuron, whose mirrors draw no bias of their
 own, so the current per pair is almost the single pair's. The supply bench
 of the multiplier finds its worst at the same end of the Vw range, so the
 row bench prints the supply only at the ends and not over the whole sweep
