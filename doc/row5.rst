@@ -167,8 +167,10 @@ The figures above are of the row of ten-device tiles. With the twelve-device
 stage (page "Weight law") the worst row_gain is -1.318 % (ff_hot), the worst
 row5_position -0.884 % (ff_cold) and the supply 10.96 uA a pair (ff_cold),
 against 11.01 uA for the multiplier, in ``signoff run signoff/otanps.toml``
-at commit 640931c. The headroom study below has not been run again for the
-new stage. The row shares one neuron, whose mirrors draw no bias of their
+at commit 640931c. The headroom study below, run again for the new stage
+at commit 62316e2, gives a largest mirror current of 18.8 uA (ff_cold, N
+side) and smallest margins of 0.794 V for M7 (ff_hot), 0.458 V for M4
+(sf_cold), 1.172 V for M16 (ff_hot) and 1.250 V for M14 (fs_hot). The row shares one neuron, whose mirrors draw no bias of their
 own, so the current per pair is almost the single pair's. The supply bench
 of the multiplier finds its worst at the same end of the Vw range, so the
 row bench prints the supply only at the ends and not over the whole sweep
