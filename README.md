@@ -19,6 +19,7 @@ On a fresh machine, from the top of the checkout:
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice (`--synapse10` prints the ten-device stage and writes nothing) |
 | `tclsh checks/replica.tcl` | runs the weight stage's replica strings in ngspice at every corner and at 3.0, 3.3 and 3.6 V, beside the sizing model's ratio |
+| `signoff sim signoff/otanps.toml BENCH --schematic --at vdd=3.0,3.3,3.6` | runs one bench over the supply range, as the weight-stage candidates in study/weight_stage were run (copied over netlist/synapse.spice) |
 | `tclsh study/weight_law/ideal_law.tcl` | prints the bilinear error of an ideal square-law weight stage, saturated and clamped |
 | `signoff sim study/row5/headroom.toml headroom --schematic` | prints the saturation margins of the neuron and the input pairs in the five-synapse row at full scale, at every corner |
 | `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist (`make netlist` fails when the committed one differs) |
@@ -58,8 +59,8 @@ when any other tool or the sky130A PDK is missing.
 | layout/ | the rules table, the primitive library and one script per cell |
 | netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the row's netlist with the script that types it out |
 | benches/ | ngspice testbenches run by signoff |
-| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror and bandwidth hand checks, and the runner of our own ngspice decks at tt |
-| study/ | the candidate weight stages of the weight-law study, one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row |
+| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror and bandwidth hand checks, the replica strings against the sizing model, and the runner of our own ngspice decks at tt |
+| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
@@ -83,10 +84,16 @@ row's DRC and LVS are run again. The statement of work allows 60 minutes, and
 `.ci/run` stops `make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
-resistance and capacitance, at every corner. The published steering is kept
-as a schematic-level comparison and is measured by stretch rows. The stretch
-row bilinear_error is measured and missed (43.0 % at ss_cold against 10 %),
-and stays in signoff/pending as unmet with the study behind it.
+resistance and capacitance, at every corner. Two own binding rows hold the
+quadrant sign and the full scale at fs_hot and ss_hot with the supply at
+3.0 and 3.6 V, where the ten-device weight stage failed. The synapse is the
+twelve-device stage, and the ten-device tile stays in the library as
+synapse10, checked in DRC, LVS and extraction and measured by the replica
+bench. The published steering is kept as a schematic-level comparison and
+is measured by stretch rows. The stretch rows bilinear_error (29.97 % at
+sf_cold against 10 %) and replica_ratio (1.002 on synapse10 at fs_hot
+against 1.2) are measured and missed, and stay in signoff/pending as unmet
+with the studies behind them.
 
 signoff refuses to extract a layout whose ports are shorted, so the fault
 that shorts VIN to VREF cannot reach the full-scale row there. That fault's
