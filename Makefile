@@ -40,6 +40,7 @@ fullscale-check: build/mag/multiplier.mag
 build/mag/neuron.mag: layout/cells/synapse.tcl
 build/mag/multiplier.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 build/mag/row5.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
+build/mag/synapse10.mag: layout/cells/synapse.tcl
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done

@@ -1,4 +1,12 @@
 # synapse: OTANPS synapse tile, Vw-driven strings against VREF replicas returned by mirrors of their own type
+#
+# With synapse_cell set to synapse10 the same floor plan draws the ten-device
+# tile, whose one mirror M9/M10 returns I2 - I3 from D, with its own strings.
+
+if {![info exists synapse_cell]} {
+    set synapse_cell synapse
+}
+set twelve [expr {$synapse_cell eq "synapse"}]
 
 set channel_gap [ascot::rule difftap.20]
 set well_gap 0.5
@@ -10,9 +18,14 @@ set rail_space 0.16
 set ppair [ascot::pair_cc p 15 4 2 1]
 set npair [ascot::pair_cc n 6 4 2 1]
 set mirror [ascot::mirror p 2 2 1 2 out_top]
-set nmirror [ascot::mirror n 2 2 1 2 out_top]
-set nstring [ascot::device_array n 0.42 3 6 series]
-set pstring [ascot::device_array p 0.6 2.5 2 series]
+if {$twelve} {
+    set nmirror [ascot::mirror n 2 2 1 2 out_top]
+    set nstring [ascot::device_array n 0.42 3 6 series]
+    set pstring [ascot::device_array p 0.6 2.5 2 series]
+} else {
+    set nstring [ascot::device_array n 0.5 3 6 series]
+    set pstring [ascot::device_array p 0.5 2.5 3 series]
+}
 
 proc size_of {info} {
     lassign [dict get $info bbox] x1 y1 x2 y2
@@ -31,11 +44,10 @@ proc ringed {info x y} {
 lassign [size_of $npair] npair_w npair_h
 lassign [size_of $ppair] ppair_w ppair_h
 lassign [size_of $mirror] mirror_w mirror_h
-lassign [size_of $nmirror] nmirror_w nmirror_h
 lassign [size_of $nstring] nstring_w nstring_h
 lassign [size_of $pstring] pstring_w pstring_h
 
-ascot::begin synapse
+ascot::begin $synapse_cell
 
 # bottom band: N input pair, and the M1 and M2 strings in one p-tap ring
 set left $well
@@ -62,18 +74,23 @@ set strings_box [list [expr {$right + $margin}] [expr {$strings_top - $margin - 
 set m8_placed [ascot::place $pstring [lindex $strings_box 0] [expr {[lindex $strings_box 3] - $pstring_h}]]
 set m3_placed [ascot::place $pstring [lindex $strings_box 0] [lindex $strings_box 1]]
 set strings_ring [ascot::ring_around [dict create type p bbox $strings_box]]
+if {[lindex [dict get $strings_ring outer] 1] < $bottom} {
+    error "$synapse_cell: the M8 and M3 strings do not fit under the mirror"
+}
+set width [expr {max([lindex [dict get $mring bbox] 2], [lindex [dict get $strings_ring bbox] 2], [lindex [dict get $tail_ring bbox] 2])}]
 
 # M11 and M12 in a p-tap ring at the foot of the top band, clear of the
 # n-wells on its left and above
-set nmirror_left [expr {$right - $well_gap + $channel_gap}]
-lassign [ringed $nmirror $nmirror_left $bottom] nm nmring
-if {[lindex [dict get $nmring outer] 3] + $channel_gap > [lindex [dict get $strings_ring outer] 1]} {
-    error "synapse: the M11 and M12 mirror does not fit under the M8 and M3 strings"
+if {$twelve} {
+    set nmirror_left [expr {$right - $well_gap + $channel_gap}]
+    lassign [ringed $nmirror $nmirror_left $bottom] nm nmring
+    if {[lindex [dict get $nmring outer] 3] + $channel_gap > [lindex [dict get $strings_ring outer] 1]} {
+        error "synapse: the M11 and M12 mirror does not fit under the M8 and M3 strings"
+    }
+    set width [expr {max($width, [lindex [dict get $nmring bbox] 2])}]
 }
-
-set width [expr {max([lindex [dict get $mring bbox] 2], [lindex [dict get $strings_ring bbox] 2], [lindex [dict get $tail_ring bbox] 2], [lindex [dict get $nmring bbox] 2])}]
 set height [expr {$top + $well}]
-puts [format "synapse tile %.3f x %.3f um" $width $height]
+puts [format "%s tile %.3f x %.3f um" $synapse_cell $width $height]
 
 proc mid {box} {
     lindex [ascot::center $box] 1
@@ -105,11 +122,13 @@ proc rail_y {name} {
 set x [expr {[lindex [dict get $strings_ring outer] 2] - $tap}]
 ascot::rect metal1 $x [expr {[lindex [dict get $strings_ring outer] 3] - $tap}] [expr {$x + $tap}] [expr {[lindex [dict get $mring outer] 1] + $tap}]
 ascot::strap $m S $mring
-ascot::strap $nm S $nmring
 
 # M11 and M12's ring reaches the nfet strings' ring on metal 1 under the channel rails
-set x [expr {[lindex [dict get $nmring outer] 2] - 2 * $tap}]
-ascot::rect metal1 $x [expr {[lindex [dict get $tail_ring outer] 3] - $tap}] [expr {$x + $tap}] [expr {[lindex [dict get $nmring outer] 1] + $tap}]
+if {$twelve} {
+    ascot::strap $nm S $nmring
+    set x [expr {[lindex [dict get $nmring outer] 2] - 2 * $tap}]
+    ascot::rect metal1 $x [expr {[lindex [dict get $tail_ring outer] 3] - $tap}] [expr {$x + $tap}] [expr {[lindex [dict get $nmring outer] 1] + $tap}]
+}
 
 # The narrow strings' source buses run out to their ring's left side, because
 # a strap over the whole bus is wide metal 1 too close to the drain-end tie.
@@ -128,7 +147,7 @@ proc vref_stub {placed pin x} {
 vref_stub $n GA 10
 vref_stub $m2_placed G 60
 ascot::riser 16 [pin_y $p GB] [rail_y VREF] first
-ascot::riser 54.2 [pin_y $m3_placed G] [rail_y VREF] first
+ascot::riser [expr {$twelve ? 54.2 : 56}] [pin_y $m3_placed G] [rail_y VREF] first
 
 # drains to their rails
 ascot::riser 30 [pin_y $n DB] [rail_y A]
@@ -145,14 +164,22 @@ proc bridge {x1 y1 x2 y2} {
 }
 bridge 44.0 [pin_y $p S] 47.0 [pin_y $m OUT]
 bridge 44.0 [pin_y $n S] 47.0 [pin_y $m1_placed D]
-ascot::riser 52 [pin_y $m8_placed D] [pin_y $m OUT]
-ascot::riser 52 [pin_y $nm OUT] [pin_y $m8_placed D]
+if {$twelve} {
+    ascot::riser 52 [pin_y $m8_placed D] [pin_y $m OUT]
+    ascot::riser 52 [pin_y $nm OUT] [pin_y $m8_placed D]
+} else {
+    ascot::riser 58 [pin_y $m8_placed D] [pin_y $m OUT]
+}
 
-# D: M2's drain and the M9 diode; E: M3's drain and the M11 diode
+# D: M2's drain and the M9 diode; E: M3's drain and the M11 diode, or D too
 ascot::riser 64 [pin_y $m2_placed D] [pin_y $m IN]
-ascot::riser 56 [pin_y $nm IN] [pin_y $m3_placed D]
 ascot::label_net D metal3 [list 63.835 [pin_y $m2_placed D] 64.165 [expr {[pin_y $m2_placed D] + 1}]]
-ascot::label_net E metal3 [list 55.835 [pin_y $nm IN] 56.165 [expr {[pin_y $nm IN] + 1}]]
+if {$twelve} {
+    ascot::riser 56 [pin_y $nm IN] [pin_y $m3_placed D]
+    ascot::label_net E metal3 [list 55.835 [pin_y $nm IN] 56.165 [expr {[pin_y $nm IN] + 1}]]
+} else {
+    ascot::riser 60 [pin_y $m3_placed D] [pin_y $m IN]
+}
 
 # VIN and VW enter from the top edge on metal 3
 ascot::riser 20 [pin_y $n GB] [pin_y $p GA] {first second}
@@ -179,7 +206,8 @@ foreach name {VREF A B C} {
 }
 foreach name {VSS VDD VREF A B C} {
     lassign $rail($name) layer x1 y1 x2 y2
-    puts [format "synapse rail %-4s %s y %.3f to %.3f" $name $layer $y1 $y2]
+    puts [format "%s rail %-4s %s y %.3f to %.3f" $synapse_cell $name $layer $y1 $y2]
 }
-ascot::finish synapse [dict create cell synapse rails [array get rail] bbox [list 0 0 $width $height] \
+ascot::finish $synapse_cell [dict create cell $synapse_cell rails [array get rail] bbox [list 0 0 $width $height] \
     pins [dict create VW [list metal3 $vw] VIN [list metal3 $vin]]]
+unset synapse_cell
