@@ -1,4 +1,4 @@
-# Kit parameters (vt, n, kp and the pair mismatch) for the sizing code, fitted to ngspice runs
+# Kit parameters (vt, n, kp, theta and the pair mismatch) for the sizing code, fitted to ngspice runs
 
 source [file join [file dirname [file normalize [info script]]] printed.tcl]
 
@@ -36,6 +36,12 @@ namespace eval characterise {
     # the window stops moving. Below that the device is still in moderate inversion,
     # and above it mobility degradation bends the line.
     variable strong_window {0.3 0.8}
+
+    # Above the window the current falls below the square law by a factor of
+    # 1 + theta (Vov - 0.8 V), and theta is fitted there up to the top of the
+    # sweep. kp already holds the degradation inside the window, so theta counts
+    # only from its top and the model is unchanged up to vt + 0.8 V. The kit file
+    # gives that onset on its degradation line.
 
     # The log(Id) fit uses VGS from vt - 0.35 V to vt - 0.15 V, one to three decades
     # under the current at vt. Note that the long nfet bins (L of 4 um and more) have
@@ -355,38 +361,43 @@ proc characterise::positive {value} {
     expr {[string is double -strict $value] && $value > 0 && $value < 1e300}
 }
 
-# Fit of sqrt(Id) on the window above vt, sampled by linear interpolation on
-# 51 evenly spaced points so that the fit moves smoothly with vt.
-proc characterise::window_fit {vgs roots vt what} {
-    variable strong_window
+# Values of a sweep on evenly spaced points from low to high, by linear
+# interpolation, so that a fit on a window that moves with vt moves smoothly.
+# The window must hold at least minimum_points points of the sweep itself.
+proc characterise::resample {vgs values low high samples what} {
     variable minimum_points
-    lassign $strong_window low high
-
     set first [lindex $vgs 0]
     set step [expr {[lindex $vgs 1] - $first}]
-    if {$vt + $low < $first || $vt + $high > [lindex $vgs end]} {
-        error "characterise: the sqrt(Id) window of $what lies outside the sweep"
+    if {$low < $first || $high > [lindex $vgs end] || $low >= $high} {
+        error "characterise: the window of $what lies outside the sweep"
     }
     set inside 0
     foreach x $vgs {
-        if {$x >= $vt + $low && $x <= $vt + $high} {
+        if {$x >= $low && $x <= $high} {
             incr inside
         }
     }
     if {$inside < $minimum_points} {
-        error "characterise: the sqrt(Id) fit of $what has $inside points, fewer than $minimum_points"
+        error "characterise: $what has $inside points, fewer than $minimum_points"
     }
 
     set xs {}
     set ys {}
-    for {set sample 0} {$sample <= 50} {incr sample} {
-        set x [expr {$vt + $low + ($high - $low) * $sample / 50.0}]
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        set x [expr {$low + ($high - $low) * $sample / ($samples - 1.0)}]
         set position [expr {($x - $first) / $step}]
-        set below [expr {min(int(floor($position)), [llength $vgs] - 2)}]
+        set below [expr {max(0, min(int(floor($position)), [llength $vgs] - 2))}]
         set fraction [expr {$position - $below}]
         lappend xs $x
-        lappend ys [expr {(1 - $fraction) * [lindex $roots $below] + $fraction * [lindex $roots $below+1]}]
+        lappend ys [expr {(1 - $fraction) * [lindex $values $below] + $fraction * [lindex $values $below+1]}]
     }
+    list $xs $ys
+}
+
+proc characterise::window_fit {vgs roots vt what} {
+    variable strong_window
+    lassign $strong_window low high
+    lassign [resample $vgs $roots [expr {$vt + $low}] [expr {$vt + $high}] 51 "the sqrt(Id) fit of $what"] xs ys
     fit_line $xs $ys "the sqrt(Id) fit of $what"
 }
 
@@ -424,6 +435,32 @@ proc characterise::threshold {vgs ids what} {
     error "characterise: the sqrt(Id) window of $what did not settle"
 }
 
+# Theta of the diode sweep above the sqrt(Id) window, with vt, n and kp
+# already fitted. The square law over the simulated current, less one, is a
+# line through the origin in the overdrive beyond the window's top.
+proc characterise::degradation {vgs ids vt n kp width length what} {
+    variable strong_window
+    set onset [lindex $strong_window 1]
+    set start [expr {$vt + $onset}]
+    foreach x $vgs id $ids {
+        if {$x >= $start && $id <= 0} {
+            error "characterise: $what has a current of $id A at VGS = $x V"
+        }
+    }
+    lassign [resample $vgs $ids $start [lindex $vgs end] 101 "the theta fit of $what"] xs currents
+
+    set beta [expr {$kp * $width / (2.0 * $n * $length)}]
+    set products 0.0
+    set squares 0.0
+    foreach x $xs id $currents {
+        set excess [expr {$x - $start}]
+        set loss [expr {$beta * ($x - $vt) ** 2 / $id - 1.0}]
+        set products [expr {$products + $loss * $excess}]
+        set squares [expr {$squares + $excess ** 2}]
+    }
+    expr {$products / $squares}
+}
+
 proc characterise::slope_factor {vgs ids vt temperature what} {
     variable weak_window
     lassign $weak_window low high
@@ -450,7 +487,7 @@ proc characterise::slope_factor {vgs ids vt temperature what} {
 }
 
 # Extraction
-# Returns a dict type -> corner -> width -> length -> {vt n kp}.
+# Returns a dict type -> corner -> width -> length -> {vt n kp theta}.
 proc characterise::measure {types corner_names widths lengths folder} {
     variable corners
     variable strong
@@ -508,7 +545,11 @@ proc characterise::measure {types corner_names widths lengths folder} {
                     error "characterise: $what gives $key = [set $key]"
                 }
             }
-            dict set results $type $corner $width $length [dict create vt $vt n $n kp $kp]
+            set theta [degradation $vgs(strong) $ids(strong) $vt $n $kp $width $length $what]
+            if {!($theta >= 0)} {
+                error "characterise: $what gives theta = $theta"
+            }
+            dict set results $type $corner $width $length [dict create vt $vt n $n kp $kp theta $theta]
             incr index
         }
     }
@@ -562,15 +603,16 @@ proc characterise::format_params {params mismatch} {
     variable corners
     variable widths
     variable lengths
+    variable strong_window
 
-    set lines [list $header]
+    set lines [list $header "degradation {onset [lindex $strong_window 1]}"]
     foreach type [dict keys $devices] {
         foreach corner [dict keys $corners] {
             foreach width $widths {
                 foreach length $lengths {
                     set values [dict get $params $type $corner $width $length]
-                    lappend lines [format "param %s %s {w %s l %s} {vt %.4f n %.3f kp %.3e}" $type $corner $width $length \
-                        [dict get $values vt] [dict get $values n] [dict get $values kp]]
+                    lappend lines [format "param %s %s {w %s l %s} {vt %.4f n %.3f kp %.3e theta %.3e}" $type $corner $width $length \
+                        [dict get $values vt] [dict get $values n] [dict get $values kp] [dict get $values theta]]
                 }
             }
         }
@@ -585,8 +627,9 @@ proc characterise::format_params {params mismatch} {
 }
 
 # Reads a kit file into a dict with param -> type -> corner -> width -> length ->
-# {vt n kp} and mismatch -> type -> {avt_mv_um samples width length corner}.
-# Every line is checked, and every type, corner, width and length must be present.
+# {vt n kp theta}, mismatch -> type -> {avt_mv_um samples width length corner}
+# and degradation -> {onset}. Every line is checked, and every type, corner,
+# width and length must be present.
 proc characterise::read_params {{path ""}} {
     variable output
     variable header
@@ -594,6 +637,7 @@ proc characterise::read_params {{path ""}} {
     variable corners
     variable widths
     variable lengths
+    variable strong_window
 
     if {$path eq ""} {
         set path $output
@@ -632,7 +676,7 @@ proc characterise::read_params {{path ""}} {
                 if {[dict exists $kit param $type $corner $width $length]} {
                     error "kit parameters: $where repeats $type $corner W=$width L=$length"
                 }
-                dict set kit param $type $corner $width $length [check_values $where $values {vt n kp}]
+                dict set kit param $type $corner $width $length [check_values $where $values {vt n kp theta} {theta}]
             }
             mismatch {
                 if {$count != 3} {
@@ -649,6 +693,19 @@ proc characterise::read_params {{path ""}} {
                 }
                 check_word $where corner [dict get $values corner] [dict keys $corners]
                 dict set kit mismatch $type [dict merge $checked [dict create corner [dict get $values corner]]]
+            }
+            degradation {
+                if {$count != 2} {
+                    error "kit parameters: $where is garbled, a degradation line has 2 words"
+                }
+                if {[dict exists $kit degradation]} {
+                    error "kit parameters: $where repeats the degradation line"
+                }
+                set checked [check_values $where [lindex $line 1] {onset}]
+                if {[dict get $checked onset] != [lindex $strong_window 1]} {
+                    error "kit parameters: $where has onset [dict get $checked onset], not the top of the sqrt(Id) window ([lindex $strong_window 1])"
+                }
+                dict set kit degradation $checked
             }
             default {
                 error "kit parameters: $where is garbled ($line)"
@@ -669,6 +726,9 @@ proc characterise::read_params {{path ""}} {
         if {![dict exists $kit mismatch $type]} {
             error "kit parameters: $path has no mismatch line for $type"
         }
+    }
+    if {![dict exists $kit degradation]} {
+        error "kit parameters: $path has no degradation line"
     }
     return $kit
 }
@@ -697,7 +757,8 @@ proc characterise::check_geometry {where geometry} {
     list [dict get $geometry w] [dict get $geometry l]
 }
 
-proc characterise::check_values {where values keys} {
+# Every key must be a positive number, except that those in may_be_zero can also be zero
+proc characterise::check_values {where values keys {may_be_zero {}}} {
     if {[catch {dict size $values}]} {
         error "kit parameters: $where is garbled, its values are not key-value pairs"
     }
@@ -712,7 +773,11 @@ proc characterise::check_values {where values keys} {
             error "kit parameters: $where has no $key"
         }
         set value [dict get $values $key]
-        if {![positive $value]} {
+        if {$key in $may_be_zero} {
+            if {!([string is double -strict $value] && $value >= 0 && $value < 1e300)} {
+                error "kit parameters: $where has $key = '$value', not a number of zero or more"
+            }
+        } elseif {![positive $value]} {
             error "kit parameters: $where has $key = '$value', not a positive number"
         }
         dict set checked $key [expr {double($value)}]
@@ -748,8 +813,8 @@ proc characterise::main {} {
         foreach width $widths {
             foreach length $lengths {
                 set values [dict get $params $type tt $width $length]
-                puts [format "characterise: %s tt W=%-4s L=%-3s vt %.4f V  n %.3f  kp %.3e A/V^2" $type $width $length \
-                    [dict get $values vt] [dict get $values n] [dict get $values kp]]
+                puts [format "characterise: %s tt W=%-4s L=%-3s vt %.4f V  n %.3f  kp %.3e A/V^2  theta %.3f /V" $type $width $length \
+                    [dict get $values vt] [dict get $values n] [dict get $values kp] [dict get $values theta]]
             }
         }
         puts [format "characterise: %s pair avt %.2f mV um" $type [dict get $mismatch $type avt_mv_um]]

@@ -3,8 +3,12 @@
 # Device currents use the EKV interpolation, whose strong-inversion limit is
 # the paper's I = beta/(2n) (VG - VT - n VS)^2 (equations 1 and 2), so one
 # model covers the weak-inversion input pairs and the triode tail devices.
-# Channel-length modulation is left out, so systematic offsets from unequal
-# drain voltages are not predicted here and come from the benches.
+# Above the overdrive up to which kp was fitted (the kit's onset, 0.8 V), the
+# current is divided by 1 + theta (VGS - VT - onset) for mobility degradation.
+# In deep triode the model still reads 1.5 to 1.8 times ngspice's current,
+# because n is the weak-inversion slope factor. Channel-length modulation is
+# left out, so systematic offsets from unequal drain voltages are not
+# predicted here and come from the benches.
 
 namespace eval sizing {
     variable boltzmann_over_q 8.617333e-5
@@ -18,8 +22,9 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 # Kit parameter file
 
-# Every line is "param TYPE CORNER {w W l L} {vt V n N kp KP}" or
-# "mismatch TYPE {avt_mv_um A ...}". Anything else is an error, never skipped.
+# Every line is "param TYPE CORNER {w W l L} {vt V n N kp KP theta THETA}",
+# "mismatch TYPE {avt_mv_um A ...}" or "degradation {onset V}". Anything else
+# is an error, never skipped.
 proc sizing::read_kit {path} {
     variable number
     if {![file readable $path]} {
@@ -37,7 +42,7 @@ proc sizing::read_kit {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[catch {llength $line} size] || $size < 3} {
+        if {[catch {llength $line} size] || $size < 2} {
             error "read_kit: $path:$count is garbled: $line"
         }
         switch -- [lindex $line 0] {
@@ -59,12 +64,15 @@ proc sizing::read_kit {path} {
                         error "read_kit: $path:$count has a bad $name '[set $name]'"
                     }
                 }
-                foreach key {vt n kp} {
+                foreach key {vt n kp theta} {
                     if {[catch {dict get $values $key} value] || ![regexp $number $value]} {
                         error "read_kit: $path:$count has no number for $key"
                     }
-                    if {$key ne "vt" && $value <= 0} {
+                    if {$key in {n kp} && $value <= 0} {
                         error "read_kit: $path:$count has $key = $value, which must be positive"
+                    }
+                    if {$key eq "theta" && $value < 0} {
+                        error "read_kit: $path:$count has theta = $value, which must not be negative"
                     }
                 }
                 dict set kit params $type $corner [expr {double($width)}] [expr {double($length)}] $values
@@ -77,8 +85,17 @@ proc sizing::read_kit {path} {
                 }
                 dict set kit mismatch $type $value
             }
+            degradation {
+                if {$size != 2} {
+                    error "read_kit: $path:$count needs one set of values on a degradation line"
+                }
+                if {[catch {dict get [lindex $line 1] onset} onset] || ![regexp $number $onset] || $onset < 0} {
+                    error "read_kit: $path:$count has no onset of zero or more"
+                }
+                dict set kit onset [expr {double($onset)}]
+            }
             default {
-                error "read_kit: $path:$count is neither param nor mismatch: $line"
+                error "read_kit: $path:$count is neither param, mismatch nor degradation: $line"
             }
         }
     }
@@ -90,6 +107,9 @@ proc sizing::read_kit {path} {
         if {![dict exists $kit mismatch $type]} {
             error "read_kit: $path has no mismatch coefficient for $type"
         }
+    }
+    if {![dict exists $kit onset]} {
+        error "read_kit: $path has no degradation onset"
     }
     return $kit
 }
@@ -159,7 +179,7 @@ proc sizing::bracket {known value} {
 
 proc sizing::blend {low high weight} {
     set result {}
-    foreach key {vt n kp} {
+    foreach key {vt n kp theta} {
         set a [dict get $low $key]
         dict set result $key [expr {$a + $weight * ([dict get $high $key] - $a)}]
     }
@@ -238,7 +258,15 @@ proc sizing::current {kit corner temp type shape vg vs vd {vb ""}} {
     }
     set pinch [expr {($vg - $vt) / $n}]
     set ispec [specific_current $kit $corner $temp $type $shape]
-    expr {$ispec * ([ekv_f [expr {($pinch - $vs) / $ut}]] - [ekv_f [expr {($pinch - $vd) / $ut}]])}
+    set forward [expr {($pinch - $vs) / $ut}]
+    set reverse [expr {($pinch - $vd) / $ut}]
+
+    # The overdrive is taken at the source, as 2 n UT sqrt(F) of the larger
+    # of the two normalised voltages, which is VG - VT - n VS in strong
+    # inversion and falls to zero in weak inversion.
+    set overdrive [expr {2.0 * $n * $ut * sqrt([ekv_f [expr {max($forward, $reverse)}]])}]
+    set degradation [expr {1.0 + [dict get $params theta] * max(0.0, $overdrive - [dict get $kit onset])}]
+    expr {$ispec * ([ekv_f $forward] - [ekv_f $reverse]) / $degradation}
 }
 
 proc sizing::ekv_f {x} {

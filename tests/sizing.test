@@ -65,6 +65,34 @@ test sizing-kit-12 "a param line of the old format, a length without a width, fa
     sizing::read_kit [file join $cases kit_no_geometry.tcl]
 } -returnCodes error -match glob -result "*kit_no_geometry.tcl:1 has a garbled geometry '4'"
 
+test sizing-kit-14 "a param line without theta fails" -body {
+    sizing::read_kit [file join $cases kit_no_theta.tcl]
+} -returnCodes error -match glob -result "*kit_no_theta.tcl:1 has no number for theta"
+
+test sizing-kit-15 "a garbled theta fails" -body {
+    sizing::read_kit [file join $cases kit_garbled_theta.tcl]
+} -returnCodes error -match glob -result "*kit_garbled_theta.tcl:1 has no number for theta"
+
+test sizing-kit-16 "a theta just below zero fails" -body {
+    sizing::read_kit [file join $cases kit_negative_theta.tcl]
+} -returnCodes error -match glob -result "*kit_negative_theta.tcl:1 has theta = -0.001, which must not be negative"
+
+test sizing-kit-17 "a theta of zero is read" -body {
+    dict get [sizing::device_params [sizing::read_kit [file join $cases kit_zero_theta.tcl]] nfet tt 10 4] theta
+} -result 0.0
+
+test sizing-kit-18 "a kit file without the degradation onset fails" -body {
+    sizing::read_kit [file join $cases kit_no_onset.tcl]
+} -returnCodes error -match glob -result "*kit_no_onset.tcl has no degradation onset"
+
+test sizing-kit-19 "a garbled degradation onset fails" -body {
+    sizing::read_kit [file join $cases kit_garbled_onset.tcl]
+} -returnCodes error -match glob -result "*kit_garbled_onset.tcl:5 has no onset of zero or more"
+
+test sizing-kit-20 "the committed kit file counts theta from 0.8 V of overdrive" -body {
+    dict get $kit onset
+} -result 0.8
+
 test sizing-kit-13 "the committed kit file has the narrow widths at every corner" -body {
     set missing {}
     foreach corner [sizing::corners $kit] {
@@ -110,8 +138,9 @@ test sizing-width-2 "widths outside the table take the end values" -body {
 
 test sizing-width-3 "width and length are interpolated together" -body {
     set values [sizing::device_params $wide nfet tt 0.8 [expr {8.0 / 3.0}]]
-    list [format %.4f [dict get $values vt]] [format %.3f [dict get $values n]] [format %.3e [dict get $values kp]]
-} -result {0.7000 2.100 1.500e-04}
+    list [format %.4f [dict get $values vt]] [format %.3f [dict get $values n]] [format %.3e [dict get $values kp]] \
+        [format %.4f [dict get $values theta]]
+} -result {0.7000 2.100 1.500e-04 0.1125}
 
 test sizing-width-6 "a second kit never takes the parameters kept for the first" -body {
     lmap table [list $two $wide $two] {dict get [sizing::device_params $table nfet tt 0.5 4] vt}
@@ -141,6 +170,28 @@ test sizing-shape-2 "a string takes its unit's parameters and the current of its
 test sizing-shape-3 "a shape of three numbers fails" -body {
     sizing::current $kit tt 27 nfet {0.42 18 3} 1.65 0 1.65
 } -returnCodes error -result "shape: expected {W L} or {W L unit_W unit_L}, not '0.42 18 3'"
+
+# Mobility degradation
+
+set flat $two
+dict set flat params nfet tt 10.0 4.0 theta 0.0
+
+test sizing-theta-1 "theta acts only above the onset, where it divides the current by 1 + theta (VGS - VT - onset)" -body {
+    set ratios {}
+    foreach vg {0.5 1.59 1.62 3.3} {
+        lappend ratios [expr {[sizing::current $two tt 27 nfet {10 4} $vg 0 3.3] / [sizing::current $flat tt 27 nfet {10 4} $vg 0 3.3]}]
+    }
+    lassign $ratios weak below above strong
+    list [expr {$weak == 1.0}] [expr {$below == 1.0}] [expr {$above < 1.0}] [format %.4f [expr {$strong * (1 + 0.1 * (3.3 - 0.8 - 0.8))}]]
+} -result {1 1 1 1.0000}
+
+test sizing-theta-2 "the overdrive is taken at the source, so swapping drain and source only changes the sign" -body {
+    set forward [sizing::current $two tt 27 nfet {10 4} 3.3 0.2 1.0]
+    set reverse [sizing::current $two tt 27 nfet {10 4} 3.3 1.0 0.2]
+    set pfet [sizing::current $two tt 27 pfet {10 4} 0 3.1 2.3]
+    set swapped [sizing::current $two tt 27 pfet {10 4} 0 2.3 3.1]
+    list [expr {abs($forward + $reverse) < 1e-15}] [expr {abs($pfet + $swapped) < 1e-15}]
+} -result {1 1}
 
 # Supply
 

@@ -1,7 +1,8 @@
-param nfet tt {w 0.5 l 2} {vt 0.60 n 2.0 kp 2e-4}
-param nfet tt {w 0.5 l 4} {vt 0.70 n 2.0 kp 2e-4}
-param nfet tt {w 2 l 2} {vt 0.70 n 2.2 kp 1e-4}
-param nfet tt {w 2 l 4} {vt 0.80 n 2.2 kp 1e-4}
-param pfet tt {w 10 l 4} {vt 0.98 n 1.8 kp 5.6e-05}
+param nfet tt {w 0.5 l 2} {vt 0.60 n 2.0 kp 2e-4 theta 0.2}
+param nfet tt {w 0.5 l 4} {vt 0.70 n 2.0 kp 2e-4 theta 0.1}
+param nfet tt {w 2 l 2} {vt 0.70 n 2.2 kp 1e-4 theta 0.1}
+param nfet tt {w 2 l 4} {vt 0.80 n 2.2 kp 1e-4 theta 0.05}
+param pfet tt {w 10 l 4} {vt 0.98 n 1.8 kp 5.6e-05 theta 0.1}
 mismatch nfet {avt_mv_um 13}
 mismatch pfet {avt_mv_um 19}
+degradation {onset 0.8}
