@@ -501,4 +501,49 @@ test sizing-replica-8 "a run that gives a replica current of the wrong sign fail
     replica::ratio "i2 = 6.1e-07\ni3 = -7.2e-07\n" run.sp
 } -returnCodes error -result "replica: run.sp gives I2 = 6.1e-7 A and I3 = -7.2e-7 A, not both positive"
 
+# Vw strings at full gate drive against ngspice at tt
+# Saturated, the strings show the degradation on its own, and without theta
+# the model reads 10 % (M1) and 18 % (M8) high there. In triode the model
+# stays high even with theta, because its n is the weak-inversion slope
+# factor, so that point gets the factor of the tail test.
+
+test sizing-string-0 "the strings deck runs" -body {
+    set output [run_deck $root [file join $tests cases string_op.sp] [file join $root build tests string_op]]
+    set strings [mirror_hand::parse $output {m1_saturated m8_saturated m8_triode}]
+    dict size $strings
+} -result 3
+
+foreach {index name type device vw t} {
+    1 m1_saturated nfet m1 3.3 3.3
+    2 m8_saturated pfet m8 0 0
+} {
+    test sizing-string-$index "[string toupper $device] string at Vw = $vw V with T held at $t V is within 5 % of ngspice" -body {
+        set source [expr {$type eq "nfet" ? 0 : 3.3}]
+        set predicted [sizing::current $kit tt 27 $type [sizing::geometry $sizes $device] $vw $source $t]
+        set simulated [dict get $strings $name]
+        if {![within_fraction $predicted $simulated 0.05]} {
+            error [format "predicted %.3g A against simulated %.3g A" $predicted $simulated]
+        }
+        format ok
+    } -result ok
+}
+
+test sizing-string-3 "M8 string in triode at Vw = 0 with T held at 2.7 V is within a factor of 1.75 of ngspice" -body {
+    set predicted [sizing::current $kit tt 27 pfet [sizing::geometry $sizes m8] 0 3.3 2.7]
+    set simulated [dict get $strings m8_triode]
+    if {![within_factor $predicted $simulated]} {
+        error [format "predicted %.3g A against simulated %.3g A" $predicted $simulated]
+    }
+    format ok
+} -result ok
+
+test sizing-string-4 "the 5 % allowance refuses a factor of two and a step past 5 % either way" -body {
+    list [within_fraction 2.0 1.0 0.05] [within_fraction 1.051 1.0 0.05] [within_fraction 0.949 1.0 0.05] \
+        [within_fraction 1.049 1.0 0.05] [within_fraction 0.951 1.0 0.05]
+} -result {0 0 0 1 1}
+
+test sizing-string-5 "a run that does not print the triode current fails" -body {
+    mirror_hand::parse "m1_saturated = 5.6e-06\nm8_saturated = 9.0e-06\n" {m1_saturated m8_saturated m8_triode}
+} -returnCodes error -result "parse: no line gives m8_triode"
+
 cleanupTests
