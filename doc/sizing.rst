@@ -43,17 +43,29 @@ equation") need, at every corner, at W of 0.42, 0.6, 1, 2, 4 and 10 um and
 at L of 0.5, 1, 2, 4, 8 and 16 um, and writes them to
 ``sizing/kit_params.tcl``. Each line of that file gives the width and
 length it was fitted at, for example
-``param pfet tt {w 0.42 l 4} {vt 0.8911 n 1.686 kp 5.202e-05}``. The
-threshold and the transfer parameter come from a fit of sqrt(Id) against
-VGS of a diode-connected device, and the slope factor n from the
-weak-inversion slope. The mismatch coefficient of a pair comes from 200
-fixed-seed Monte Carlo samples at tt, at W = 10 um only.
+``param pfet tt {w 0.42 l 4} {vt 0.8911 n 1.686 kp 5.202e-05 theta 8.436e-02}``.
+The threshold and the transfer parameter come from a fit of sqrt(Id)
+against VGS of a diode-connected device, from 0.3 to 0.8 V above the
+threshold, and the slope factor n from the weak-inversion slope. The
+mismatch coefficient of a pair comes from 200 fixed-seed Monte Carlo
+samples at tt, at W = 10 um only.
+
+Above that window mobility degradation pulls the diode's current below the
+square law, by 8 to 15 % at VGS = 3.3 V for the devices in the table
+below. theta is fitted to this loss on the same sweep, from 0.8 V above the
+threshold up to 3.3 V, as a factor of 1 + theta (VGS - VT - 0.8 V) that
+divides the current. kp already holds the degradation inside the window, so
+theta is counted from its top, and the model is unchanged up to 0.8 V of
+overdrive. The onset is written once, on the line
+``degradation {onset 0.8}`` of the kit file, and both readers refuse a file
+without it. theta grows as the length falls, and for the nfet at
+W = 0.42 um and tt it is 0.048 /V at L = 4 um and 0.50 /V at 0.5 um.
 
 The narrow widths are there for the weight stage's strings. At every corner
 the pfet threshold is 0.07 to 0.11 V lower at W of 1 um and below than at
 10 um, while the nfet threshold moves by up to 0.05 V either way, so a model
 fitted at 10 um alone makes the pfet strings too weak. The table is from
-``tclsh sizing/characterise.tcl`` at commit c72efe0, which took 58 s with
+``tclsh sizing/characterise.tcl`` at commit c791d88, which took 51 s with
 its six jobs on an eight-core machine.
 
 .. list-table:: Kit parameters at tt and L = 4 um
@@ -64,30 +76,35 @@ its six jobs on an eight-core machine.
      - VT (V)
      - n
      - KP (uA/V2)
+     - theta (1/V)
      - A_VT of a pair (mV um)
    * - nfet_g5v0d10v5
      - 10
      - 0.766
      - 2.22
      - 199
+     - 0.072
      - 13.2
    * - nfet_g5v0d10v5
      - 0.42
      - 0.762
      - 2.34
      - 185
+     - 0.048
      - not fitted
    * - pfet_g5v0d10v5
      - 10
      - 0.979
      - 1.83
      - 56.4
+     - 0.119
      - 19.1
    * - pfet_g5v0d10v5
      - 0.42
      - 0.891
      - 1.69
      - 52.0
+     - 0.084
      - not fitted
 
 The nfet's n is taken near threshold, where the long devices show 2.2,
@@ -109,7 +126,8 @@ derived from the Pelgrom area for an input-referred pair sigma of 1.35 mV
 stage come from the candidate runs on the page "Weight law" and are kept
 together in ``choose_sizes``. synapse10
 keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
-3 x 0.5/2.5 for M8 and M3.
+3 x 0.5/2.5 for M8 and M3. The predicted figures in the table below are
+from ``tclsh sizing/size.tcl`` at commit c791d88.
 
 .. list-table:: Device sizes, W/L in um
    :header-rows: 1
@@ -132,27 +150,27 @@ keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
      - 1/1, 1/8
      - The pfet KP is about a quarter of the nfet's, so the string has
        about five times the W/L of M1, which gives a tail at Vw = 0 close
-       to the one at 3.3 V (4.34 and 3.96 uA predicted at tt). M3 is a
+       to the one at 3.3 V (3.78 and 3.61 uA predicted at tt). M3 is a
        replica of M8 on VREF.
    * - M9, M10
      - pfet
      - 4 x 2/2 each
      - 4/8, 4/8
      - A 1:1 mirror, which the balance at Vw = VREF needs. It runs in
-       moderate inversion with an overdrive of 0.103 V or less. The
+       moderate inversion with an overdrive of 0.101 V or less. The
        headroom of M10 with T at its P-side level is a budget below.
    * - M11, M12
      - nfet
      - 4 x 2/2 each
      - none
-     - A 1:1 mirror that takes I3 out of T. M12 keeps at least 0.205 V of
+     - A 1:1 mirror that takes I3 out of T. M12 keeps at least 0.209 V of
        drain voltage above saturation with T at its N-side level.
    * - M4, M5
      - nfet
      - 24/4
      - 3/3
      - Pelgrom area, and wide enough for moderate inversion. The full
-       scale at 100 mV is about half the tail (2.15 uA of 3.96 uA
+       scale at 100 mV is about half the tail (1.98 uA of 3.61 uA
        predicted at tt).
    * - M13, M14
      - pfet
@@ -164,7 +182,7 @@ keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
      - pfet, nfet
      - 4 x 3/12
      - 4/4
-     - Strong inversion and a large area, so the mirror adds about 0.6 %
+     - Strong inversion and a large area, so the mirror adds about 0.75 %
        of full scale to the offset sigma.
 
 Model of the weight stage
@@ -189,6 +207,22 @@ them they are held at the end values. The input pairs are the same full EKV
 devices as before, not a tanh approximation, so the compression of the pair
 at 100 mV is in the law too.
 
+Above 0.8 V of overdrive the EKV current is divided by
+1 + theta (VGS - VT - 0.8 V). The overdrive is taken at the source, as
+2 n UT times the square root of the forward EKV term, which is
+VG - VT - n VS in strong inversion and vanishes in weak inversion, and a
+string takes its theta from its unit like its other parameters. Saturated
+at full gate drive, the M1 and M8 strings come within 1.2 % and 2.8 % of
+ngspice, where the model without theta read 10 % and 18 % high.
+
+In triode the model still reads 1.45 to 1.8 times the current of ngspice,
+and theta cannot take this up. The triode current carries kp itself, not
+kp/n, and the model's n is the weak-inversion slope factor (about 2.35 for
+the nfet unit 0.42/3), while the ratio of that unit's triode current at
+VDS = 0.1 V to its saturated current at VGS = 3.3 V in ngspice implies
+about 1.3. A diode sweep sees kp/n only, so a separate strong-inversion n
+would have to be fitted from a triode sweep to remove the error.
+
 The predicted weight law is Iout on the grid of the bilinear bench (Vw from
 0 to 3.3 V in 0.1 V steps, Vin of 1.55, 1.60, 1.65, 1.70 and 1.75 V), and
 the predicted bilinear error is ``bilinear::fit`` of ``checks/bilinear.tcl``
@@ -209,10 +243,13 @@ The simulated figures of the weight stage are those of synapse10, from
 ``signoff sim signoff/otanps.toml supply fullscale crossing bilinear
 --schematic`` at all 11 corners on the tree of commit 8546576, so the
 predictions beside them are those of ``tclsh sizing/size.tcl --synapse10
---no-write`` at commit c72efe0. The net tail current is the exception. It
-is from the test sizing-tail-1 of ``tests/sizing.test`` at commit c72efe0,
-which holds T at 0.6 V with a source at Vw = 3.3 V in the shipped stage and
-accepts the prediction within a factor of 1.75 of ngspice.
+--no-write`` at commit c791d88. The first four rows are the exception and
+are for the shipped stage at tt. The net tail current is from the test
+sizing-tail-1 of ``tests/sizing.test`` at commit c791d88, which holds T at
+0.6 V with a source at Vw = 3.3 V and accepts the prediction within a factor
+of 1.75 of ngspice. The string currents are from the tests sizing-string-1
+to sizing-string-3 at commit 24eddff, which accept the saturated strings
+within 5 % and the triode point within the same factor of 1.75.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +257,29 @@ accepts the prediction within a factor of 1.75 of ngspice.
    * - Figure
      - Predicted
      - Simulated
-   * - Net current into T at Vw = 3.3 V, T = 0.6 V, tt, shipped stage
-     - -5.24 uA
-     - -3.04 uA
+   * - Net current into T at Vw = 3.3 V, T = 0.6 V
+     - -4.73 uA
+     - -2.86 uA
+   * - M1 string at Vw = 3.3 V, T = 3.3 V (saturated)
+     - 5.51 uA
+     - 5.58 uA
+   * - M8 string at Vw = 0, T = 0 (saturated)
+     - 9.25 uA
+     - 9.00 uA
+   * - M8 string at Vw = 0, T = 2.7 V (triode)
+     - 6.40 uA
+     - 4.43 uA
    * - Supply, worst corner
-     - 11.6 uA (ff_cold)
+     - 10.37 uA (ff_cold)
      - 10.04 uA (ff_cold)
    * - Full scale, weakest corner
-     - 1.32 uA (ss_hot)
+     - 1.18 uA (ss_hot)
      - 1.25 uA (ss_hot)
    * - Zero crossing, all corners
-     - 1.650 V, and 1.683 V at fs_hot
+     - 1.650 V, and 1.682 V at fs_hot
      - 1.644 to 1.686 V
    * - Bilinear error, all corners
-     - 19.9 to 38.2 % (worst sf_cold)
+     - 24.9 to 38.8 % (worst sf_cold)
      - 26.0 to 46.0 % (worst sf_cold)
    * - Published crossing, sf_cold and fs_hot
      - 1.12 V and 1.81 V
@@ -241,13 +287,18 @@ accepts the prediction within a factor of 1.75 of ngspice.
 
 The published crossings are from the sign-off run at commit 6554787.
 
-The model overestimates the sink of M1 in triode by about 70 % in the
-shipped stage, close to the 1.75 allowance of the tail test. Note that the
-lookup at the 3 um unit raises this, because the unit has a larger n and kp
-than the 16 um device that the whole-length lookup took. The model finds the worst corner of the supply, the weakest corner of the full
-scale and the worst corner of the bilinear error. At fs_hot it now predicts
-that M3 outweighs M2 in synapse10, so D rises to VDD and the crossing moves
-up to 1.683 V, which is where ngspice puts the highest crossing too.
+The model overestimates the sink of M1 in triode by 57 % in the shipped
+stage, and the net tail by a factor of 1.65, inside the 1.75 allowance of
+the tail test (1.83 without theta). The cause is the triode term (section
+"Model of the weight stage"). Note that the lookup at the 3 um unit raises
+this, because the unit has a larger n and kp than the 16 um device that the
+whole-length lookup took. theta lowers the tail at both ends of the Vw
+range, so the predicted supply and full scale now lie 3 % above and 6 %
+below the simulated ones. The model finds the worst corner of the supply,
+the weakest corner of the full scale and the worst corner of the bilinear
+error. At fs_hot it predicts that M3 outweighs M2 in synapse10, so D rises
+to VDD and the crossing moves up to 1.682 V, which is where ngspice puts
+the highest crossing too.
 
 .. list-table:: Bilinear error in percent of full scale
    :header-rows: 1
@@ -256,41 +307,41 @@ up to 1.683 V, which is where ngspice puts the highest crossing too.
      - Predicted
      - Simulated
    * - tt
-     - 28.5
+     - 31.4
      - 35.9
    * - tt_cold
-     - 34.3
+     - 36.3
      - 43.5
    * - tt_hot
-     - 25.1
+     - 28.9
      - 30.5
    * - ss_cold
-     - 35.7
+     - 37.9
      - 44.7
    * - ss_hot
-     - 26.0
+     - 29.7
      - 30.9
    * - ff_cold
-     - 32.9
+     - 34.9
      - 41.1
    * - ff_hot
-     - 24.0
+     - 28.1
      - 29.4
    * - sf_cold
-     - 38.2
+     - 38.8
      - 46.0
    * - sf_hot
-     - 27.4
+     - 30.0
      - 31.5
    * - fs_cold
-     - 30.2
+     - 33.8
      - 41.1
    * - fs_hot
-     - 19.9
+     - 24.9
      - 26.0
 
-The prediction is low by 7 to 11 points at tt and the cold corners and by
-4 to 6 points at the hot ones. Like the simulation, it puts the cold
+The prediction is low by 4 to 7 points at tt and the cold corners and by
+1 to 2 points at the hot ones. Like the simulation, it puts the cold
 corners worst. Both are far above the stretch row's 10 %, so this stage
 misses that row whichever figure is taken.
 
@@ -307,7 +358,7 @@ the pfet string gets stronger and the ratio falls as the supply rises.
 
 ``tclsh checks/replica.tcl`` draws the two strings unit by unit in ngspice
 at every corner and at 3.0, 3.3 and 3.6 V, and prints the model's ratio
-beside each. The table is its printout at commit c72efe0.
+beside each. The table is its printout at commit c791d88.
 
 .. list-table:: Replica ratio, model against ngspice
    :header-rows: 1
@@ -318,38 +369,40 @@ beside each. The table is its printout at commit c72efe0.
      - synapse10, model
      - synapse10, ngspice
    * - tt, 3.3 V
-     - 0.704
+     - 0.700
      - 0.687
-     - 1.496
+     - 1.487
      - 1.473
    * - sf_cold, 3.0 V
-     - 6.73
+     - 6.69
      - 7.27
-     - 14.3
+     - 14.2
      - 15.5
    * - fs_cold, 3.6 V
-     - 0.272
+     - 0.278
      - 0.265
-     - 0.585
+     - 0.598
      - 0.574
    * - fs_hot, 3.3 V
-     - 0.402
+     - 0.407
      - 0.393
-     - 0.867
+     - 0.875
      - 0.849
    * - fs_hot, 3.6 V (least)
-     - 0.233
+     - 0.243
      - 0.232
-     - 0.501
+     - 0.521
      - 0.498
 
-Over all 66 points the model is within 4 % of ngspice, except at 3.0 V at
-ss_cold (4 to 5 % low) and sf_cold (7 to 8 % low), where the pfet strings
-carry least. Before the narrow widths were characterised, the model put the
-ratio of synapse10 at 1.24 at fs_hot and 3.3 V (``tclsh sizing/size.tcl
---no-write`` at commit 66db075), against 0.849 in ngspice. It used the
-10 um parameters, which make the narrow pfet too weak, and it looked the
-string up at its whole length.
+Over all 66 points the model is within 5 % of ngspice, except at 3.0 V at
+ss_cold (5.1 % low for synapse10) and sf_cold (8 % low), where the pfet
+strings carry least. theta moves the model's ratio by -1.5 % to +4.3 %, and
+most at 3.6 V, where the M3 string has the largest overdrive. Before the
+narrow widths were characterised, the model put the ratio of synapse10 at
+1.24 at fs_hot and 3.3 V (``tclsh sizing/size.tcl --no-write`` at commit
+66db075), against 0.849 in ngspice. It used the 10 um parameters, which
+make the narrow pfet too weak, and it looked the string up at its whole
+length.
 
 synapse10 falls below 1.2 at 12 of its 33 points in both the model and
 ngspice, at every corner but sf_cold at 3.6 V, and at fs_cold and fs_hot at
@@ -363,8 +416,8 @@ Budgets
 
 The sizing code checks the budgets of the plan at their worst predicted
 corner, for the shipped stage. The table is the printout of ``tclsh
-sizing/size.tcl`` at commit c72efe0, which also wrote the committed sizes
-file.
+sizing/size.tcl`` at commit c791d88, which writes the committed sizes file
+unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -375,15 +428,15 @@ file.
      - Result
    * - Supply over the weight range
      - 9 uA or less
-     - 12.7 uA (ff_cold)
+     - 11.6 uA (ff_cold)
      - missed
    * - Full scale
      - 1.5 uA or more
-     - 1.54 uA (ss_hot)
-     - met
+     - 1.44 uA (ss_hot)
+     - missed
    * - Worst supply over weakest full scale
      - 6 or less
-     - 8.26 (N side, ff_cold over ss_hot)
+     - 8.10 (N side, ff_cold over ss_hot)
      - missed
    * - Zero crossing
      - 1.60 to 1.70 V
@@ -391,40 +444,42 @@ file.
      - met
    * - Net tail at Vw = 1.5 and 1.8 V, T at VREF
      - 1 nA or more
-     - 512 nA (ss_hot)
+     - 501 nA (ss_hot)
      - met
    * - Offset sigma
      - 2.5 % or less
-     - 1.70 % (ss_cold)
+     - 1.72 % (ss_cold)
      - met
    * - M10 drain above saturation, P side
      - 0.1 V or more
-     - 0.078 V (sf_cold)
+     - 0.083 V (sf_cold)
      - missed
    * - M10 overdrive
      - 0.2 V or less
-     - 0.103 V (sf_cold)
+     - 0.101 V (sf_cold)
      - met
    * - Replica ratio of synapse10, 3.0 to 3.6 V
      - 1.2 or more
-     - 0.501 (fs_hot, 3.6 V)
+     - 0.521 (fs_hot, 3.6 V)
      - missed
    * - Input pair drain above saturation at five synapses
      - 0.1 V or more
-     - 1.28 V (fs_hot)
+     - 1.26 V (fs_hot)
      - met
    * - Bilinear error
      - 10 % or less
-     - 30.3 % (fs_hot)
+     - 29.2 % (fs_cold)
      - missed
 
 The supply, full-scale and ratio budgets are tighter than the sign-off
-limits (12 uA and 1 uA). The replica budget is the architecture's bound,
-taken on the model, which is within 8 % of ngspice (section "Replica
-ratio"). It applies to synapse10 only, and synapse10 misses it. The budget
-on the overdrive of the old fixed sink M8 was dropped with it. The bilinear
-budget is the stretch row's limit, and both stages miss it by a wide
-margin.
+limits (12 uA and 1 uA). theta lowers the tail at both ends of the Vw range,
+so the full scale at ss_hot falls below its budget in the model, as it does
+in the simulation of synapse10 (section "Predicted against simulated"). The
+replica budget is the architecture's bound, taken on the model, which is
+within 9 % of ngspice (section "Replica ratio"). It applies to synapse10
+only, and synapse10 misses it. The budget on the overdrive of the old fixed
+sink M8 was dropped with it. The bilinear budget is the stretch row's
+limit, and both stages miss it by a wide margin.
 
 Zero crossing
 -------------
