@@ -277,7 +277,7 @@ multiplier at commit 66db075.
        type (M9/M10 for M2, M11/M12 for M3), so it balances both
        polarities with twelve devices. The ten-device tile stays in the
        library as synapse10. The sizing model fits narrow widths and looks
-       strings up at their unit length, and now gives 0.867 against
+       strings up at their unit length, and now gives 0.875 against
        ngspice's 0.849.
      - Own rows quadrant_sign_supply_ends (binding) and
        zero_crossing_supply_ends (stretch) at fs_hot and ss_hot, 3.0 and

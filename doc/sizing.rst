@@ -65,7 +65,7 @@ The narrow widths are there for the weight stage's strings. At every corner
 the pfet threshold is 0.07 to 0.11 V lower at W of 1 um and below than at
 10 um, while the nfet threshold moves by up to 0.05 V either way, so a model
 fitted at 10 um alone makes the pfet strings too weak. The table is from
-``tclsh sizing/characterise.tcl`` at commit c791d88, which took 51 s with
+``tclsh sizing/characterise.tcl`` at commit 5959361, which took 51 s with
 its six jobs on an eight-core machine.
 
 .. list-table:: Kit parameters at tt and L = 4 um
@@ -127,7 +127,7 @@ stage come from the candidate runs on the page "Weight law" and are kept
 together in ``choose_sizes``. synapse10
 keeps the strings it was laid out with, 6 x 0.5/3 for M1 and M2 and
 3 x 0.5/2.5 for M8 and M3. The predicted figures in the table below are
-from ``tclsh sizing/size.tcl`` at commit c791d88.
+from ``tclsh sizing/size.tcl`` at commit 5959361.
 
 .. list-table:: Device sizes, W/L in um
    :header-rows: 1
@@ -243,12 +243,12 @@ The simulated figures of the weight stage are those of synapse10, from
 ``signoff sim signoff/otanps.toml supply fullscale crossing bilinear
 --schematic`` at all 11 corners on the tree of commit 8546576, so the
 predictions beside them are those of ``tclsh sizing/size.tcl --synapse10
---no-write`` at commit c791d88. The first four rows are the exception and
+--no-write`` at commit 5959361. The first four rows are the exception and
 are for the shipped stage at tt. The net tail current is from the test
-sizing-tail-1 of ``tests/sizing.test`` at commit c791d88, which holds T at
+sizing-tail-1 of ``tests/sizing.test`` at commit 5959361, which holds T at
 0.6 V with a source at Vw = 3.3 V and accepts the prediction within a factor
 of 1.75 of ngspice. The string currents are from the tests sizing-string-1
-to sizing-string-3 at commit 24eddff, which accept the saturated strings
+to sizing-string-3 at commit 3cfaa6e, which accept the saturated strings
 within 5 % and the triode point within the same factor of 1.75.
 
 .. list-table::
@@ -358,7 +358,7 @@ the pfet string gets stronger and the ratio falls as the supply rises.
 
 ``tclsh checks/replica.tcl`` draws the two strings unit by unit in ngspice
 at every corner and at 3.0, 3.3 and 3.6 V, and prints the model's ratio
-beside each. The table is its printout at commit c791d88.
+beside each. The table is its printout at commit 5959361.
 
 .. list-table:: Replica ratio, model against ngspice
    :header-rows: 1
@@ -416,7 +416,7 @@ Budgets
 
 The sizing code checks the budgets of the plan at their worst predicted
 corner, for the shipped stage. The table is the printout of ``tclsh
-sizing/size.tcl`` at commit c791d88, which writes the committed sizes file
+sizing/size.tcl`` at commit 5959361, which writes the committed sizes file
 unchanged.
 
 .. list-table::
