@@ -74,8 +74,9 @@ check takes device arrays as well as pairs and mirrors.
 
 The ten-device tile synapse10 has the same floor plan without the nfet
 mirror, with its strings at 6 x 0.5/3 and 3 x 0.5/2.5 and M3's drain on D.
-It is built, checked in DRC, LVS and extraction and measured by the replica
-bench in every CI run, but no block places it.
+The same script draws it when ``synapse_cell`` is set to synapse10. It is
+built, checked in DRC, LVS and extraction and measured by the replica bench
+in every CI run, but no block places it.
 
 Rails and pins
 --------------
