@@ -328,5 +328,6 @@ ports and warns that VREF and VIN are shorted, so the check joins VREF back
 to VIN with a 0 V source and runs the fullscale bench at tt. The bench's
 10 kOhm resistors keep the two input sources apart. With the short the least
 signed Iout is -0.036 uA, against 1.651 uA on the clean layout at tt (fault
-run at commit 34b1dde). The weight pair gave -0.035 and 1.815 uA.
+run at commit 34b1dde). The weight pair gave -0.035 and 1.815 uA, and the
+twelve-device stage gives -0.044 and 2.037 uA (CI run at commit 5d36976).
 

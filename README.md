@@ -69,19 +69,21 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 22 min 1 s (1321 s) at commit 48620a4, on
+cores with `taskset -c 0,1`, took 25 min 1 s (1501 s) at commit 5d36976, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 1318 s of it. It built eleven cells, ran 295
-own tests, the ring check over 60 instances in eleven cells, the own
+their download. `make test` took 1497 s of it. It built twelve cells, ran 381
+own tests, the ring check over 74 instances in twelve cells, the own
 full-scale check, and one sign-off run on 11 corners: the multiplier's rows
 on its extracted netlist with 40 mismatch samples at every corner for the
-offset rows, the bilinear and bandwidth benches, the row bench on the
-extracted row and multiplier, the published steering on the schematic, and
-the seven fault entries. Signoff's spec stage took 740 s and its fault stage
-562 s. Against the previous step (commit ed226cc, 1207 s) the row adds about
-114 s, of which 73 s in the spec stage and 40 s in the fault stage, where the
-row's DRC and LVS are run again. The statement of work allows 60 minutes, and
-`.ci/run` stops `make test` after 3500 s.
+offset rows, the rows at the supply ends (fs_hot and ss_hot at 3.0 and
+3.6 V), the bilinear and bandwidth benches, the row bench on the extracted
+row and multiplier, the replica bench on both synapse tiles, the published
+steering on the schematic, and the seven fault entries. Signoff's spec stage
+took 872 s and its fault stage 606 s. Against the run at commit 48620a4
+(1321 s, spec 740 s, faults 562 s) the twelve-device stage, synapse10, the
+replica bench and the rows at the supply ends add about 180 s, most of it in
+the spec stage. The statement of work allows 60 minutes, and `.ci/run` stops
+`make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
 resistance and capacitance, at every corner. Two own binding rows hold the
