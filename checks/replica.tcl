@@ -6,9 +6,7 @@ set checks [file dirname [file normalize [info script]]]
 source [file join [file dirname $checks] sizing size.tcl]
 source [file join [file dirname $checks] sizing characterise.tcl]
 
-namespace eval replica {
-    variable supplies {3.0 3.3 3.6}
-}
+namespace eval replica {}
 
 # Each string is drawn unit by unit, with its gate and its drain at VREF.
 proc replica::deck {corner supply sizes} {
@@ -61,7 +59,7 @@ proc replica::simulate {runs} {
 }
 
 proc replica::main {} {
-    variable supplies
+    set supplies $::supplies
     set kit [sizing::read_kit [file join $characterise::root sizing kit_params.tcl]]
     set shipped [choose_sizes $kit $::targets]
     set stages [dict create shipped $shipped synapse10 [synapse10_sizes $shipped]]
@@ -78,6 +76,10 @@ proc replica::main {} {
         }
     }
     set simulated [simulate $runs]
+    set predicted [dict create]
+    dict for {stage sizes} $stages {
+        dict set predicted $stage [replica_ratios $kit $sizes $supplies]
+    }
 
     puts "Replica ratio I2/I3 at VREF with both drains at VREF"
     puts [format "  %-8s %5s %14s %14s %14s %14s" corner VDD "shipped model" "shipped sim" "synapse10 model" "synapse10 sim"]
@@ -85,9 +87,9 @@ proc replica::main {} {
     set least [dict create]
     foreach key $keys ratio $simulated {
         lassign $key stage corner supply
-        set predicted [sizing::replica_ratio $kit $corner [dict get $stages $stage] $supply]
-        dict set table "$corner $supply V" $stage [list $predicted $ratio]
-        dict lappend least $stage,model "$corner $supply V" $predicted
+        set model [dict get $predicted $stage "$corner $supply V"]
+        dict set table "$corner $supply V" $stage [list $model $ratio]
+        dict lappend least $stage,model "$corner $supply V" $model
         dict lappend least $stage,sim "$corner $supply V" $ratio
     }
     dict for {where row} $table {
