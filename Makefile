@@ -8,14 +8,15 @@ CONFIG := signoff/otanps.toml
 
 CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
-LIBRARY := $(filter-out layout/ringcheck.tcl,$(wildcard layout/*.tcl))
+GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
+LIBRARY := $(filter-out layout/ringcheck.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
 .PHONY: all layout netlist benches signoff test clean ringcheck fullscale-check
 
 all: layout netlist signoff
 
-layout: $(CELLS:%=build/mag/%.mag)
+layout: $(CELLS:%=build/mag/%.mag) build/mag/grid.stamp
 
 # One Magic run builds a cell and every primitive below it.
 build/mag/%.mag: layout/cells/%.tcl $(LIBRARY)
@@ -24,10 +25,18 @@ build/mag/%.mag: layout/cells/%.tcl $(LIBRARY)
 	    { grep 'layout:' -A20 build/log/layout_$*.txt; exit 1; }
 	@grep 'layout: built' build/log/layout_$*.txt
 
+# One Magic run builds every sample of the parameter grid.
+build/mag/grid.stamp: layout/cells/grid.tcl layout/grid.tcl layout/grid_sets.tcl $(LIBRARY)
+	@mkdir -p build/log
+	@ASCOT_CELLS=grid $(MAGIC) layout/build.tcl > build/log/layout_grid.txt 2>&1 || \
+	    { grep 'layout:' -A60 build/log/layout_grid.txt; exit 1; }
+	@echo "layout: built $$(grep -c '^layout: built grid_' build/log/layout_grid.txt) grid cells"
+	@touch $@
+
 # Extraction cannot see a guard ring, so every matched primitive is checked for one in Magic.
 ringcheck: layout
 	@mkdir -p build/log
-	@ASCOT_RINGCHECK_CELLS="$(CELLS)" ASCOT_RINGCHECK_DIR=build/mag $(MAGIC) layout/ringcheck.tcl < /dev/null > build/log/ringcheck.txt 2>&1; \
+	@ASCOT_RINGCHECK_CELLS="$(CELLS) $(GRID)" ASCOT_RINGCHECK_DIR=build/mag $(MAGIC) layout/ringcheck.tcl < /dev/null > build/log/ringcheck.txt 2>&1; \
 	    status=$$?; grep '^ringcheck:' build/log/ringcheck.txt; \
 	    test $$status -eq 0 && grep '^ringcheck:' build/log/ringcheck.txt | tail -n 1 | grep -q '^ringcheck: PASS' || \
 	    { echo "ringcheck: failed (exit status $$status), see build/log/ringcheck.txt"; exit 1; }
@@ -45,6 +54,9 @@ build/mag/synapse10.mag: layout/cells/synapse.tcl
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
 	@tclsh netlist/row5.tcl | cmp -s - netlist/row5.spice || { echo "netlist: netlist/row5.spice differs from what netlist/row5.tcl types out"; exit 1; }
+	@rm -rf build/netlist_grid && tclsh netlist/grid.tcl layout/grid_sets.tcl build/netlist_grid > /dev/null
+	@for file in build/netlist_grid/*.spice; do cmp -s $$file netlist/$${file##*/} || { echo "netlist: netlist/$${file##*/} differs from what netlist/grid.tcl types out"; exit 1; }; done
+	@for file in netlist/grid_*.spice; do test -f build/netlist_grid/$${file##*/} || { echo "netlist: $$file has no set in layout/grid_sets.tcl"; exit 1; }; done
 
 # The published steering runs our benches with its own multiplier as the DUT.
 benches: $(PUBLISHED)

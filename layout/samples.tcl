@@ -34,14 +34,38 @@ proc sample_pair {name type W L units rows} {
 }
 
 # A mirror with its sources strapped to the ring, IN and OUT run out to the left.
-proc sample_mirror {name type W L ratio units} {
-    set mirror [ascot::mirror $type $W $L $ratio $units]
+proc sample_mirror {name type W L ratio units {order in_top}} {
+    set mirror [ascot::mirror $type $W $L $ratio $units $order]
     ascot::begin $name
     set placed [ascot::place $mirror 0 0]
     set ring [ascot::ring_around $placed]
     ascot::strap $placed S $ring
     set edge [lindex [dict get $ring bbox] 0]
     foreach pin {IN OUT} {
+        ascot::label_port $pin metal2 [ascot::run_out $placed $pin $edge]
+    }
+    ascot::label_port [dict get {n VSS p VDD} $type] metal1 [ascot::pin $ring RING]
+    ascot::finish $name $placed
+}
+
+# A ring around a box, with the smallest device of the ring's type at the
+# middle of the box and its pins run out to the left.
+proc sample_ring {name kind box {width ""}} {
+    set type [dict get {ptap n ntap p} $kind]
+    set device [ascot::device $type [ascot::rule model.wmin] [ascot::rule poly.13] 1]
+    lassign $box x1 y1 x2 y2
+    lassign [dict get $device bbox] dx1 dy1 dx2 dy2
+    if {$dx2 - $dx1 > $x2 - $x1 + 1e-9 || $dy2 - $dy1 > $y2 - $y1 + 1e-9} {
+        error "ascot: ring box '$box' cannot hold the sample device, which needs [ascot::snap [expr {$dx2 - $dx1}]] by [ascot::snap [expr {$dy2 - $dy1}]] um"
+    }
+    set ring [ascot::guard_ring $kind $box $width]
+
+    ascot::begin $name
+    set placed [ascot::place $device \
+        [ascot::snap [expr {($x1 + $x2 - $dx2 + $dx1) / 2.0}]] [ascot::snap [expr {($y1 + $y2 - $dy2 + $dy1) / 2.0}]]]
+    set ring [ascot::place $ring {*}[lrange [dict get $ring bbox] 0 1]]
+    set edge [lindex [dict get $ring bbox] 0]
+    foreach pin {D G S} {
         ascot::label_port $pin metal2 [ascot::run_out $placed $pin $edge]
     }
     ascot::label_port [dict get {n VSS p VDD} $type] metal1 [ascot::pin $ring RING]

@@ -305,6 +305,32 @@ test ring-missing-box {an empty box is refused} -body {
     refused {ascot::guard_ring ptap {}} "*needs four numbers*"
 } -result refused
 
+# ring sample of the parameter grid
+
+source [file join $root layout samples.tcl]
+
+test ring-sample-smallest-box {a ring sample at the smallest device's own box is built} -body {
+    built [sample_ring test_ring_smallest ptap {0 0 1.12 1.46}]
+} -result 1
+
+test ring-sample-box-too-narrow {a box one grid step narrower than the device is refused} -body {
+    refused {sample_ring test_ring_narrow ptap {0 0 1.115 1.46}} "*cannot hold the sample device, which needs 1.120 by 1.460 um"
+} -result refused
+
+# The sample builds its device before it judges the box, so the device is
+# built here first and only the sample cell is looked for.
+test ring-sample-box-too-low {a box one grid step lower than the device is refused} -setup {
+    ascot::device p 0.42 0.5 1
+} -body {
+    refused {sample_ring test_ring_low ntap {0 0 1.12 1.455}} "*cannot hold the sample device*"
+} -result refused
+
+test ring-sample-device-middle {the device sits at the middle of a long box} -body {
+    set info [sample_ring test_ring_long ntap {0 0 1.12 20}]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    format "%.3f %.3f" [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+} -result {0.560 10.000}
+
 # rules table
 
 test rule-unknown {asking for a rule that is not in the table fails} -body {

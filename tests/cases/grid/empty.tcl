@@ -1,0 +1,2 @@
+# A table that sets no grid
+set other {}
