@@ -158,6 +158,99 @@ the generators accept.
        p-tap ring
      - D G S VSS
 
+Parameter grid
+--------------
+
+The sample cells above show each primitive at one or two sizes. The
+parameter grid draws every primitive at the corners of its parameters, one
+sample cell a set, and every CI run checks each sample in DRC, LVS and
+extraction, and runs the ring check over each one. The sets are one line each
+in layout/grid_sets.tcl, for example::
+
+    grid_mirror_6          mirror p 4 2 8 2 in_top
+
+which is a 1:8 pfet mirror of 4/2 fingers with two input units and the input
+bus on top. layout/cells/grid.tcl builds all of them in one Magic run, with
+the sample procedures in layout/samples.tcl: the primitive in its ring, the
+pins run out to the left on metal 2 (labelled in place for a two-row pair),
+and a mirror's sources strapped to the ring. A guard-ring sample holds the
+smallest device of its type (0.42/0.5, one finger, 1.12 by 1.46 um) at the
+middle of its box, because signoff's LVS refuses a cell that holds no device,
+so the smallest ring box in the grid is that device's own.
+netlist/grid.tcl types out the schematic of every set as
+netlist/grid_*.spice, and ``make netlist`` fails when a committed file
+differs from what it types out or has no set. tests/grid.test holds the
+reader and the typer, and checks that the typer gives the same devices as
+the hand-written netlists of the seven sample cells at their parameters.
+
+The grid holds 60 sets. The ranges below are the parameters that its samples
+pass with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Primitive
+     - Proved range (n and p in every primitive)
+     - Samples
+   * - device
+     - W 0.42 to 100 um, L 0.5 to 100 um (the PDK's model bins end at 100
+       um in both), fingers 1, 2, 3, 4, 5, 8 and 16
+     - grid_device_1 to 12
+   * - mirror
+     - W 0.78 to 100 um, L 0.5 to 20 um, every ratio from 1 to 8, 1 to 4
+       input units, in_top and out_top
+     - grid_mirror_1 to 13
+   * - pair_cc
+     - W 1.24 to 100 um, L 0.5 to 20 um, one row with 2, 4 and 8 units a
+       side, two rows with 1, 2, 3, 5, 6 and 8 units a side
+     - grid_pair_cc_1 to 5, 7, 8 and 10 to 14
+   * - device_array
+     - W 0.42 to 100 um, L 0.5 to 100 um, series with 1, 2, 3, 6 and 8
+       units, parallel with 1, 2, 3, 4, 7 and 8 units
+     - grid_device_array_1 to 12
+   * - guard_ring
+     - p tap and n tap, width 0.41 um (the least) to 5 um, boxes from 1.12
+       by 1.46 um to 60 by 1.5 um and 1.5 by 40 um, square boxes of 2 and 10
+       um, a box off the origin
+     - grid_guard_ring_1 to 9
+
+Two sets fail DRC and stay in the table and in every run, listed in
+signoff/pending:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Sample
+     - Parameters
+     - Failure
+   * - grid_pair_cc_6
+     - pfet, 15/4, three units a side, two rows
+     - LU.3: the rows stand 32 um high and 62 um long, so the diffusion
+       next to the shared gate strip lies more than 15 um from the n-tap
+       ring
+   * - grid_pair_cc_9
+     - nfet, 40/20, two units a side, two rows
+     - LU.2: the inner fingers of the 205 um rows have their middles about
+       20 um from the p-tap ring
+
+Both fail the latch-up rules of Magic's deck, which ask for a tap within
+15 um of every diffusion. The ring is the only tap a primitive gets, so a
+primitive passes when its box is under about 28 um across in at least one
+direction (the shipped two-row pfet pair, 15/4 with one unit, is 28 um long
+and passes) and fails when it is larger in both. Mending the two-row pair
+needs a tap row between its rows, which splits B's shared gate strip and
+the joins of the second row, and fingers over about 28 um need taps inside
+the row. Neither is drawn yet, so a designer keeps one side of a primitive
+under 28 um or places taps between primitives.
+
+Building the grid takes 1.3 to 1.7 s for the 58 cells in one Magic run
+pinned to two cores (three runs of ``make build/mag/grid.stamp`` with
+``taskset -c 2,3`` at commit 43d4eaa), about 25 ms a cell. In a signoff run
+of the grid cells alone on the same two cores, DRC took 68 s, LVS 35 s and
+extraction 35 s, run side by side in 69 s of wall time.
+
 Ring check
 ----------
 

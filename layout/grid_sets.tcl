@@ -44,6 +44,8 @@ set grid_sets {
     grid_pair_cc_10        pair_cc p 100 0.5 2 1
     grid_pair_cc_11        pair_cc n 2 0.5 6 2
     grid_pair_cc_12        pair_cc p 2 1 8 2
+    grid_pair_cc_13        pair_cc n 2 20 2 2
+    grid_pair_cc_14        pair_cc p 4 1 3 2
 
     grid_device_array_1    device_array n 0.42 0.5 1 series
     grid_device_array_2    device_array p 0.42 0.5 1 parallel
