@@ -245,11 +245,12 @@ the joins of the second row, and fingers over about 28 um need taps inside
 the row. Neither is drawn yet, so a designer keeps one side of a primitive
 under 28 um or places taps between primitives.
 
-Building the grid takes 1.3 to 1.7 s for the 58 cells in one Magic run
+Building the grid takes 1.3 to 1.7 s for the 60 cells in one Magic run
 pinned to two cores (three runs of ``make build/mag/grid.stamp`` with
-``taskset -c 2,3`` at commit 43d4eaa), about 25 ms a cell. In a signoff run
-of the grid cells alone on the same two cores, DRC took 68 s, LVS 35 s and
-extraction 35 s, run side by side in 69 s of wall time.
+``taskset -c 2,3`` at commit 20ecb6f), about 25 ms a cell, of which Magic's
+start takes 0.4 s in all. In a signoff run of the grid cells alone on the
+same two cores, DRC took 71 s, LVS 43 s and extraction 43 s, run side by
+side in 72 s of wall time.
 
 Ring check
 ----------
