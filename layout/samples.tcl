@@ -5,7 +5,12 @@
 proc sample_primitive {name info pins {route run_out}} {
     ascot::begin $name
     set placed [ascot::place $info 0 0]
-    set ring [ascot::ring_around $placed]
+    sample_ports $placed [ascot::ring_around $placed] $pins $route
+    ascot::finish $name $placed
+}
+
+# Pins run out to the ring's left edge or labelled in place, then the ring as the bulk port
+proc sample_ports {placed ring pins route} {
     set edge [lindex [dict get $ring bbox] 0]
     foreach pin $pins {
         if {$route eq "run_out"} {
@@ -14,8 +19,7 @@ proc sample_primitive {name info pins {route run_out}} {
             ascot::label_port $pin {*}[dict get $placed pins $pin]
         }
     }
-    ascot::label_port [dict get {n VSS p VDD} [dict get $info type]] metal1 [ascot::pin $ring RING]
-    ascot::finish $name $placed
+    ascot::label_port [dict get {n VSS p VDD} [dict get $placed type]] metal1 [ascot::pin $ring RING]
 }
 
 proc sample_device {name type W L fingers} {
@@ -40,11 +44,7 @@ proc sample_mirror {name type W L ratio units {order in_top}} {
     set placed [ascot::place $mirror 0 0]
     set ring [ascot::ring_around $placed]
     ascot::strap $placed S $ring
-    set edge [lindex [dict get $ring bbox] 0]
-    foreach pin {IN OUT} {
-        ascot::label_port $pin metal2 [ascot::run_out $placed $pin $edge]
-    }
-    ascot::label_port [dict get {n VSS p VDD} $type] metal1 [ascot::pin $ring RING]
+    sample_ports $placed $ring {IN OUT} run_out
     ascot::finish $name $placed
 }
 
@@ -63,11 +63,6 @@ proc sample_ring {name kind box {width ""}} {
     ascot::begin $name
     set placed [ascot::place $device \
         [ascot::snap [expr {($x1 + $x2 - $dx2 + $dx1) / 2.0}]] [ascot::snap [expr {($y1 + $y2 - $dy2 + $dy1) / 2.0}]]]
-    set ring [ascot::place $ring {*}[lrange [dict get $ring bbox] 0 1]]
-    set edge [lindex [dict get $ring bbox] 0]
-    foreach pin {D G S} {
-        ascot::label_port $pin metal2 [ascot::run_out $placed $pin $edge]
-    }
-    ascot::label_port [dict get {n VSS p VDD} $type] metal1 [ascot::pin $ring RING]
+    sample_ports $placed [ascot::place $ring {*}[lrange [dict get $ring bbox] 0 1]] {D G S} run_out
     ascot::finish $name $placed
 }
