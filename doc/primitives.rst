@@ -250,7 +250,11 @@ pinned to two cores (three runs of ``make build/mag/grid.stamp`` with
 ``taskset -c 2,3`` at commit 20ecb6f), about 25 ms a cell, of which Magic's
 start takes 0.4 s in all. In a signoff run of the grid cells alone on the
 same two cores, DRC took 71 s, LVS 43 s and extraction 43 s, run side by
-side in 72 s of wall time.
+side in 72 s of wall time. In the CI run at 05a3aa1 (pinned to two cores)
+the grid took DRC from 21 to 140 s and LVS and extraction to 146 s. The
+fault stage rebuilds and checks the grid again in pair_spacing_cut (111 s,
+about 28 s without the grid) and vin_vref_short_lvs (59 s, about 14 s),
+beside a spec fault of 621 s, which still sets the stage's length.
 
 Ring check
 ----------

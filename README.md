@@ -70,21 +70,27 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 25 min 1 s (1501 s) at commit 5d36976, on
+cores with `taskset -c 0,1`, took 25 min 55 s (1555 s) at commit 05a3aa1, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 1497 s of it. It built twelve cells, ran 381
-own tests, the ring check over 74 instances in twelve cells, the own
-full-scale check, and one sign-off run on 11 corners: the multiplier's rows
-on its extracted netlist with 40 mismatch samples at every corner for the
-offset rows, the rows at the supply ends (fs_hot and ss_hot at 3.0 and
-3.6 V), the bilinear and bandwidth benches, the row bench on the extracted
-row and multiplier, the replica bench on both synapse tiles, the published
-steering on the schematic, and the seven fault entries. Signoff's spec stage
-took 872 s and its fault stage 606 s. Against the run at commit 48620a4
-(1321 s, spec 740 s, faults 562 s) the twelve-device stage, synapse10, the
-replica bench and the rows at the supply ends add about 180 s, most of it in
-the spec stage. The statement of work allows 60 minutes, and `.ci/run` stops
-`make test` after 3500 s.
+their download. `make test` took 1552 s of it. It built 72 cells (twelve
+blocks and samples and the 60 cells of the primitive parameter grid), ran 416
+own tests, the ring check over 113 instances in 72 cells, the own full-scale
+check, and one sign-off run on 11 corners: DRC, LVS and extraction of every
+cell, the multiplier's rows on its extracted netlist with 40 mismatch samples
+at every corner for the offset rows, the rows at the supply ends (fs_hot and
+ss_hot at 3.0 and 3.6 V), the bilinear and bandwidth benches, the row bench
+on the extracted row and multiplier, the replica bench on both synapse
+tiles, the published steering on the schematic, and the seven fault
+entries. Signoff's spec stage took 913 s and its fault stage 624 s.
+
+Against the run at commit daab0f0 (1541 s, spec 923 s, faults 594 s), the
+grid takes DRC from 21 to 140 s and LVS and extraction from 23 and 53 s to
+146 s, and the whole run by 14 s, since those checks overlap the spec
+stage. In the fault stage, pair_spacing_cut (every cell rebuilt, DRC on all
+of them) went from about 28 to 111 s and vin_vref_short_lvs (LVS on all of
+them) from about 14 to 59 s. Both run beside m4_width_doubled, whose spec
+run of 621 s sets the stage's length. The statement of work allows 60
+minutes, and `.ci/run` stops `make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
 resistance and capacitance, at every corner. Two own binding rows hold the
