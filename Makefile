@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
 
-CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5
+CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
 GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
 LIBRARY := $(filter-out layout/ringcheck.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
@@ -50,6 +50,7 @@ build/mag/neuron.mag: layout/cells/synapse.tcl
 build/mag/multiplier.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 build/mag/row5.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 build/mag/synapse10.mag: layout/cells/synapse.tcl
+build/mag/weight_hold.mag: layout/cells/synapse.tcl
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done

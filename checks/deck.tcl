@@ -2,10 +2,11 @@
 
 source [file join [file dirname [file normalize [info script]]] mirror_hand.tcl]
 
-# The deck loads tt_models.spice from the folder it runs in, and finds the
+# The deck loads SECTION_models.spice (tt_models.spice unless a section of
+# the kit's library is named) from the folder it runs in, and finds the
 # netlists through the project root on the sourcepath. Models are included
 # file by file because .lib costs about 4 s a deck.
-proc run_deck {root deck folder} {
+proc run_deck {root deck folder {section tt}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so the models cannot be found"
@@ -14,8 +15,8 @@ proc run_deck {root deck folder} {
     file mkdir $folder
 
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set channel [open [file join $folder tt_models.spice] w]
-    puts $channel [join [mirror_hand::model_lines $library tt] \n]
+    set channel [open [file join $folder ${section}_models.spice] w]
+    puts $channel [join [mirror_hand::model_lines $library $section] \n]
     close $channel
 
     set channel [open [file join $folder .spiceinit] w]

@@ -681,6 +681,56 @@ proc ascot::join_rows {upper lower} {
     return [list $left $bottom $right $top]
 }
 
+# MIM capacitor
+
+# A cap_mim_m3_1 of w by l um (x by y): the capm rectangle on its metal 3
+# plate, which encloses it by capm.3, and a contact bar of one row of via 3
+# along its top edge under a metal 4 bar. The parent joins the plate (pin
+# PLATE, metal 3) and the top plate (pin TOP, metal 4), and keeps other
+# metal 3 capm.11 away from the capm.
+proc ascot::mim {w l} {
+    foreach value [list $w $l] {
+        if {![string is double -strict $value]} {
+            error "ascot: MIM sides must be numbers in um, got w=$w l=$l"
+        }
+        if {$value < [rule capm.1]} {
+            error "ascot: MIM side $value um is under the capm width of [rule capm.1] um (capm.1)"
+        }
+        if {abs([snap $value] - $value) > 1e-9} {
+            error "ascot: $value um is off the [rule grid] um grid"
+        }
+    }
+    set name "ascot_mim_w[name_part $w]_l[name_part $l]"
+    set info [cached $name]
+    if {$info ne ""} {return $info}
+
+    # Magic's mimcc is the via 3 cut with its own enclosure, so it sits
+    # capm.4 less that enclosure inside the capm.
+    set inset [expr {[rule capm.4] - [rule via3.4]}]
+    set bar_height [expr {[rule via3.1] + 2 * [rule via3.4]}]
+    set bar [list $inset [expr {$l - $inset - $bar_height}] [expr {$w - $inset}] [expr {$l - $inset}]]
+    set top [grow $bar [expr {[rule met4.3] - [rule via3.4]}]]
+    set plate [grow [list 0 0 $w $l] [rule capm.3]]
+
+    begin $name
+    rect metal3 {*}$plate
+    rect mimcap 0 0 $w $l
+    rect mimcc {*}$bar
+    rect metal4 {*}$top
+    return [finish $name [dict create cell $name kind mim w $w l $l \
+        pins [dict create TOP [list metal4 $top] PLATE [list metal3 $plate]] bbox $plate]]
+}
+
+# A via 3 centred on a point, with its metal 3 and metal 4 pads.
+proc ascot::via3 {x y} {
+    set cut [expr {[rule via3.1] / 2.0 + [rule via3.4]}]
+    set pad [expr {max([rule via3.1] / 2.0 + [rule via3.5], [rule met3.1] / 2.0)}]
+    rect metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    set pad [expr {max([rule via3.1] / 2.0 + [rule met4.3], [rule met4.1] / 2.0)}]
+    rect metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect via3 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
 # guard ring
 
 # A closed tap ring around a box: p tap for nfets, n tap in n-well for pfets.

@@ -348,5 +348,39 @@ test rule-every-use-defined {every rule the library asks for is in the table} -b
     lsort -unique $missing
 } -result {}
 
+# MIM capacitor
+
+test mim-at-minimum {a capm of 1 by 1 um is built} -body {
+    built [ascot::mim 1 1]
+} -result 1
+
+test mim-under-minimum {a side one grid step under 1 um is refused} -body {
+    refused {ascot::mim 0.995 5} "*under the capm width of 1.0* um (capm.1)"
+} -result refused
+
+test mim-under-minimum-other-side {the other side one grid step under 1 um is refused} -body {
+    refused {ascot::mim 5 0.995} "*under the capm width of 1.0* um (capm.1)"
+} -result refused
+
+test mim-garbled {a side with a unit suffix is refused} -body {
+    refused {ascot::mim 10u 10} "*MIM sides must be numbers*"
+} -result refused
+
+test mim-missing {an empty side is refused} -body {
+    refused {ascot::mim 10 {}} "*MIM sides must be numbers*"
+} -result refused
+
+test mim-off-grid {a side off the 5 nm grid is refused} -body {
+    refused {ascot::mim 10.002 10} "*off the*grid*"
+} -result refused
+
+test mim-plate-and-bar {the plate encloses the capm by capm.3 and the metal 4 bar lies on its top edge} -body {
+    set info [ascot::mim 12 7]
+    lassign [lindex [dict get $info pins PLATE] 1] px1 py1 px2 py2
+    lassign [lindex [dict get $info pins TOP] 1] tx1 ty1 tx2 ty2
+    list [format "%.3f %.3f %.3f %.3f" $px1 $py1 $px2 $py2] [lindex [dict get $info pins TOP] 0] \
+        [expr {$tx1 > 0 && $tx2 < 12 && $ty2 < 7 && $ty1 > 6}]
+} -result {{-0.140 -0.140 12.140 7.140} metal4 1}
+
 cleanupTests
 quit -noprompt

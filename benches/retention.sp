@@ -1,0 +1,73 @@
+retention of the weight on the hold cell, loaded by one synapse on its neuron
+
+* The hold cell drives the multiplier's VW, as it does in a row. The write
+* line WBL and the write enable WE come from ideal sources with 10 ns edges.
+Xhold VDD VSS WBL WE VW weight_hold
+Xload VDD VSS VW VINR VREFR OUT multiplier
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vin VIN 0 1.65
+Vref VREF 0 1.65
+Rin VIN VINR 10k
+Rref VREF VREFR 10k
+Vout OUT 0 1.65
+
+* WE is high from 1 us to 40 us. WBL first holds the rail opposite to the
+* level (0 V for 1.65 V and above, 3.3 V below), so that the cell is written
+* across most of the range, then the level from 10 us, and from 42 us the
+* level at which it is parked for the hold.
+.param level = 0.3
+.param opposite = 3.3
+.param parked = 0
+Vwe WE 0 pwl(0 0 1u 0 1.01u {vdd} 40u {vdd} 40.01u 0)
+Vwbl WBL 0 pwl(0 {opposite} 10u {opposite} 10.1u {level} 42u {level} 42.1u {parked})
+
+* A unit current into VW for the small-signal capacitance of the held node
+Icap 0 VW dc 0 ac 1
+
+* A millivolt over 2 ms asks for tight tolerances on every node. ngspice's
+* gmin of 1e-12 S across each junction would leak 2.7 pA from VW at 0.3 or
+* 3.0 V, as much as the switch itself at 85 C, so it is set 1000 times lower.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-15 gmin=1e-15 method=gear
+
+.control
+* Capacitance of the held node with the switch open, from its impedance at
+* 10 kHz, where the open switch's leakage conductance is a millionth of the
+* capacitor's admittance
+ac lin 1 10e3 10e3
+let cap = 1e12/(2*pi*10e3*mag(v(vw)))
+echo "cap_pf = $&cap"
+destroy all
+
+* The written level is read at 39.9 us, just before WE falls; the held
+* level at 41.2 us, 1.1 us after WE is low and before WBL moves; the end of
+* the hold 2 ms after that. Each figure is a magnitude; the signed levels
+* are on the line before.
+foreach level 0.3 1.65 3.0
+  foreach parked 0 3.3
+    let v_level = $level
+    alterparam level = $level
+    if $level < 1.65
+      alterparam opposite = 3.3
+    else
+      alterparam opposite = 0
+    end
+    alterparam parked = $parked
+    reset
+    tran 0.1e-6 2.05e-3 0 5e-6
+    meas tran v_written find v(vw) at=39.9e-6
+    meas tran v_held find v(vw) at=41.2e-6
+    meas tran v_end find v(vw) at=2.0412e-3
+    let write_error = abs(v_written - v_level)*1000
+    let step = abs(v_held - v_written)*1000
+    let droop = abs(v_end - v_held)*1000
+    echo "case level $level parked $parked written $&v_written held $&v_held end $&v_end"
+    echo "write_error_mv = $&write_error"
+    echo "step_mv = $&step"
+    echo "droop_mv = $&droop"
+    destroy all
+  end
+end
+.endc
+
+.end
