@@ -108,9 +108,14 @@ Findings of the first review
        which would need 108 pF for 10 mV in 2 ms.
      - Minor
      - Switch L of 2 um or more and 2.5 pF or more of MIM. WBL is held at a
-       fixed level during hold.
-     - Not built yet. The weight-hold step adds the retention bench
-       (stretch row weight_droop).
+       fixed level during hold. The hold cell has a 0.42/2 transmission gate
+       and 3.59 pF of MIM in a tile of its own, because the metal-3 field
+       over the synapse holds about 2.5 pF only as eight strips (page
+       "Weight-hold cell").
+     - The retention bench on the extracted hold cell at every corner, at
+       commit 51fd78a: weight_droop 4.20 mV at worst (sf_hot, 3.0 V stored,
+       WBL parked at 0 V), against 10 mV. tests/retention_hand.test holds
+       one droop to the switch's leakage times 2 ms over the capacitance.
    * - R8
      - The shared neuron mirror compresses at five synapses of current. With
        1/2 mirrors the row gain error is -9.2 % at tt.
@@ -315,5 +320,10 @@ multiplier at commit 66db075.
      - Minor
      - The written level is limited to VDD, droop is taken from the level
        after switch-off, and the injection budget is 7 mV.
-     - Not built yet. The weight-hold step and the corner-crossing study
-       add the benches.
+     - The retention bench writes 0.3, 1.65 and 3.0 V and reads droop from
+       the level after switch-off; the step at switch-off is its own
+       stretch row (weight_step, 10 mV), 2.12 mV at worst (fs_hot) at
+       commit 51fd78a. At sf_hot and 3.0 V supply, WBL parked at 3.3 V
+       (above VDD) raises the held level by up to 3.4 mV over 2 ms, the
+       case of this finding with the gate's own well; the corner-crossing
+       study adds the other supply ends.

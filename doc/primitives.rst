@@ -59,6 +59,19 @@ Primitives
        enclose as x1 y1 x2 y2 in um, width of at least 0.41 um
      - RING (metal 1, the bottom side). The ring also reports its inner and
        outer boxes.
+   * - ``ascot::mim w l``
+     - a cap_mim_m3_1 whose capm is w by l um (x by y, 1 um or more each)
+     - TOP (metal 4 bar over one row of via 3 along the capm's top edge),
+       PLATE (metal 3, the capm grown by capm.3's 0.14 um)
+
+The MIM primitive leaves the rest to the block: its plate's tie to a supply,
+metal 3 kept 1.34 um (capm.11) and via 2 kept 0.1 um (capm.8) from the capm,
+and the join of the top plates. Magic extracts it as the kit's
+cap_mim_m3_1 with w and l of the capm, so a schematic gives the same two
+sides with the top plate first. The hold cell is its one user (page
+"Weight-hold cell"); tests/generators.magic.test refuses sides under 1 um,
+off the grid, garbled or missing, and holds the plate and bar. No sample
+cell or grid set takes it through sign-off apart from the hold cell.
 
 A mirror row holds a dummy at each end, tied to the source bus, and the drain
 regions in a palindrome (ABBA for two regions a side), so both devices share a
@@ -116,6 +129,8 @@ Block helpers
      - a vertical metal 2 wire from a bus to a rail at height y
    * - ``ascot::label_port name layer box``
      - a port label on metal, numbered in the order ports are made
+   * - ``ascot::via3 x y``
+     - a via 3 with its metal 3 pad (via3.5 on every side) and metal 4 pad
 
 Signals leave a ring on metal 2, because the ring is closed on metal 1 and the
 tap diffusion.

@@ -24,6 +24,7 @@ On a fresh machine, from the top of the checkout:
 | `signoff sim study/row5/headroom.toml headroom --schematic` | prints the saturation margins of the neuron and the input pairs in the five-synapse row at full scale, at every corner |
 | `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist (`make netlist` fails when the committed one differs) |
 | `tclsh netlist/grid.tcl` | types out netlist/grid_*.spice, the schematics of the parameter grid's samples, from layout/grid_sets.tcl (`make netlist` fails when a committed one differs or has no set) |
+| `$PYTHON_EXE study/weight_hold/m3_field.py build/signoff/otanps/cells/synapse/layout.gds` | packs hold capacitors into the metal-3 field over the synapse, as drawn and with the risers moved to metal 4 (KLayout's Python; output in study/weight_hold/m3_field.txt) |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 60 s with its six jobs on eight cores) |
 
 Layouts are written to build/mag and are never committed. `make clean` removes
@@ -60,8 +61,8 @@ when any other tool or the sky130A PDK is missing.
 | layout/ | the rules table, the primitive library, one script per cell, and the parameter grid (its table of sets and the reader) |
 | netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the netlists of the row and of the grid's samples with the scripts that type them out |
 | benches/ | ngspice testbenches run by signoff |
-| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror and bandwidth hand checks, the replica strings against the sizing model, and the runner of our own ngspice decks at tt |
-| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row |
+| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
+| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell") |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
