@@ -94,7 +94,8 @@ proc rail_y {name} {
 }
 
 # A bus or pin run along its own layer to a lane at x, and a via 1 there
-# when it is on metal 1
+# when it is on metal 1. Unlike ascot::run_out, a metal 1 pin stays on metal
+# 1 up to the lane, so that MP's gate passes under VW's lane to WEB's.
 proc to_lane {placed pin x} {
     global bus
     lassign [dict get $placed pins $pin] layer box
@@ -122,7 +123,6 @@ lane $wbl_x [pin_y $mn_placed S] [pin_y $mp_placed S]
 ascot::via1 $wbl_x [rail_y WBL]
 
 # WE: from the bottom edge to the gates of MN, MNI and MPI
-set we_y [pin_y $mni_placed G]
 ascot::rect metal1 [lindex [ascot::pin $mn_placed G] 0] [lindex [ascot::pin $mn_placed G] 1] \
     [lindex [ascot::pin $mni_placed G] 0] [lindex [ascot::pin $mni_placed G] 3]
 to_lane $mni_placed G $we_x
