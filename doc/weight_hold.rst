@@ -247,6 +247,16 @@ leaks from VW (3.4 to 4.2 mV at sf_hot over the three levels). With WBL
 parked at 3.3 V the largest droop is 0.84 mV (ss_cold, 0.3 V stored), most
 of it the coupling of WBL's 3.0 V swing (0.66 mV at tt). At the cold corners
 no case exceeds 0.84 mV.
+
+Part of the droop at 0.3 V comes from the synapse, not the switch. The
+write from 3.3 V down to 0.3 V turns the M1 string off and leaves its inner
+nodes below VSS (X11 at -44 mV and X15 at -32 mV when the switch opens, on
+the schematic at tt with a stand-in switch of 1 TOhm); they recover over
+milliseconds (X11 at +5.5 mV and X15 at +54 mV at the end) and lift VW
+through the units' gate overlaps. In the bench's own test, that stand-in
+switch at 0.26 V reads 0.13 mV of droop with the multiplier as the load
+against 0.51 mV with a 20 fF stand-in load, so the synapse gives back about
+0.4 mV at that level. The scratch deck of that probe was not committed.
 The step is positive and grows with the stored level: 0.67 to 0.77 mV at
 0.3 V, 1.25 to 1.37 mV at 1.65 V and 2.01 to 2.12 mV at 3.0 V. On the
 schematic it is 0.12 to 0.85 mV (the same command with --schematic), so
@@ -280,7 +290,15 @@ tests/retention_hand.test runs the bench itself on the schematic at sf and
   must.
 
 Each must agree within a ratio of 0.8 to 1.25, which catches a factor of 2
-either way. The extracted capacitance was compared once with the same hand
+either way.
+
+The same test runs the bench on a stand-in hold cell and a stand-in load
+(tests/cases/retention_stand_in.sp: an ideal switch that writes 5 mV low
+and opens as WE passes 3.25 V, 1 pF, 10 fF from WE to VW, 1 TOhm to VSS,
+and 20 fF for the synapse's gates). In every case the bench must print
+1.03 pF within 1 %, a write error of 5 mV, a step of 3.3 V times 10 fF over
+the node within 2 %, and the RC droop of the held level within 2 %, with the
+step and the droop both lowering VW. The extracted capacitance was compared once with the same hand
 figure: cap_pf at tt on the extracted netlists is 3.6365 pF (the run above),
 1.2 % over the 3.593 pF of area and perimeter; the extraction gives 15.6 fF
 of wiring between VW and VSS, and the synapse's gates add the rest.

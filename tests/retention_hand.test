@@ -151,6 +151,66 @@ proc bench_run {root scratch} {
     run_deck $root $deck [file join $scratch bench] sf
 }
 
+# The bench on a stand-in hold cell and a stand-in load (20 fF for the
+# synapse's gates): every case must print the stand-in's figures, each from
+# cap_pf, the node's capacitance that the bench measures (1.03 pF). The step
+# checks the times of the written and held readings, the droop that the step
+# is not counted in it.
+proc stand_in_run {root scratch} {
+    set channel [open [file join $root benches retention.sp]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set header [list ".param vdd = 3.3" ".include tt_models.spice" \
+        ".include [file join $root tests cases retention_stand_in.sp]"]
+    set deck [file join $scratch stand_in.sp]
+    set channel [open $deck w]
+    puts $channel [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
+    close $channel
+    run_deck $root $deck [file join $scratch stand_in]
+}
+
+proc within {value expected relative} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+test stand-in-0 "the bench runs on the stand-in and prints six cases" -body {
+    set output [stand_in_run $root $scratch]
+    set stand_cap [retention_hand::figures $output cap_pf 1]
+    llength [retention_hand::figures $output droop_mv 6]
+} -result 6
+
+test stand-in-1 "the capacitance is the stand-ins' 1.03 pF within 1 %" -body {
+    within $stand_cap 1.03 0.01
+} -result 1
+
+test stand-in-2 "the write error is the stand-in's 5 mV in every case" -body {
+    lmap value [retention_hand::figures $output write_error_mv 6] {within $value 5.0 0.01}
+} -result {1 1 1 1 1 1}
+
+test stand-in-3 "the step is 3.3 V times 10 fF over the node in every case, within 2 %" -body {
+    set expected [expr {3.3 * 0.010 / $stand_cap * 1000}]
+    lmap value [retention_hand::figures $output step_mv 6] {within $value $expected 0.02}
+} -result {1 1 1 1 1 1}
+
+test stand-in-4 "the droop is the held level's current through 1 TOhm times 2 ms over the node in every case, within 2 %" -body {
+    set droops [retention_hand::figures $output droop_mv 6]
+    set cases [regexp -all -line -inline {^case level \S+ parked \S+ written \S+ held (\S+) end \S+$} $output]
+    if {[llength $cases] != 12} {
+        error "[expr {[llength $cases] / 2}] case lines, not 6"
+    }
+    lmap {- held} $cases value $droops {
+        within $value [retention_hand::droop_mv [expr {$held / 1e12}] 2e-3 $stand_cap] 0.02
+    }
+} -result {1 1 1 1 1 1}
+
+test stand-in-5 "the step and the droop both lower VW, as the stand-in makes them" -body {
+    set falls {}
+    foreach {- written held end} [regexp -all -line -inline {^case level \S+ parked \S+ written (\S+) held (\S+) end (\S+)$} $output] {
+        lappend falls [expr {$held < $written && $end < $held}]
+    }
+    set falls
+} -result {1 1 1 1 1 1}
+
 test hand-0 "the bench runs at sf 85 C and prints one capacitance and six droops" -body {
     set bench [bench_run $root $scratch]
     set cap_pf [retention_hand::figures $bench cap_pf 1]
