@@ -12,14 +12,15 @@ Rin VIN VINR 10k
 Rref VREF VREFR 10k
 Vout OUT 0 1.65
 
-* WE is high from 1 us to 40 us. WBL first holds the rail opposite to the
-* level (0 V for 1.65 V and above, 3.3 V below), so that the cell is written
+* WE is high from the start, so that every operating point finds VW on
+* WBL, and falls at 40 us. WBL first holds the rail opposite to the level
+* (0 V for 1.65 V and above, 3.3 V below), so that the cell is written
 * across most of the range, then the level from 10 us, and from 42 us the
 * level at which it is parked for the hold.
 .param level = 0.3
 .param opposite = 3.3
 .param parked = 0
-Vwe WE 0 pwl(0 0 1u 0 1.01u {vdd} 40u {vdd} 40.01u 0)
+Vwe WE 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 Vwbl WBL 0 pwl(0 {opposite} 10u {opposite} 10.1u {level} 42u {level} 42.1u {parked})
 
 * A unit current into VW for the small-signal capacitance of the held node
@@ -31,11 +32,12 @@ Icap 0 VW dc 0 ac 1
 .options reltol=1e-5 vntol=1e-8 abstol=1e-15 gmin=1e-15 method=gear
 
 .control
-* Capacitance of the held node with the switch open, from its impedance at
-* 10 kHz, where the open switch's leakage conductance is a millionth of the
-* capacitor's admittance
-ac lin 1 10e3 10e3
-let cap = 1e12/(2*pi*10e3*mag(v(vw)))
+* Capacitance of the held node from the imaginary part of its admittance at
+* 1 MHz. The switch is closed at this operating point, so the real part
+* holds its conductance and the imaginary part the capacitors, the wiring,
+* the synapse's gates and the closed switch's channel.
+ac lin 1 1e6 1e6
+let cap = 1e12*imag(1/v(vw))/(2*pi*1e6)
 echo "cap_pf = $&cap"
 destroy all
 

@@ -65,10 +65,17 @@ rail heights. It is placed upside down over the synapse's top edge, where VW
 enters the synapse: the hold cell's VW pin (metal 3, x = 49.835 to 50.165 um
 at its top edge) then meets the synapse's VW riser, and its n-well, which
 reaches the same edge, meets the synapse's n-well (x = 0 to 70.74 um there),
-so the two wells are one. Hold cells of a row abut side by side at the
-synapse's pitch, and WBL runs through them on a metal-1 rail at y = 13.795 to
-14.095 um, labelled at the left edge. WE enters each cell from its bottom
-edge (the outer edge once the cell is flipped) on metal 2 at x = 53.52 um.
+so the two wells are one. The two VDD rails stay 0.66 um apart (the
+synapse's rail ends 0.33 um below its top edge, and the flipped hold cell's
+starts 0.33 um above it), so the block above joins them, and joins the hold cell's VSS, which is then
+at the outer edge, to the synapse's. A synapse with a hold cell upside down
+over it passes DRC in both of the kit's decks (a scratch cell of the two,
+`signoff run --only drc` on it at commit 8e224fa; the scratch cell is not
+committed, and its LVS waits for row5_hold). Hold cells of a row abut side
+by side at the synapse's pitch, and WBL runs through them on a metal-1 rail
+at y = 13.795 to 14.095 um, labelled at the left edge. WE enters each cell
+from its bottom edge (the outer edge once the cell is flipped) on metal 2 at
+x = 53.52 um.
 
 .. list-table::
    :header-rows: 1
