@@ -113,7 +113,7 @@ Findings of the first review
        over the synapse holds about 2.5 pF only as eight strips (page
        "Weight-hold cell").
      - The retention bench on the extracted hold cell at every corner, at
-       commit 51fd78a: weight_droop 4.20 mV at worst (sf_hot, 3.0 V stored,
+       commit f0a84b2: weight_droop 4.20 mV at worst (sf_hot, 3.0 V stored,
        WBL parked at 0 V), against 10 mV. tests/retention_hand.test holds
        one droop to the switch's leakage times 2 ms over the capacitance.
    * - R8
@@ -323,7 +323,7 @@ multiplier at commit 66db075.
      - The retention bench writes 0.3, 1.65 and 3.0 V and reads droop from
        the level after switch-off; the step at switch-off is its own
        stretch row (weight_step, 10 mV), 2.12 mV at worst (fs_hot) at
-       commit 51fd78a. At sf_hot and 3.0 V supply, WBL parked at 3.3 V
+       commit f0a84b2. At sf_hot and 3.0 V supply, WBL parked at 3.3 V
        (above VDD) raises the held level by up to 3.4 mV over 2 ms, the
        case of this finding with the gate's own well; the corner-crossing
        study adds the other supply ends.

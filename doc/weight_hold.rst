@@ -107,6 +107,18 @@ top plate is contacted by one row of via 3 along its top edge (the
 primitive ascot::mim), and the two metal-4 bars are joined over VIN's column
 and brought down to the VW pad.
 
+Sign-off
+--------
+
+weight_hold is in signoff's library with parasitics = "rc": Magic's
+resistance extraction takes the cell with its two MIM capacitors, so it is
+extracted like the other cells that a bench measures. In the CI run at
+commit 51fd78a (`.ci/run` on a clean clone, pinned to two cores) it passed
+DRC in the KLayout deck and Magic's full rules, LVS (both capacitors matched
+with their w and l, top plate first) and extraction, with a bounding box of
+2075.0 um2 and 65.2 fF of wiring capacitance (weight_hold.area_um2 and
+weight_hold.wiring_fF).
+
 The capacitor over the synapse
 ------------------------------
 
@@ -162,8 +174,9 @@ Footprint
      - 73.83 x 55.78 (4118 um2)
      - 4156 (the sum)
 
-signoff's boxes take the GDS that Magic writes, which grows a little with
-the implants. The weight-holding footprint is 4118 um2 in Magic's boxes,
+signoff's boxes (synapse.area_um2 and weight_hold.area_um2 of the CI run
+at commit 51fd78a) take the GDS that Magic writes, which grows a little
+with the implants. The weight-holding footprint is 4118 um2 in Magic's boxes,
 twice the synapse. The over-synapse layout of the section above would keep
 the synapse's 2081 um2 and add a strip for the switch; it was not drawn.
 
@@ -183,13 +196,9 @@ WE from ideal sources with 10 ns edges on WE. For each stored level (0.3,
      - WE
      - WBL
      - Read
-   * - 0 to 1
-     - low
-     - the rail opposite to the level
-     -
-   * - 1 to 10
+   * - 0 to 10
      - high
-     - the opposite rail, written first
+     - the rail opposite to the level, written first
      -
    * - 10 to 40
      - high
@@ -210,19 +219,28 @@ switch opens) and droop_mv (end less held, 2 ms). The signed levels are
 printed on a line before them. Droop is taken from the held level, so the
 step is not counted twice. It does include WBL's swing to its parked level,
 which reaches VW through about 0.8 fF of wiring and switch overlap. Before
-the transients the bench prints cap_pf, the capacitance of the held node
-with the switch open, from its impedance at 10 kHz.
+the transients the bench prints cap_pf, the capacitance of the held node,
+from the imaginary part of its admittance at 1 MHz with the switch closed
+(the closed switch's conductance falls in the real part, and its channel,
+a few fF, in the capacitance). WE is high from the start so that every
+operating point finds VW on WBL.
 
 The bench sets gmin to 1e-15 S. ngspice's default of 1e-12 S across each
 junction drains 2.7 pA from VW at 0.3 or 3.0 V, as much as the switch itself
 at 85 C. The tolerances are also tighter than the default (reltol 1e-5),
-because the figures are fractions of a millivolt.
+because the figures are fractions of a millivolt. At that gmin, the four
+runs at tt that start with WBL at 0 V find their operating point only by
+ngspice's transient fallback, which signoff notes ("an operating point
+converged only by ngspice's transient fallback, so a node may float or be
+unsettled"); the other ten corners converge by gmin stepping or directly.
+With VW at 0 V the synapse's M1 string is off and its inner nodes hang on
+leakage alone, which is the likely reason; it was not traced further.
 
 Figures
 -------
 
 `signoff sim signoff/otanps.toml retention` on the extracted hold cell (with
-resistance and capacitance) and the extracted multiplier, at commit 51fd78a,
+resistance and capacitance) and the extracted multiplier, at commit f0a84b2,
 at the 11 corners of the specification, 3.3 V:
 
 .. list-table::
@@ -245,7 +263,7 @@ at the 11 corners of the specification, 3.3 V:
      - tt
      - weight_write_error (own stretch), at most 10 mV: met
    * - cap_pf
-     - 3.635 to 3.637 pF
+     - 3.644 to 3.646 pF
      - all corners
      -
 
@@ -287,7 +305,7 @@ tests/retention_hand.test runs the bench itself on the schematic at sf and
 85 C and compares two of its figures with a hand calculation
 (checks/retention_hand.tcl):
 
-- cap_pf, 3.610 pF, against area and perimeter of the two capacitors of
+- cap_pf, 3.611 pF, against area and perimeter of the two capacitors of
   netlist/weight_hold.spice at the kit's typical camimc and cpmimc, read
   from the kit's r+c file: 3.593 pF, a ratio of 0.995.
 - droop_mv at 3.0 V stored with WBL at 0 V, 3.61 mV, against the leakage of
@@ -305,10 +323,13 @@ and opens as WE passes 3.25 V, 1 pF, 10 fF from WE to VW, 1 TOhm to VSS,
 and 20 fF for the synapse's gates). In every case the bench must print
 1.03 pF within 1 %, a write error of 5 mV, a step of 3.3 V times 10 fF over
 the node within 2 %, and the RC droop of the held level within 2 %, with the
-step and the droop both lowering VW. The extracted capacitance was compared once with the same hand
-figure: cap_pf at tt on the extracted netlists is 3.6365 pF (the run above),
-1.2 % over the 3.593 pF of area and perimeter; the extraction gives 15.6 fF
-of wiring between VW and VSS, and the synapse's gates add the rest.
+step and the droop both lowering VW.
+
+The extracted capacitance was compared once with the same hand figure:
+cap_pf at tt on the extracted netlists is 3.645 pF (the run above), 1.4 %
+over the 3.593 pF of area and perimeter. The extraction gives 15.6 fF of
+wiring between VW and VSS, and the synapse's gates and the closed switch
+add the rest.
 
 What was not run
 ----------------

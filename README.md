@@ -71,27 +71,30 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 25 min 55 s (1555 s) at commit 05a3aa1, on
+cores with `taskset -c 0,1`, took 25 min 33 s (1533 s) at commit 51fd78a, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 1552 s of it. It built 72 cells (twelve
-blocks and samples and the 60 cells of the primitive parameter grid), ran 416
-own tests, the ring check over 113 instances in 72 cells, the own full-scale
-check, and one sign-off run on 11 corners: DRC, LVS and extraction of every
-cell, the multiplier's rows on its extracted netlist with 40 mismatch samples
-at every corner for the offset rows, the rows at the supply ends (fs_hot and
-ss_hot at 3.0 and 3.6 V), the bilinear and bandwidth benches, the row bench
-on the extracted row and multiplier, the replica bench on both synapse
-tiles, the published steering on the schematic, and the seven fault
-entries. Signoff's spec stage took 913 s and its fault stage 624 s.
+their download. `make test` took 1529 s of it. It built 73 cells (thirteen
+blocks and samples, the weight-hold cell among them, and the 60 cells of the
+primitive parameter grid), ran 452 own tests, the ring check over 113
+instances in 73 cells, the own full-scale check, and one sign-off run on 11
+corners: DRC, LVS and extraction of every cell, the multiplier's rows on its
+extracted netlist with 40 mismatch samples at every corner for the offset
+rows, the rows at the supply ends (fs_hot and ss_hot at 3.0 and 3.6 V), the
+bilinear and bandwidth benches, the row bench on the extracted row and
+multiplier, the replica bench on both synapse tiles, the retention bench on
+the extracted hold cell and multiplier, the published steering on the
+schematic, and the seven fault entries. Signoff's spec stage took 904 s and
+its fault stage 599 s; DRC took 150 s and LVS and extraction 177 s, beside
+the spec stage.
 
-Against the run at commit daab0f0 (1541 s, spec 923 s, faults 594 s), the
-grid takes DRC from 21 to 140 s and LVS and extraction from 23 and 53 s to
-146 s, and the whole run by 14 s, since those checks overlap the spec
-stage. In the fault stage, pair_spacing_cut (every cell rebuilt, DRC on all
-of them) went from about 28 to 111 s and vin_vref_short_lvs (LVS on all of
-them) from about 14 to 59 s. Both run beside m4_width_doubled, whose spec
-run of 621 s sets the stage's length. The statement of work allows 60
-minutes, and `.ci/run` stops `make test` after 3500 s.
+Against the run at commit 05a3aa1 before the hold cell (1555 s, spec 913 s,
+faults 624 s), the hold cell and its retention bench did not lengthen the
+run: the spec stage, which now holds the retention bench, took 904 s against
+913 s, and the fault stage, which has no entry for the hold cell, 599 s
+against 624 s. Runs of the same circuits vary by more than that here: the
+runs at 05a3aa1 and at aaed808, which changed only documents, took 1555 and
+1681 s. The statement of work allows 60 minutes, and `.ci/run` stops
+`make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
 resistance and capacitance, at every corner. Two own binding rows hold the
