@@ -156,6 +156,11 @@ set vw [list [expr {$vw_x - $riser_half}] [expr {$height - 0.3}] [expr {$vw_x + 
 set keep [ascot::rule capm.11]
 set side [expr {[ascot::rule capm.2a] / 2.0 + 0.03}]
 set cap_y1 0.5
+set vss_y [rail_y VSS]
+set via2_half [expr {([ascot::rule via2.1a] + 2 * [ascot::rule via2.4]) / 2.0}]
+if {$cap_y1 < $vss_y + $via2_half + [ascot::rule capm.8] || $cap_y1 < $side} {
+    error "weight_hold: the capacitors' lower edge at y = $cap_y1 is within capm.8 of the plate vias or within half of capm.2a of the edge"
+}
 set cap_y2 [ascot::snap [expr {$pad_y - $pad_half - $keep}]]
 set caps [list \
     [list $side [ascot::snap [expr {$vin_x1 - $keep - 0.005}]]] \
@@ -175,7 +180,6 @@ lassign [ascot::pin [lindex $placed_caps 0] PLATE] - - left_x2 plate_y2
 lassign [ascot::pin [lindex $placed_caps 1] PLATE] right_x1
 ascot::rect metal3 0 0 $left_x2 $plate_y2
 ascot::rect metal3 $right_x1 0 $width $plate_y2
-set vss_y [rail_y VSS]
 foreach x [list 2 9 16 [expr {$right_x1 + 1.5}] 30 40 [expr {$we_x + 6}] 70] {
     if {abs($x - $we_x) < 1.5} {
         error "weight_hold: a plate via at x = $x meets WE's lane"
