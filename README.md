@@ -87,13 +87,23 @@ schematic, and the seven fault entries. Signoff's spec stage took 904 s and
 its fault stage 599 s; DRC took 150 s and LVS and extraction 177 s, beside
 the spec stage.
 
-Against the run at commit 05a3aa1 before the hold cell (1555 s, spec 913 s,
-faults 624 s), the hold cell and its retention bench did not lengthen the
-run: the spec stage, which now holds the retention bench, took 904 s against
-913 s, and the fault stage, which has no entry for the hold cell, 599 s
-against 624 s. Runs of the same circuits vary by more than that here: the
-runs at 05a3aa1 and at aaed808, which changed only documents, took 1555 and
-1681 s. The statement of work allows 60 minutes, and `.ci/run` stops
+The same run at commit 6534c99, whose bench reads the held node's
+capacitance at 1 MHz with WE high from the start and whose cells are the
+same, took 29 min 17 s (1757 s): `make test` 1755 s, spec stage 1155 s,
+fault stage 580 s, DRC 135 s, LVS and extraction 154 s, with 458 own
+tests passing and exit 0. Its spec stage ran 251 s longer than at 51fd78a,
+with the same benches but for the retention bench's operating point and
+capacitance reading; that difference is not explained here. The whole run
+stays under the 50 minutes that the issues ask for and the 60 of the
+statement.
+
+At 51fd78a the whole run took 22 s less than at commit 05a3aa1, before the
+hold cell (1555 s, spec stage 913 s, fault stage 624 s): the spec stage,
+which now holds the retention bench, took 904 s, and the fault stage, which
+has no entry for the hold cell, 599 s. Runs of the same circuits vary by
+more than that here: the runs at 05a3aa1 and at aaed808, which changed only
+documents, took 1555 and 1681 s, and the two runs above 1533 and 1757 s.
+The statement of work allows 60 minutes, and `.ci/run` stops
 `make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
