@@ -3,10 +3,7 @@
 
 source [file join [file dirname [file normalize [info script]]] bandwidth_hand.tcl]
 
-namespace eval retention_hand {
-    variable low 0.8
-    variable high 1.25
-}
+namespace eval retention_hand {}
 
 proc retention_hand::positive {where name value} {
     if {![string is double -strict $value] || !($value > 0)} {
@@ -96,14 +93,10 @@ proc retention_hand::droop_mv {current seconds capacitance} {
     expr {$current * $seconds / ($capacitance * 1e-12) * 1e3}
 }
 
-# Hand over simulated within [low, high], which catches a factor of 2 either way
+# Hand over simulated within bandwidth_hand's [0.8, 1.25], which catches a
+# factor of 2 either way
 proc retention_hand::agrees {hand simulated} {
-    variable low
-    variable high
-    positive agrees hand $hand
-    positive agrees simulated $simulated
-    set ratio [expr {double($hand) / $simulated}]
-    expr {$ratio >= $low && $ratio <= $high}
+    bandwidth_hand::agrees $hand $simulated
 }
 
 # Every value printed under one name, in order; a count other than the one

@@ -134,21 +134,19 @@ test agrees-6 "an empty simulated value is an error" -body {
     retention_hand::agrees 4.0 {}
 } -returnCodes error -result {agrees: simulated '' is not a positive number}
 
-# The retention bench itself, on the schematic at sf and 85 C, with the
-# header that signoff would give it.
-proc bench_run {root scratch} {
+# The retention bench with the lines that signoff would put after its title:
+# the supply, the models of one section of the kit's library and the cells.
+# It is written to NAME.sp and run in the folder NAME.
+proc bench_run {root scratch name section header} {
     set channel [open [file join $root benches retention.sp]]
     set lines [split [read $channel] \n]
     close $channel
-    set header [list ".param vdd = 3.3" ".include sf_models.spice" ".temp 85"]
-    foreach cell {synapse neuron multiplier weight_hold} {
-        lappend header ".include netlist/$cell.spice"
-    }
-    set deck [file join $scratch retention.sp]
+    set deck [file join $scratch $name.sp]
     set channel [open $deck w]
-    puts $channel [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
+    puts $channel [join [list [lindex $lines 0] ".param vdd = 3.3" ".include ${section}_models.spice" \
+        {*}$header {*}[lrange $lines 1 end]] \n]
     close $channel
-    run_deck $root $deck [file join $scratch bench] sf
+    run_deck $root $deck [file join $scratch $name] $section
 }
 
 # The bench on a stand-in hold cell and a stand-in load (20 fF for the
@@ -156,25 +154,13 @@ proc bench_run {root scratch} {
 # cap_pf, the node's capacitance that the bench measures (1.03 pF). The step
 # checks the times of the written and held readings, the droop that the step
 # is not counted in it.
-proc stand_in_run {root scratch} {
-    set channel [open [file join $root benches retention.sp]]
-    set lines [split [read $channel] \n]
-    close $channel
-    set header [list ".param vdd = 3.3" ".include tt_models.spice" \
-        ".include [file join $root tests cases retention_stand_in.sp]"]
-    set deck [file join $scratch stand_in.sp]
-    set channel [open $deck w]
-    puts $channel [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
-    close $channel
-    run_deck $root $deck [file join $scratch stand_in]
-}
-
 proc within {value expected relative} {
     expr {abs($value - $expected) <= $relative * abs($expected)}
 }
 
 test stand-in-0 "the bench runs on the stand-in and prints six cases" -body {
-    set output [stand_in_run $root $scratch]
+    set output [bench_run $root $scratch stand_in tt \
+        [list ".include [file join $root tests cases retention_stand_in.sp]"]]
     set stand_cap [retention_hand::figures $output cap_pf 1]
     llength [retention_hand::figures $output droop_mv 6]
 } -result 6
@@ -211,8 +197,14 @@ test stand-in-5 "the step and the droop both lower VW, as the stand-in makes the
     set falls
 } -result {1 1 1 1 1 1}
 
+# The retention bench itself, on the schematic at sf and 85 C
+
 test hand-0 "the bench runs at sf 85 C and prints one capacitance and six droops" -body {
-    set bench [bench_run $root $scratch]
+    set cells {}
+    foreach cell {synapse neuron multiplier weight_hold} {
+        lappend cells ".include netlist/$cell.spice"
+    }
+    set bench [bench_run $root $scratch bench sf [list ".temp 85" {*}$cells]]
     set cap_pf [retention_hand::figures $bench cap_pf 1]
     set droops [retention_hand::figures $bench droop_mv 6]
     llength $droops
