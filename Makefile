@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
 
-CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold
+CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold row5_hold
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
 GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
 LIBRARY := $(filter-out layout/ringcheck.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
@@ -51,10 +51,11 @@ build/mag/multiplier.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 build/mag/row5.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl
 build/mag/synapse10.mag: layout/cells/synapse.tcl
 build/mag/weight_hold.mag: layout/cells/synapse.tcl
+build/mag/row5_hold.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl layout/cells/weight_hold.tcl
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
-	@tclsh netlist/row5.tcl | cmp -s - netlist/row5.spice || { echo "netlist: netlist/row5.spice differs from what netlist/row5.tcl types out"; exit 1; }
+	@for cell in row5 row5_hold; do tclsh netlist/row5.tcl $$cell | cmp -s - netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice differs from what netlist/row5.tcl $$cell types out"; exit 1; }; done
 	@rm -rf build/netlist_grid && tclsh netlist/grid.tcl layout/grid_sets.tcl build/netlist_grid > /dev/null
 	@for file in build/netlist_grid/*.spice; do cmp -s $$file netlist/$${file##*/} || { echo "netlist: netlist/$${file##*/} differs from what netlist/grid.tcl types out"; exit 1; }; done
 	@for file in netlist/grid_*.spice; do test -f build/netlist_grid/$${file##*/} || { echo "netlist: $$file has no set in layout/grid_sets.tcl"; exit 1; }; done

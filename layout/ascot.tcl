@@ -223,6 +223,36 @@ proc ascot::place {info x y} {
     return $moved
 }
 
+# A box mirrored about y = 0, then moved by (dx, dy)
+proc ascot::flip {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$dy - $y2}] [expr {$x2 + $dx}] [expr {$dy - $y1}]
+}
+
+# Place a built cell upside down with the lower-left corner of its flipped
+# bounding box at (x, y). Returns its info with the bounding box, pins and
+# rails flipped into the parent.
+proc ascot::place_upside_down {info x y} {
+    lassign [dict get $info bbox] bx - - by2
+    set dx [expr {$x - $bx}]
+    set dy [expr {$y + $by2}]
+    box values 0 0 0 0
+    getcell [dict get $info cell] v child 0 0 parent [um $dx] [um $dy]
+    set moved [dict create cell [dict get $info cell] bbox [flip [dict get $info bbox] $dx $dy] pins {} rails {}]
+    if {[dict exists $info pins]} {
+        dict for {pin shape} [dict get $info pins] {
+            lassign $shape layer box
+            dict set moved pins $pin [list $layer [flip $box $dx $dy]]
+        }
+    }
+    if {[dict exists $info rails]} {
+        dict for {name shape} [dict get $info rails] {
+            dict set moved rails $name [list [lindex $shape 0] {*}[flip [lrange $shape 1 4] $dx $dy]]
+        }
+    }
+    return $moved
+}
+
 proc ascot::pin {info name} {
     return [lindex [dict get $info pins $name] 1]
 }

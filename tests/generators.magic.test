@@ -382,5 +382,25 @@ test mim-plate-and-bar {the plate encloses the capm by capm.3 and the metal 4 ba
         [expr {$tx1 > 0 && $tx2 < 12 && $ty2 < 7 && $ty1 > 6}]
 } -result {{-0.140 -0.140 12.140 7.140} metal4 1}
 
+# upside-down placement
+
+test flip-box {a box is mirrored about y = 0 and then moved} -body {
+    ascot::flip {1 2 3 5} 10 20
+} -result {11 15 13 18}
+
+test place-upside-down {a cell placed upside down keeps its lower-left corner, its top pin comes out at the bottom, and Magic mirrors the instance} -body {
+    set cap [ascot::mim 6 4]
+    ascot::begin flip_parent
+    set placed [ascot::place_upside_down $cap 10 20]
+    lassign [dict get $placed bbox] bx1 by1 bx2 by2
+    lassign [lindex [dict get $placed pins TOP] 1] - ty1 - ty2
+    lassign [lindex [dict get $placed pins PLATE] 1] - py1 - py2
+    select cell [lindex [cellname list childinst flip_parent] 0]
+    set transform [lrange [instance orientation] 0 end]
+    select clear
+    ascot::finish flip_parent [dict create cell flip_parent bbox [dict get $placed bbox]]
+    list [format "%.3f %.3f" $bx1 $by1] [expr {$ty2 < $py1 + 1}] [format "%.3f" [expr {$by2 - $by1}]] $transform
+} -result {{10.000 20.000} 1 4.280 180h}
+
 cleanupTests
 quit -noprompt
