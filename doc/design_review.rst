@@ -101,8 +101,13 @@ Findings of the first review
      - Serious
      - The hold cell uses a transmission gate with its own inverter, and the
        pattern bench reads every full-scale weight against the 1 uA limit.
-     - Not built yet. The row5_hold step adds the pattern_read and
-       pattern_full_scale rows at every corner.
+     - pattern_full_scale and pattern_read on the extracted row5_hold at
+       every corner (benches/pattern.sp): the 3.3 V weight written through
+       the gate reads 1.504 uA or more (ss_hot), and the own row
+       pattern_write_level holds every written level within 50 mV (2.20 mV
+       at most, fs_hot), in the CI run at commit ac560c9. The fault
+       row5_hold_switch_pfet_removed shows that a gate without its pfet
+       fails the write-level row.
    * - R7
      - A minimum-length switch leaks 540 pA at sf 85 C with 3.0 V stored,
        which would need 108 pF for 10 mV in 2 ms.
@@ -207,8 +212,12 @@ with schematic runs of its own.
      - Each read is printed less a baseline read with every Vin at Vref,
        times the expected sign, less the 0.1 nA floor. A fault that opens
        one synapse's C in row5_hold must fail pattern_read.
-     - Not built yet. The row5_hold step adds the pattern bench and that
-       fault. The pending row of pattern_read keeps the floor rule.
+     - pattern_read on the extracted row5_hold at every corner: each read
+       is its mean over the last microsecond of its window less the
+       baseline, so a single noisy time point cannot lift a dead synapse
+       over the floor. The fault row5_hold_c_open (synapse 1's C cut)
+       fails pattern_read at all 11 corners, and the least healthy read is
+       637.0 nA (ss_hot), in the CI run at commit ac560c9.
    * - T2
      - With the weight pair's step-like law, Iout at Vw = 0, 0.9 and 1.2 V
        agrees within 1 nA, so a hold switch without its pfet writes 3.3 V
@@ -221,8 +230,13 @@ with schematic runs of its own.
        extraction and Vin = 1.75 V, Iout is -1.64, -1.06 and -0.51 uA at
        Vw = 0, 1.0 and 1.4 V (bilinear bench at commit bf03bc8), so a weak
        write also moves the read.
-     - Not built yet. The row5_hold step adds the write-level row and the
-       fault.
+     - The own binding row pattern_write_level on the extracted row5_hold
+       at every corner, 2.20 mV at most (fs_hot) in the CI run at commit
+       ac560c9, and the fault row5_hold_switch_pfet_removed, which fails
+       it at all 11 corners: W4 reaches only 1.82 to 2.08 V, 1475.8 mV
+       short at fs_cold. Under that fault the full-scale reads of W4 also
+       fall to 0.42 to 0.75 uA, so today's law no longer hides the short
+       write.
    * - T3
      - The weight pair at 2/8 puts S at 0.41 V at ss_hot, M3 leaves
        saturation, and full scale at Vw = 0 drops to 0.92 uA (ss_hot) and

@@ -116,6 +116,11 @@ Block helpers
    * - ``ascot::place info x y``
      - place a primitive with its lower-left corner at (x, y), returning its
        pins moved into the parent
+   * - ``ascot::place_upside_down info x y``
+     - place a cell mirrored about a horizontal line (Magic's ``v``), with
+       its flipped lower-left corner at (x, y), returning its pins and rails
+       flipped into the parent (row5_hold puts each hold cell over its
+       synapse this way)
    * - ``ascot::ring_for info``
      - the ring cell that fits a primitive, not yet placed
    * - ``ascot::ring_around placed``

@@ -12,7 +12,7 @@ then holds its synapse's weight while the row computes.
 Floor plan
 ----------
 
-The bottom half is row5 as it is (five synapse tiles and the neuron, page
+The bottom half is placed as row5 is (five synapse tiles and the neuron, page
 "Five-synapse row"). Each hold cell is placed upside down directly over its
 synapse, so its VW pin meets the synapse's VW riser at the synapse's top
 edge and the two n-wells merge there (page "Weight-hold cell"). The hold
@@ -174,7 +174,106 @@ nearly full scale, so the written level is held directly.
 Figures
 -------
 
-FIGURES
+All figures below are from the clean-clone CI run at commit ac560c9 (its
+`signoff run`, on the extracted block at the 11 corners of the
+specification). The table gives each corner's worst value of each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - signed read (nA), least
+     - full scale (uA), least
+     - write error (mV), largest
+     - baseline (nA)
+   * - tt
+     - 872.5
+     - 2.038
+     - 2.16
+     - -63.2
+   * - tt_cold
+     - 1112.8
+     - 2.474
+     - 2.13
+     - -75.0
+   * - tt_hot
+     - 723.1
+     - 1.706
+     - 2.19
+     - -57.7
+   * - ss_cold
+     - 954.7
+     - 2.136
+     - 2.12
+     - -66.6
+   * - ss_hot
+     - 637.0
+     - 1.504
+     - 2.18
+     - -52.0
+   * - ff_cold
+     - 1276.8
+     - 2.831
+     - 2.12
+     - -83.6
+   * - ff_hot
+     - 810.1
+     - 1.905
+     - 2.19
+     - -63.6
+   * - sf_cold
+     - 1071.4
+     - 2.272
+     - 2.11
+     - -84.2
+   * - sf_hot
+     - 700.7
+     - 1.654
+     - 2.17
+     - -64.5
+   * - fs_cold
+     - 1152.6
+     - 2.689
+     - 2.14
+     - -65.1
+   * - fs_hot
+     - 745.4
+     - 1.771
+     - 2.20
+     - -50.6
+
+.. list-table:: Rows at their worst corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+   * - pattern_read
+     - 0 nA or more
+     - 637.0 nA (synapse 5, weight 1.2 V)
+     - ss_hot
+     - 637.0 nA
+   * - pattern_full_scale
+     - 1 uA or more
+     - 1.504 uA (synapse 4, weight 3.3 V, Vin 1.55 V)
+     - ss_hot
+     - 0.504 uA
+   * - pattern_write_level (own)
+     - 50 mV or less
+     - 2.20 mV (W4 after its 3.3 V write)
+     - fs_hot
+     - 47.8 mV
+
+The least signed read at every corner is synapse 5, whose 1.2 V weight is
+the one nearest the dead band. The least full scale is the 3.3 V weight read
+at 1.55 V, as on the multiplier alone, where full scale is 1.494 uA at
+ss_hot (page "Synapse"). The write error is about the size of the step that
+the hold cell alone shows as its switch opens (at most 2.12 mV, page
+"Weight-hold cell"). Through all the later writes and reads each held
+weight stays within 0.8 mV of its level after its own write (0.72 to
+0.79 mV at the 11 corners, read from the same run's logs).
 
 Faults
 ------
@@ -193,9 +292,32 @@ touches that instance alone.
    * - row5_hold_c_open
      - synapse 1's C rail cut at its right edge, so its output drains float
      - spec:pattern_read
-     - FAULT_C
+     - pattern_read at all 11 corners, synapse 1 reading -0.114 to
+       -0.103 nA, so its current differs from the baseline by 0.014 nA
+       at most
    * - row5_hold_switch_pfet_removed
      - the switch pfet MP of hold cell 4 erased, so W4 is written through
        the nfet alone
      - spec:pattern_write_level
-     - FAULT_P
+     - pattern_write_level at all 11 corners, W4 reaching 1.82 to 2.08 V
+       (1475.8 mV short at fs_cold)
+
+Under the second fault the full-scale reads of W4 also fall, to 0.42 to
+0.75 uA, below the 1 uA limit, so the shipped weight law no longer hides a
+short write as the step-like law of design review T2 did. The faults'
+figures are from the fault stage of the same CI run.
+
+Not measured here
+-----------------
+
+- Mismatch: the bench runs one sample a corner.
+- The supply ends: the bench runs at 3.3 V only. The hold cell's write at
+  3.0 V and the kit's capacitance corners belong to the corner-crossing
+  study.
+- Hold time: the reads end 24 us after the last write. Droop over 2 ms is
+  measured on the hold cell alone by the retention bench.
+- A WE line that never rises has no fault entry. Its hold cell would keep
+  the 1.65 V of the operating point, at least 450 mV from every target, so
+  the write-level row would fail, but no run here shows it.
+- The row gain and position with hold cells: the row bench measures row5,
+  whose weights are driven directly.

@@ -71,7 +71,8 @@ starts 0.33 um above it), so the block above joins them, and joins the hold cell
 at the outer edge, to the synapse's. A synapse with a hold cell upside down
 over it passes DRC in both of the kit's decks (a scratch cell of the two,
 `signoff run --only drc` on it at commit 8e224fa; the scratch cell is not
-committed, and its LVS waits for row5_hold). Hold cells of a row abut side
+committed). row5_hold now places five such pairs and passes DRC, LVS and
+extraction (page "Row with hold cells"). Hold cells of a row abut side
 by side at the synapse's pitch, and WBL runs through them on a metal-1 rail
 at y = 13.795 to 14.095 um, labelled at the left edge. WE enters each cell
 from its bottom edge (the outer edge once the cell is flipped) on metal 2 at
@@ -338,6 +339,6 @@ What was not run
   injection vary with its threshold, which no sample here moves.
 - The kit's low and high capacitance corners, and the supply ends at corners
   other than sf_hot: both belong to the corner-crossing study.
-- A hold cell abutted to a synapse: the pair is drawn in the row with hold
-  cells (row5_hold), the next step, where the pattern benches read the held
-  weights through the synapses.
+- A hold cell abutted to a synapse on its own: the pair is measured only
+  in the row with hold cells (row5_hold), where the pattern bench reads the
+  held weights through the synapses (page "Row with hold cells").

@@ -22,7 +22,7 @@ On a fresh machine, from the top of the checkout:
 | `signoff sim signoff/otanps.toml BENCH --schematic --at vdd=3.0,3.3,3.6` | runs one bench over the supply range, as the weight-stage candidates in study/weight_stage were run (copied over netlist/synapse.spice) |
 | `tclsh study/weight_law/ideal_law.tcl` | prints the bilinear error of an ideal square-law weight stage, saturated and clamped |
 | `signoff sim study/row5/headroom.toml headroom --schematic` | prints the saturation margins of the neuron and the input pairs in the five-synapse row at full scale, at every corner |
-| `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist (`make netlist` fails when the committed one differs) |
+| `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist, and with the argument `row5_hold` the netlist of the row with hold cells (`make netlist` fails when a committed one differs) |
 | `tclsh netlist/grid.tcl` | types out netlist/grid_*.spice, the schematics of the parameter grid's samples, from layout/grid_sets.tcl (`make netlist` fails when a committed one differs or has no set) |
 | `$PYTHON_EXE study/weight_hold/m3_field.py build/signoff/otanps/cells/synapse/layout.gds` | packs hold capacitors into the metal-3 field over the synapse, as drawn and with the risers moved to metal 4 (KLayout's Python; output in study/weight_hold/m3_field.txt) |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 60 s with its six jobs on eight cores) |
@@ -71,40 +71,31 @@ when any other tool or the sky130A PDK is missing.
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 25 min 33 s (1533 s) at commit 51fd78a, on
+cores with `taskset -c 0,1`, took 33 min 49 s (2029 s) at commit ac560c9, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 1529 s of it. It built 73 cells (thirteen
-blocks and samples, the weight-hold cell among them, and the 60 cells of the
-primitive parameter grid), ran 452 own tests, the ring check over 113
-instances in 73 cells, the own full-scale check, and one sign-off run on 11
-corners: DRC, LVS and extraction of every cell, the multiplier's rows on its
-extracted netlist with 40 mismatch samples at every corner for the offset
-rows, the rows at the supply ends (fs_hot and ss_hot at 3.0 and 3.6 V), the
-bilinear and bandwidth benches, the row bench on the extracted row and
-multiplier, the replica bench on both synapse tiles, the retention bench on
-the extracted hold cell and multiplier, the published steering on the
-schematic, and the seven fault entries. Signoff's spec stage took 904 s and
-its fault stage 599 s; DRC took 150 s and LVS and extraction 177 s, beside
-the spec stage.
+their download. `make test` took 2026 s of it. It built 74 cells (fourteen
+blocks and samples, row5_hold among them, and the 60 cells of the primitive
+parameter grid), ran 466 own tests, the ring check over 155 instances in 74
+cells, the own full-scale check, and one sign-off run on 11 corners: DRC,
+LVS and extraction of every cell, the multiplier's rows on its extracted
+netlist with 40 mismatch samples at every corner for the offset rows, the
+rows at the supply ends (fs_hot and ss_hot at 3.0 and 3.6 V), the bilinear
+and bandwidth benches, the row bench on the extracted row and multiplier,
+the replica bench on both synapse tiles, the retention bench on the
+extracted hold cell and multiplier, the pattern bench on the extracted
+row5_hold, the published steering on the schematic, and the nine fault
+entries. Signoff's spec stage took 1136 s and its fault stage 867 s; DRC
+took 135 s and LVS and extraction 168 s, beside the spec stage.
 
-The same run at commit 6534c99, whose bench reads the held node's
-capacitance at 1 MHz with WE high from the start and whose cells are the
-same, took 29 min 17 s (1757 s): `make test` 1755 s, spec stage 1155 s,
-fault stage 580 s, DRC 135 s, LVS and extraction 154 s, with 458 own
-tests passing and exit 0. Its spec stage ran 251 s longer than at 51fd78a,
-with the same benches but for the retention bench's operating point and
-capacitance reading; that difference is not explained here. The whole run
-stays under the 50 minutes that the issues ask for and the 60 of the
-statement.
-
-At 51fd78a the whole run took 22 s less than at commit 05a3aa1, before the
-hold cell (1555 s, spec stage 913 s, fault stage 624 s): the spec stage,
-which now holds the retention bench, took 904 s, and the fault stage, which
-has no entry for the hold cell, 599 s. Runs of the same circuits vary by
-more than that here: the runs at 05a3aa1 and at aaed808, which changed only
-documents, took 1555 and 1681 s, and the two runs above 1533 and 1757 s.
-The statement of work allows 60 minutes, and `.ci/run` stops
-`make test` after 3500 s.
+row5_hold added about 270 s to the fault stage (867 s against 580 to 599 s
+in the runs at 6534c99 and 51fd78a): its two faults each rerun the pattern
+bench at 11 corners, and the stage also runs it once on the clean copy. The
+pattern bench took 260 s of processor time for its 11 corners in a `signoff
+sim` run of the same deck, about 24 s a corner. The spec stage
+has varied from 904 to 1155 s between runs with the same benches (at
+51fd78a and 6534c99), so its share of row5_hold cannot be read from one
+run. The whole run stays under the 50 minutes that the issues ask for and
+the 60 of the statement, and `.ci/run` stops `make test` after 3500 s.
 
 The spec rows of the multiplier are held on its extracted netlist, with
 resistance and capacitance, at every corner. Two own binding rows hold the
@@ -116,7 +107,9 @@ bench. The published steering is kept as a schematic-level comparison and
 is measured by stretch rows. The stretch rows bilinear_error (29.97 % at
 sf_cold against 10 %) and replica_ratio (1.002 on synapse10 at fs_hot
 against 1.2) are measured and missed, and stay in signoff/pending as unmet
-with the studies behind them.
+with the studies behind them. The pattern rows pattern_read and
+pattern_full_scale and the own binding row pattern_write_level are held on
+the extracted row5_hold at every corner (page "Row with hold cells").
 
 signoff refuses to extract a layout whose ports are shorted, so the fault
 that shorts VIN to VREF cannot reach the full-scale row there. That fault's
