@@ -38,25 +38,18 @@ ascot::rect metal1 $neuron_x [lindex $upper(VSS) 2] $strap_x2 [lindex $upper(VSS
 ascot::rect metal1 $strap_x1 0 $strap_x2 $top
 ascot::rect metal1 [expr {$neuron_right - 0.5}] [lindex $rail(VSS) 2] $strap_x2 [lindex $rail(VSS) 4]
 
-# VIN: each synapse's riser carried up through its hold cell's free column
-set riser_half [expr {$ascot::riser_width / 2.0}]
-for {set k 0} {$k < $count} {incr k} {
-    lassign [dict get $tile pins VIN] - box
-    lassign $box x1 y1 x2
-    set dx [expr {$k * $pitch}]
-    ascot::rect metal3 [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $top
-}
-
 # ports in the schematic's order, on metal of this cell's own
 ascot::rail_ports [array get rail] {VDD VSS}
 ascot::rail_ports [array get upper] {WBL}
 for {set k 0} {$k < $count} {incr k} {
     ascot::own_port WE[expr {$k + 1}] {*}[dict get [lindex $holds $k] pins WE]
 }
+# VIN: each synapse's riser carried up through its hold cell's free column
 for {set k 0} {$k < $count} {incr k} {
     lassign [dict get $tile pins VIN] layer box
-    lassign $box x1 - x2
+    lassign $box x1 y1 x2
     set dx [expr {$k * $pitch}]
+    ascot::rect $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $top
     ascot::own_port VIN[expr {$k + 1}] $layer [list [expr {$x1 + $dx}] [expr {$top - 0.5}] [expr {$x2 + $dx}] $top]
 }
 ascot::rail_ports [array get rail] {VREF}
