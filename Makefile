@@ -8,13 +8,14 @@ CONFIG := signoff/otanps.toml
 
 CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold row5_hold
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
+BLOCKS := synapse neuron multiplier row5 weight_hold row5_hold
 GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
-LIBRARY := $(filter-out layout/ringcheck.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
+LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout netlist benches signoff test clean ringcheck fullscale-check
+.PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check
 
-all: layout netlist signoff
+all: layout lef netlist signoff
 
 layout: $(CELLS:%=build/mag/%.mag) build/mag/grid.stamp
 
@@ -31,6 +32,16 @@ build/mag/grid.stamp: layout/cells/grid.tcl layout/grid.tcl layout/grid_sets.tcl
 	@ASCOT_CELLS=grid $(MAGIC) layout/build.tcl > build/log/layout_grid.txt 2>&1 || \
 	    { grep 'layout:' -A60 build/log/layout_grid.txt; exit 1; }
 	@echo "layout: built $$(grep -c '^layout: built grid_' build/log/layout_grid.txt) grid cells"
+	@touch $@
+
+# LEF abstracts of the placed blocks; lef/ holds the committed copies.
+lef: build/lef.stamp
+
+build/lef.stamp: $(BLOCKS:%=build/mag/%.mag) layout/lef.tcl
+	@rm -rf build/lef && mkdir -p build/log
+	@ASCOT_LEF_CELLS="$(BLOCKS)" $(MAGIC) layout/lef.tcl < /dev/null > build/log/lef.txt 2>&1 || \
+	    { grep '^lef:' build/log/lef.txt; exit 1; }
+	@echo "lef: wrote $$(grep -c '^lef: wrote' build/log/lef.txt) abstracts"
 	@touch $@
 
 # Extraction cannot see a guard ring, so every matched primitive is checked for one in Magic.
@@ -69,10 +80,10 @@ build/benches/published_%.sp: benches/%.sp
 	    -e 's/^  dc vw 1.45 1.85 0.005$$/  dc vw 0.5 2.8 0.005/' $< > $@
 	@grep -q ' multiplier_published$$' $@ || { echo "benches: no multiplier instance in $<"; rm -f $@; exit 1; }
 
-signoff: layout netlist benches
+signoff: layout lef netlist benches
 	signoff run $(CONFIG)
 
-test: layout netlist benches
+test: layout lef netlist benches
 	tclsh tests/run.tcl
 	@$(MAKE) --no-print-directory ringcheck
 	@$(MAKE) --no-print-directory fullscale-check
