@@ -5,6 +5,8 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
+PYTHON_EXE ?= python3
+PICTURE_CORNERS ?= tt sf_cold
 
 CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold row5_hold
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
@@ -13,7 +15,7 @@ GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
 LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check
+.PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check pictures
 
 all: layout lef netlist signoff
 
@@ -55,6 +57,15 @@ ringcheck: layout
 # Full scale of our own flat extraction, which still runs when VIN and VREF are shorted
 fullscale-check: build/mag/multiplier.mag
 	@tclsh checks/fullscale.tcl build/mag multiplier build/fullscale
+
+# Datasheet pictures under doc/pictures, with their GDS and curve data in build/pictures
+pictures: build/mag/synapse.mag build/mag/multiplier.mag build/mag/row5_hold.mag
+	@mkdir -p build/pictures
+	@$(MAGIC) doc/pictures/gds.tcl < /dev/null > build/pictures/gds.txt 2>&1; \
+	    status=$$?; grep '^pictures:' build/pictures/gds.txt; \
+	    test $$status -eq 0 || { echo "pictures: Magic failed (exit status $$status), see build/pictures/gds.txt"; exit 1; }
+	@$(PYTHON_EXE) doc/pictures/layout.py
+	@tclsh doc/pictures/transfer.tcl $(PICTURE_CORNERS)
 
 # The neuron takes its rails from the synapse tile, and the multiplier places both.
 build/mag/neuron.mag: layout/cells/synapse.tcl
