@@ -5,8 +5,8 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/otanps.toml
+RUN := build/signoff/otanps
 PYTHON_EXE ?= python3
-PICTURE_CORNERS ?= tt sf_cold
 
 CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold row5_hold
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
@@ -15,7 +15,7 @@ GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
 LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check pictures
+.PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check pictures datasheet datasheet-check
 
 all: layout lef netlist signoff
 
@@ -58,14 +58,17 @@ ringcheck: layout
 fullscale-check: build/mag/multiplier.mag
 	@tclsh checks/fullscale.tcl build/mag multiplier build/fullscale
 
-# Datasheet pictures under doc/pictures, with their GDS and curve data in build/pictures
+# Datasheet pictures under doc/pictures, with their GDS and curve data in
+# build/pictures. The curves are drawn at tt and at the corner of the largest
+# bilinear error in the sign-off run that the datasheet names.
 pictures: build/mag/synapse.mag build/mag/multiplier.mag build/mag/row5_hold.mag
 	@mkdir -p build/pictures
 	@$(MAGIC) doc/pictures/gds.tcl < /dev/null > build/pictures/gds.txt 2>&1; \
 	    status=$$?; grep '^pictures:' build/pictures/gds.txt; \
 	    test $$status -eq 0 || { echo "pictures: Magic failed (exit status $$status), see build/pictures/gds.txt"; exit 1; }
 	@$(PYTHON_EXE) doc/pictures/layout.py
-	@tclsh doc/pictures/transfer.tcl $(PICTURE_CORNERS)
+	@worst=$$(tclsh doc/datasheet.tcl --run $(RUN) --config $(CONFIG) --worst-corner bilinear_error) && \
+	    tclsh doc/pictures/transfer.tcl tt $$worst
 
 # The neuron takes its rails from the synapse tile, and the multiplier places both.
 build/mag/neuron.mag: layout/cells/synapse.tcl
@@ -94,11 +97,32 @@ build/benches/published_%.sp: benches/%.sp
 signoff: layout lef netlist benches
 	signoff run $(CONFIG)
 
+# The datasheet is typed out from a whole sign-off run and committed with
+# the commit it names. The check types it out again from this run and holds
+# every line but the commit to the committed page.
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo -dirty)
+DATASHEET = tclsh doc/datasheet.tcl --run $(RUN) --config $(CONFIG) --lef lef --pictures doc/pictures \
+    --command "signoff run $(CONFIG)"
+
+datasheet:
+	@$(DATASHEET) --commit "$(COMMIT)" --out doc/datasheet.md
+
+datasheet-check:
+	@mkdir -p build/datasheet
+	@$(DATASHEET) --commit "this run" --out build/datasheet/datasheet.md
+	@grep -v '^| Commit |' doc/datasheet.md > build/datasheet/committed.md
+	@grep -v '^| Commit |' build/datasheet/datasheet.md > build/datasheet/rebuilt.md
+	@diff build/datasheet/committed.md build/datasheet/rebuilt.md > build/datasheet/diff.txt || \
+	    { echo "datasheet: doc/datasheet.md differs from this run's (make datasheet after a whole run):"; \
+	      head -n 40 build/datasheet/diff.txt; exit 1; }
+	@echo "datasheet: doc/datasheet.md is this run's"
+
 test: layout lef netlist benches
 	tclsh tests/run.tcl
 	@$(MAKE) --no-print-directory ringcheck
 	@$(MAKE) --no-print-directory fullscale-check
 	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory datasheet-check
 
 clean:
 	rm -rf build
