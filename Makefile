@@ -12,7 +12,7 @@ CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array 
 SCHEMATICS := otanps_published multiplier_published otanps_sizes
 BLOCKS := synapse neuron multiplier row5 weight_hold row5_hold
 GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
-LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
+LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/pins.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
 .PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check pictures datasheet datasheet-check
@@ -39,7 +39,7 @@ build/mag/grid.stamp: layout/cells/grid.tcl layout/grid.tcl layout/grid_sets.tcl
 # LEF abstracts of the placed blocks; lef/ holds the committed copies.
 lef: build/lef.stamp
 
-build/lef.stamp: $(BLOCKS:%=build/mag/%.mag) layout/lef.tcl
+build/lef.stamp: $(BLOCKS:%=build/mag/%.mag) layout/lef.tcl layout/pins.tcl
 	@rm -rf build/lef && mkdir -p build/log
 	@ASCOT_LEF_CELLS="$(BLOCKS)" $(MAGIC) layout/lef.tcl < /dev/null > build/log/lef.txt 2>&1 || \
 	    { grep '^lef:' build/log/lef.txt; exit 1; }
@@ -101,7 +101,7 @@ signoff: layout lef netlist benches
 # the commit it names. The check types it out again from this run and holds
 # every line but the commit to the committed page.
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo -dirty)
-DATASHEET = tclsh doc/datasheet.tcl --run $(RUN) --config $(CONFIG) --lef lef --pictures doc/pictures \
+DATASHEET = tclsh doc/datasheet.tcl --run $(RUN) --config $(CONFIG) --pictures doc/pictures \
     --command "signoff run $(CONFIG)"
 
 datasheet:

@@ -6,31 +6,12 @@
 
 package require csv
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout pins.tcl]
 
 namespace eval datasheet {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    variable blocks {synapse neuron multiplier row5 weight_hold row5_hold}
     variable table_header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
     variable values_header {row where value unit netlist}
-
-    # what each pin carries, by block and by name (the first match wins)
-    variable pins {
-        synapse     {A {pair current into the neuron's pfet diode}
-                     B {pair current into the neuron's nfet diode}
-                     C {output current, summed on the neuron's output}}
-        neuron      {A {sum of the synapses' A currents, into the pfet diode M6}
-                     B {sum of the synapses' B currents, into the nfet diode M15}
-                     C {output current, A copied in by M7 less B copied out by M16}}
-        weight_hold {VW {held weight, to the synapse's VW}}
-        *           {VDD {supply, 3.3 V}
-                     VSS {ground}
-                     VREF {reference, 1.65 V, held by the user}
-                     VIN* {input, 1.55 to 1.75 V}
-                     VW* {weight, 0 V to VDD}
-                     WBL {write level, 0 V to VDD, shared by the row's hold cells}
-                     WE* {write enable, high writes, 3.3 V logic}
-                     OUT {output current, into a node held at 1.65 V}}
-    }
 
     # pictures under doc/pictures and what they show; the curves are drawn at
     # tt and at the corner of the largest bilinear error
@@ -88,8 +69,8 @@ proc datasheet::toml_value {text where} {
     error "$where: cannot read the value '$text'"
 }
 
-# The [[spec]], [[corner]] and [[goal]] tables of a configuration and of the
-# file it includes. Other tables are passed over unread, but every line of
+# The [[spec]], [[corner]], [[goal]] and [[cell]] tables of a configuration
+# and of the file it includes. Other tables are passed over unread, but every line of
 # the three that matter must parse. Rows of an included file are the
 # specification's, the rest the project's own.
 proc datasheet::read_config {path {origin own}} {
@@ -109,7 +90,7 @@ proc datasheet::read_config {path {origin own}} {
             if {$kind ne ""} {
                 lappend records [list $kind $record]
             }
-            set kind [expr {$table in {spec corner goal} && [string match {\[\[*} $line] ? $table : ""}]
+            set kind [expr {$table in {spec corner goal cell} && [string match {\[\[*} $line] ? $table : ""}]
             set record [dict create origin $origin]
             continue
         }
@@ -263,21 +244,6 @@ proc datasheet::read_lef {path} {
         error "$path: no pins"
     }
     return [dict create width $width height $height pins $pins]
-}
-
-proc datasheet::pin_text {block name} {
-    variable pins
-    foreach scope [list $block *] {
-        if {![dict exists $pins $scope]} {
-            continue
-        }
-        foreach {pattern text} [dict get $pins $scope] {
-            if {[string match $pattern $name]} {
-                return $text
-            }
-        }
-    }
-    error "no description of pin $name of $block"
 }
 
 # Rows of the paper's steering stand apart from the project's own
@@ -463,24 +429,22 @@ proc datasheet::rows {specs table values} {
 }
 
 # Twice the bandwidth per synapse power and per synapse area, from the worst
-# values at one corner
-proc datasheet::efficiency {rows corner} {
+# values at one corner and the tile's area
+proc datasheet::efficiency {rows corner area_um2} {
     set found {}
     foreach row $rows {
         set name [dict get $row name]
-        if {$name ni {bandwidth supply_current synapse_area}} {
+        if {$name ni {bandwidth supply_current}} {
             continue
         }
-        set chosen [lmap item [dict get $row values] {
-            expr {[corner_of [dict get $item where]] in [list $corner "the bounding box of synapse"] ? $item : [continue]}
-        }]
+        set chosen [at_corner [dict get $row values] $corner]
         if {[llength $chosen] == 0} {
             error "row $name has no value at $corner"
         }
         dict set found $name [dict get [worst $chosen [dict get $row min] [dict get $row max]] value]
         dict set found $name.unit [dict get $row unit]
     }
-    foreach {name unit} {bandwidth MHz supply_current uA synapse_area um2} {
+    foreach {name unit} {bandwidth MHz supply_current uA} {
         if {![dict exists $found $name]} {
             error "no row $name for the efficiency"
         }
@@ -490,7 +454,7 @@ proc datasheet::efficiency {rows corner} {
     }
     set rate [expr {2 * [dict get $found bandwidth]}]
     set power_mw [expr {[dict get $found supply_current] * 3.3 / 1000.0}]
-    set area_mm2 [expr {[dict get $found synapse_area] / 1e6}]
+    set area_mm2 [expr {$area_um2 / 1e6}]
     dict create rate $rate power_mw $power_mw area_mm2 $area_mm2 \
         mcps_per_mw [expr {$rate / $power_mw}] mcps_per_mm2 [expr {$rate / $area_mm2}]
 }
@@ -533,8 +497,7 @@ proc datasheet::worst_corner {rows name} {
     error "no row $name"
 }
 
-proc datasheet::page {run_dir config_path lef_dir commit command picture_dir} {
-    variable blocks
+proc datasheet::page {run_dir config_path commit command picture_dir} {
     variable pictures
     variable published
     variable curve_row
@@ -584,19 +547,25 @@ proc datasheet::page {run_dir config_path lef_dir commit command picture_dir} {
     lappend lines "The size is the LEF abstract's, and the area is signoff's bounding box of the layout." ""
     lappend lines [markdown_row {Block {Size (um)} {Area (um2)} Pins}] [markdown_row {--- --- --- ---}]
     set abstracts {}
-    foreach block $blocks {
-        set abstract [read_lef [file join $lef_dir $block.lef]]
-        dict set abstracts $block $abstract
-        lappend lines [markdown_row [list $block "[dict get $abstract width] x [dict get $abstract height]" \
-            [format %.0f [figure $report $block.area_um2]] [join [dict keys [dict get $abstract pins]] { }]]]
+    foreach cell [config_part $records cell] {
+        if {[dict exists $cell lef]} {
+            set block [dict get $cell name]
+            set abstract [read_lef [dict get $cell lef]]
+            dict set abstracts $block $abstract
+            lappend lines [markdown_row [list $block "[dict get $abstract width] x [dict get $abstract height]" \
+                [format %.0f [figure $report $block.area_um2]] [join [dict keys [dict get $abstract pins]] { }]]]
+        }
+    }
+    if {[dict size $abstracts] == 0} {
+        error "$config_path: no cell has a LEF"
     }
     lappend lines ""
-    foreach block $blocks {
+    foreach block [dict keys $abstracts] {
         lappend lines "### Pins of $block" ""
         lappend lines [markdown_row {Pin Direction Use Layer Function}] [markdown_row {--- --- --- --- ---}]
         dict for {name pin} [dict get $abstracts $block pins] {
             lappend lines [markdown_row [list $name [dict get $pin direction] [dict get $pin use] \
-                [dict get $pin layer] [pin_text $block $name]]]
+                [dict get $pin layer] [lindex [pins::lookup $block $name] 2]]]
         }
         lappend lines ""
     }
@@ -628,7 +597,7 @@ proc datasheet::page {run_dir config_path lef_dir commit command picture_dir} {
     }
 
     # efficiency
-    set typical [efficiency $rows tt]
+    set typical [efficiency $rows tt [figure $report synapse.area_um2]]
     lappend lines "## Efficiency" ""
     lappend lines "One synapse computes 2 f-3dB connections per second. The goals of the run take the worst bandwidth and the worst supply current, which come from different corners, and the typical column takes both at tt. The translinear multiplier of \"Low Power Design Techniques and Neural Applications: translinear primitive cells\" (section \"Results (measurements)\") is quoted for comparison." ""
     lappend lines [markdown_row {Figure {Worst (goals)} {At tt} {Translinear multiplier}}] [markdown_row {--- --- --- ---}]
@@ -678,11 +647,11 @@ proc datasheet::page {run_dir config_path lef_dir commit command picture_dir} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh doc/datasheet.tcl --run DIR --config FILE --lef DIR --pictures DIR --commit ID --command TEXT --out FILE
+    set usage "usage: tclsh doc/datasheet.tcl --run DIR --config FILE --pictures DIR --commit ID --command TEXT --out FILE
        tclsh doc/datasheet.tcl --run DIR --config FILE --worst-corner ROW"
     set options {}
     foreach {key value} $::argv {
-        if {$key ni {--run --config --lef --pictures --commit --command --out --worst-corner} || $value eq ""} {
+        if {$key ni {--run --config --pictures --commit --command --out --worst-corner} || $value eq ""} {
             puts stderr $usage
             exit 2
         }
@@ -699,12 +668,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts $corner
         exit 0
     }
-    if {[dict size $options] != 7 || [dict exists $options worst-corner]} {
+    if {[dict size $options] != 6 || [dict exists $options worst-corner]} {
         puts stderr $usage
         exit 2
     }
     dict with options {
-        if {[catch {datasheet::page $run $config $lef $commit $command $pictures} text]} {
+        if {[catch {datasheet::page $run $config $commit $command $pictures} text]} {
             puts stderr "datasheet: $text"
             exit 1
         }

@@ -340,4 +340,6 @@ multiplier at commit 66db075.
        commit f0a84b2. At sf_hot and 3.0 V supply, WBL parked at 3.3 V
        (above VDD) raises the held level by up to 3.4 mV over 2 ms, the
        case of this finding with the gate's own well; the corner-crossing
-       study adds the other supply ends.
+       study adds the other supply ends. The datasheet states the limit
+       (Vw from 0 V to VDD) under "Operating conditions", typed out from
+       the sign-off run at 8cbf068.

@@ -1,33 +1,12 @@
 # LEF abstracts of the placed blocks, run in Magic with the sky130A rc file
 drc off
-set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] pins.tcl]
 set mag_dir [expr {[info exists env(ASCOT_MAG)] ? $env(ASCOT_MAG) : "build/mag"}]
 set lef_dir [expr {[info exists env(ASCOT_LEF)] ? $env(ASCOT_LEF) : "build/lef"}]
-set cells [expr {[info exists env(ASCOT_LEF_CELLS)] ? $env(ASCOT_LEF_CELLS) \
-    : {synapse neuron multiplier row5 weight_hold row5_hold}}]
-
-# direction and use of each port, by block and by name
-set kinds {
-    *           {VDD {inout power} VSS {inout ground} VREF {input analog}
-                 VW* {input analog} VIN* {input analog} WBL {input analog}
-                 WE* {input signal} OUT {output analog}}
-    synapse     {A {output analog} B {output analog} C {output analog}}
-    neuron      {A {input analog} B {input analog} C {output analog}}
-    weight_hold {VW {output analog}}
-}
-
-proc port_kind {cell name} {
-    foreach scope [list $cell *] {
-        if {![dict exists $::kinds $scope]} {
-            continue
-        }
-        foreach {pattern kind} [dict get $::kinds $scope] {
-            if {[string match $pattern $name]} {
-                return $kind
-            }
-        }
-    }
-    error "no direction and use for port $name of $cell"
+set cells [expr {[info exists env(ASCOT_LEF_CELLS)] ? $env(ASCOT_LEF_CELLS) : ""}]
+if {[llength $cells] == 0} {
+    puts "lef: ASCOT_LEF_CELLS names no cells"
+    exit 1
 }
 
 file mkdir $lef_dir
@@ -47,7 +26,7 @@ foreach cell $cells {
     if {[catch {
         for {set index [port first]} {$index >= 0} {set index [port $index next]} {
             set name [port $index name]
-            lassign [port_kind $cell $name] direction use
+            lassign [pins::lookup $cell $name] direction use
             port $name class $direction
             port $name use $use
             incr count

@@ -52,7 +52,7 @@ test lef-1.4 "VW enters the synapse and leaves the hold cell" -body {
 
 test lef-2.1 "a cell whose ports have no kind" -body {
     write_lef grid_device_1
-} -match glob -result {1 {{lef: grid_device_1 failed: no direction and use for port * of grid_device_1}}}
+} -match glob -result {1 {{lef: grid_device_1 failed: no direction and use for pin * of grid_device_1}}}
 
 test lef-2.2 "a missing layout" -body {
     write_lef synapse [file join $work nomag]

@@ -8,6 +8,31 @@ layout = "build/mag/{cell}.mag"
 [[cell]]
 name = "synapse"
 parasitics = "rc"
+lef = "lef/synapse.lef"
+
+[[cell]]
+name = "neuron"
+lef = "lef/neuron.lef"
+
+[[cell]]
+name = "multiplier"
+lef = "lef/multiplier.lef"
+
+[[cell]]
+name = "row5"
+lef = "lef/row5.lef"
+
+[[cell]]
+name = "weight_hold"
+lef = "lef/weight_hold.lef"
+
+[[cell]]
+name = "row5_hold"
+lef = "lef/row5_hold.lef"
+
+[[cell]]
+name = "multiplier_published"
+layout = ""
 
 [[spec]]
 name = "offset"

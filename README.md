@@ -14,7 +14,11 @@ On a fresh machine, from the top of the checkout:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and checks the netlists, then runs `signoff run signoff/otanps.toml` |
-| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run |
+| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run and the datasheet check |
+| `make lef` | writes the LEF abstracts of synapse, neuron, multiplier, row5, weight_hold and row5_hold into build/lef with Magic (layout/lef.tcl), each pin with its direction and use; lef/ holds the committed copies, which signoff holds equal to these |
+| `make datasheet RUN=build/signoff/otanps` | types out doc/datasheet.md from a whole sign-off run (doc/datasheet.tcl), naming the commit and the command; run it after a whole run and commit the page with the pictures |
+| `make datasheet-check` | types the datasheet out again from the last run into build/datasheet and fails when any line but the commit differs from doc/datasheet.md |
+| `make pictures` | Magic writes the GDS of the synapse, the multiplier and row5_hold, and KLayout's Python draws doc/pictures/layout_*.png. The transfer bench (doc/pictures/transfer.sp) then runs through `signoff sim` on the extracted multiplier at tt and at the corner of the largest bilinear error in the last run, and gnuplot draws doc/pictures/transfer_vw.png and transfer_vin.png. GDS, the scratch configuration and the curve data stay in build/pictures. About 80 s once the layouts are built |
 | `make ringcheck` | builds every layout and checks that each mirror, pair and device array sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice (`--synapse10` prints the ten-device stage and writes nothing) |
@@ -46,13 +50,16 @@ list holds a row.
 |---|---|
 | signoff | the project's sign-off |
 | Magic 8.3 | layout generation (sky130A technology from `$PDK_ROOT`) |
-| netgen, KLayout | LVS and DRC, called by signoff |
+| netgen, KLayout | LVS and DRC, called by signoff, and the layout pictures of the datasheet (KLayout's Python, `$PYTHON_EXE`) |
 | ngspice | benches and the hand-calculation tests |
 | tclsh 8.6 with tcllib | the test runner and tcltest |
 | GNU make | the build |
+| gnuplot (Debian's gnuplot-nox) | the transfer curves of the datasheet, drawn by `make pictures` outside CI |
 
 `.ci/run` installs tcl, tcllib and make with apt-get and stops with a message
-when any other tool or the sky130A PDK is missing.
+when any other tool or the sky130A PDK is missing. CI draws no pictures, so
+gnuplot is installed only where `make pictures` runs
+(`apt-get install gnuplot-nox`).
 
 ## Contents
 
@@ -66,7 +73,8 @@ when any other tool or the sky130A PDK is missing.
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
-| doc/ | the design review table and design notes |
+| lef/ | the LEF abstracts of the six placed blocks, as Magic writes them |
+| doc/ | the datasheet with its generator and pictures (doc/pictures holds the scripts that draw them), the design review table and design notes |
 
 ## Notes
 
