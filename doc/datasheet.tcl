@@ -70,8 +70,8 @@ proc datasheet::toml_value {text where} {
 }
 
 # The [[spec]], [[corner]], [[goal]] and [[cell]] tables of a configuration
-# and of the file it includes. Other tables are passed over unread, but every line of
-# the three that matter must parse. Rows of an included file are the
+# and of the file it includes. Other tables are passed over unread, but every
+# line of these four must parse. Rows of an included file are the
 # specification's, the rest the project's own.
 proc datasheet::read_config {path {origin own}} {
     set lines [split [read_file $path configuration] \n]
