@@ -65,7 +65,7 @@ gnuplot is installed only where `make pictures` runs
 
 | Folder | Contents |
 |---|---|
-| layout/ | the rules table, the primitive library, one script per cell, and the parameter grid (its table of sets and the reader) |
+| layout/ | the rules table, the primitive library, one script per cell, the parameter grid (its table of sets and the reader), and the LEF writer with the pin table that it shares with the datasheet |
 | netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the netlists of the row and of the grid's samples with the scripts that type them out |
 | benches/ | ngspice testbenches run by signoff |
 | checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
@@ -104,6 +104,27 @@ has varied from 904 to 1155 s between runs with the same benches (at
 51fd78a and 6534c99), so its share of row5_hold cannot be read from one
 run. The whole run stays under the 50 minutes that the issues ask for and
 the 60 of the statement, and `.ci/run` stops `make test` after 3500 s.
+
+The LEF abstracts are written by Magic's `lef write -hide`. Each pin is the
+labelled piece of its port (1 um at the left end of a rail, the top end of a
+riser), and every other shape is an obstruction. signoff's lef check holds
+each abstract to its layout, and its rebuilt check holds lef/ equal to what
+`make lef` writes from the layout just built, so a layout change without new
+abstracts fails. weight_hold's abstract is 28.05 um high against its 27.89 um
+tile, because the metal-2 end of its WE pin reaches 0.16 um below the tile,
+and row5_hold's is 55.94 um for the same reason.
+
+The datasheet is typed out from the whole sign-off run at 8cbf068 (run in a
+clone on four cores). `make datasheet-check` types it out again after each CI
+sign-off run and fails when any line but the commit differs, so a change that
+moves a figure needs a new page from a whole run. The two efficiency goals,
+2 f-3dB per synapse power and per synapse area, were 101.2 MCPS/mW and 1767
+MCPS/mm2 in that run from the worst bandwidth (1.839 MHz, ss_hot) and the
+worst supply current (11.01 uA, ff_cold), and the page gives 162.4 MCPS/mW
+and 2056 MCPS/mm2 at tt. The translinear multiplier of "Low Power Design
+Techniques and Neural Applications: translinear primitive cells" reports
+740 MCPS/mW and 133 MCPS/mm2, so our tile is 4.6 to 7.3 times less
+efficient in power and 13 to 15 times denser.
 
 The spec rows of the multiplier are held on its extracted netlist, with
 resistance and capacitance, at every corner. Two own binding rows hold the
