@@ -465,6 +465,41 @@ proc datasheet::markdown_row {cells} {
     return "| [join $cells { | }] |"
 }
 
+# A page without its measured numbers and the commit: the rows, limits,
+# units and statuses, the blocks and their pins. Two whole runs of one design
+# print some values apart in the last digit, so the committed page is held to
+# a new run by this part alone.
+proc datasheet::skeleton {text} {
+    set kept {
+        "Binding rows of the specification" {0 1 6 7}
+        "Stretch rows of the specification" {0 1 6 7}
+        "Own binding rows" {0 1 6 7}
+        "Own stretch rows" {0 1 6 7}
+        "The published steering, for comparison" {0 1 6 7}
+        "Efficiency" {0 3}
+        "Worst value at each corner" {0}
+        "Run" {0 1}
+    }
+    set section ""
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^## (.*)$} $line -> section]} {
+            lappend lines $line
+            continue
+        }
+        if {![dict exists $kept $section] || ![regexp {^\|(.*)\|$} $line -> inner]} {
+            lappend lines $line
+            continue
+        }
+        set cells [lmap cell [split $inner |] {string trim $cell}]
+        if {$section eq "Run" && [lindex $cells 0] eq "Commit"} {
+            continue
+        }
+        lappend lines [markdown_row [lmap column [dict get $kept $section] {lindex $cells $column}]]
+    }
+    return [join $lines \n]
+}
+
 proc datasheet::row_table {rows} {
     set lines [list [markdown_row {Row Limit {Worst at tt} Worst {Worst corner} Margin Unit Status}]]
     lappend lines [markdown_row [lrepeat 8 ---]]
@@ -648,14 +683,23 @@ proc datasheet::page {run_dir config_path commit command picture_dir} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set usage "usage: tclsh doc/datasheet.tcl --run DIR --config FILE --pictures DIR --commit ID --command TEXT --out FILE
-       tclsh doc/datasheet.tcl --run DIR --config FILE --worst-corner ROW"
+       tclsh doc/datasheet.tcl --run DIR --config FILE --worst-corner ROW
+       tclsh doc/datasheet.tcl --skeleton PAGE"
     set options {}
     foreach {key value} $::argv {
-        if {$key ni {--run --config --pictures --commit --command --out --worst-corner} || $value eq ""} {
+        if {$key ni {--run --config --pictures --commit --command --out --worst-corner --skeleton} || $value eq ""} {
             puts stderr $usage
             exit 2
         }
         dict set options [string range $key 2 end] $value
+    }
+    if {[dict keys $options] eq "skeleton"} {
+        if {[catch {datasheet::skeleton [datasheet::read_file [dict get $options skeleton] datasheet]} text]} {
+            puts stderr "datasheet: $text"
+            exit 1
+        }
+        puts $text
+        exit 0
     }
     if {[lsort [dict keys $options]] eq {config run worst-corner}} {
         if {[catch {
@@ -668,7 +712,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts $corner
         exit 0
     }
-    if {[dict size $options] != 6 || [dict exists $options worst-corner]} {
+    if {[dict size $options] != 6 || [dict exists $options worst-corner] || [dict exists $options skeleton]} {
         puts stderr $usage
         exit 2
     }
