@@ -17,7 +17,7 @@ On a fresh machine, from the top of the checkout:
 | `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run and the datasheet check |
 | `make lef` | writes the LEF abstracts of synapse, neuron, multiplier, row5, weight_hold and row5_hold into build/lef with Magic (layout/lef.tcl), each pin with its direction and use; lef/ holds the committed copies, which signoff holds equal to these |
 | `make datasheet RUN=build/signoff/otanps` | types out doc/datasheet.md from a whole sign-off run (doc/datasheet.tcl), naming the commit and the command; run it after a whole run and commit the page with the pictures |
-| `make datasheet-check` | types the datasheet out again from the last run into build/datasheet and fails when any line but the commit differs from doc/datasheet.md |
+| `make datasheet-check` | types the datasheet out again from the last run into build/datasheet and fails when doc/datasheet.md lists other rows, limits, units, statuses, blocks or pins |
 | `make pictures` | Magic writes the GDS of the synapse, the multiplier and row5_hold, and KLayout's Python draws doc/pictures/layout_*.png. The transfer bench (doc/pictures/transfer.sp) then runs through `signoff sim` on the extracted multiplier at tt and at the corner of the largest bilinear error in the last run, and gnuplot draws doc/pictures/transfer_vw.png and transfer_vin.png. GDS, the scratch configuration and the curve data stay in build/pictures. About 80 s once the layouts are built |
 | `make ringcheck` | builds every layout and checks that each mirror, pair and device array sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
@@ -116,8 +116,13 @@ and row5_hold's is 55.94 um for the same reason.
 
 The datasheet is typed out from the whole sign-off run at 8cbf068 (run in a
 clone on four cores). `make datasheet-check` types it out again after each CI
-sign-off run and fails when any line but the commit differs, so a change that
-moves a figure needs a new page from a whole run. The two efficiency goals,
+sign-off run and fails when the committed page lists other rows, limits,
+units, statuses, blocks or pins, so a new row or a figure that crosses its
+limit needs a new page from a whole run. The measured numbers are not
+compared: the run at 8cbf068 and the CI run at ef18f14, of the same layout
+and benches, printed 29 of 9043 values apart in the last digit (weight_droop
+1.838 against 1.837 mV at ff_hot, for example), which would move the page's
+five-figure values. The two efficiency goals,
 2 f-3dB per synapse power and per synapse area, were 101.2 MCPS/mW and 1767
 MCPS/mm2 in that run from the worst bandwidth (1.839 MHz, ss_hot) and the
 worst supply current (11.01 uA, ff_cold), and the page gives 162.4 MCPS/mW
