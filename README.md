@@ -119,10 +119,10 @@ clone on four cores). `make datasheet-check` types it out again after each CI
 sign-off run and fails when the committed page lists other rows, limits,
 units, statuses, blocks or pins, so a new row or a figure that crosses its
 limit needs a new page from a whole run. The measured numbers are not
-compared: the run at 8cbf068 and the CI run at ef18f14, of the same layout
-and benches, printed 29 of 9043 values apart in the last digit (weight_droop
-1.838 against 1.837 mV at ff_hot, for example), which would move the page's
-five-figure values. The two efficiency goals,
+compared: the run at 8cbf068 and the CI run at ac04448, of the same layout
+and benches, printed 42 of 9043 values apart, most in the last digit, and the
+hold cell's droop at tt by up to 3.5 uV (0.6581 against 0.6546 mV), which
+moved three lines of the page. The two efficiency goals,
 2 f-3dB per synapse power and per synapse area, were 101.2 MCPS/mW and 1767
 MCPS/mm2 in that run from the worst bandwidth (1.839 MHz, ss_hot) and the
 worst supply current (11.01 uA, ff_cold), and the page gives 162.4 MCPS/mW
