@@ -265,11 +265,12 @@ with schematic runs of its own.
      - Minor
      - Each step reports the fault stage's time apart from the rest of the
        CI run.
-     - The README's notes give both times for each step's run. The grid
-       step measured both at 05a3aa1: the fault stage took 624 of 1555 s,
-       and the grid adds about 83 s to pair_spacing_cut and 45 s to
-       vin_vref_short_lvs, which run beside m4_width_doubled's 621 s spec
-       run.
+     - The README's notes give both times for each step's run. With the
+       LEF and the datasheet, at c07f37f, the fault stage took 744 of
+       2035 s. The grid step measured both at 05a3aa1: the fault stage
+       took 624 of 1555 s, and the grid adds about 83 s to
+       pair_spacing_cut and 45 s to vin_vref_short_lvs, which run beside
+       m4_width_doubled's 621 s spec run.
 
 Findings of the fourth review
 -----------------------------

@@ -79,21 +79,25 @@ gnuplot is installed only where `make pictures` runs
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 33 min 49 s (2029 s) at commit ac560c9, on
+cores with `taskset -c 0,1`, took 33 min 55 s (2035 s) at commit c07f37f, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 2026 s of it. It built 74 cells (fourteen
+their download. `make test` took 2031 s of it. It built 74 cells (fourteen
 blocks and samples, row5_hold among them, and the 60 cells of the primitive
-parameter grid), ran 466 own tests, the ring check over 155 instances in 74
-cells, the own full-scale check, and one sign-off run on 11 corners: DRC,
-LVS and extraction of every cell, the multiplier's rows on its extracted
-netlist with 40 mismatch samples at every corner for the offset rows, the
-rows at the supply ends (fs_hot and ss_hot at 3.0 and 3.6 V), the bilinear
-and bandwidth benches, the row bench on the extracted row and multiplier,
-the replica bench on both synapse tiles, the retention bench on the
-extracted hold cell and multiplier, the pattern bench on the extracted
-row5_hold, the published steering on the schematic, and the nine fault
-entries. Signoff's spec stage took 1136 s and its fault stage 867 s; DRC
-took 135 s and LVS and extraction 168 s, beside the spec stage.
+parameter grid) and the LEF abstracts of the six placed blocks, ran 554 own
+tests, the ring check over 155 instances in 74 cells, the own full-scale
+check, one sign-off run on 11 corners and the datasheet check. The sign-off
+run held the LEF abstracts and their rebuilt copies, and ran DRC, LVS and
+extraction of every cell, the multiplier's rows on its extracted netlist
+with 40 mismatch samples at every corner for the offset rows, the rows at
+the supply ends (fs_hot and ss_hot at 3.0 and 3.6 V), the bilinear and
+bandwidth benches, the row bench on the extracted row and multiplier, the
+replica bench on both synapse tiles, the retention bench on the extracted
+hold cell and multiplier, the pattern bench on the extracted row5_hold, the
+published steering on the schematic, and the nine fault entries. Signoff's
+spec stage took 1047 s and its fault stage 744 s; DRC took 148 s and LVS
+and extraction 153 s, beside the spec stage. The LEF, rebuilt and goals
+checks and the datasheet check take seconds. The run at ac04448, with the
+same benches, took 2140 s (spec 1192 s, faults 747 s).
 
 row5_hold added about 270 s to the fault stage (867 s against 580 to 599 s
 in the runs at 6534c99 and 51fd78a): its two faults each rerun the pattern
