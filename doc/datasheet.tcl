@@ -428,20 +428,19 @@ proc datasheet::rows {specs table values} {
     return $lines
 }
 
-# Twice the bandwidth per synapse power and per synapse area, from the worst
-# values at one corner and the tile's area
-proc datasheet::efficiency {rows corner area_um2} {
+# Twice the bandwidth per synapse power and per synapse area, from the rows'
+# worst values at tt and the tile's area
+proc datasheet::efficiency {rows area_um2} {
     set found {}
     foreach row $rows {
         set name [dict get $row name]
         if {$name ni {bandwidth supply_current}} {
             continue
         }
-        set chosen [at_corner [dict get $row values] $corner]
-        if {[llength $chosen] == 0} {
-            error "row $name has no value at $corner"
+        if {[dict get $row typical] eq ""} {
+            error "row $name has no value at tt"
         }
-        dict set found $name [dict get [worst $chosen [dict get $row min] [dict get $row max]] value]
+        dict set found $name [dict get $row typical]
         dict set found $name.unit [dict get $row unit]
     }
     foreach {name unit} {bandwidth MHz supply_current uA} {
@@ -632,7 +631,7 @@ proc datasheet::page {run_dir config_path commit command picture_dir} {
     }
 
     # efficiency
-    set typical [efficiency $rows tt [figure $report synapse.area_um2]]
+    set typical [efficiency $rows [figure $report synapse.area_um2]]
     lappend lines "## Efficiency" ""
     lappend lines "One synapse computes 2 f-3dB connections per second. The goals of the run take the worst bandwidth and the worst supply current, which come from different corners, and the typical column takes both at tt. The translinear multiplier of \"Low Power Design Techniques and Neural Applications: translinear primitive cells\" (section \"Results (measurements)\") is quoted for comparison." ""
     lappend lines [markdown_row {Figure {Worst (goals)} {At tt} {Translinear multiplier}}] [markdown_row {--- --- --- ---}]
