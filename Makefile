@@ -9,13 +9,13 @@ RUN := build/signoff/otanps
 PYTHON_EXE ?= python3
 
 CELLS := mirror mirror_p guard_ring guard_ring_p pair_cc pair_cc_p device_array neuron synapse synapse10 multiplier row5 weight_hold row5_hold
-SCHEMATICS := otanps_published multiplier_published otanps_sizes
+SCHEMATICS := otanps_published multiplier_published otanps_sizes row16
 BLOCKS := synapse neuron multiplier row5 weight_hold row5_hold
 GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
 LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/pins.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout lef netlist benches signoff test clean ringcheck fullscale-check pictures datasheet datasheet-check
+.PHONY: all layout lef netlist benches model model-data model-fit model-benchmark signoff test clean ringcheck fullscale-check pictures datasheet datasheet-check
 
 all: layout lef netlist signoff
 
@@ -80,13 +80,58 @@ build/mag/row5_hold.mag: layout/cells/synapse.tcl layout/cells/neuron.tcl layout
 
 netlist:
 	@for cell in $(CELLS) $(SCHEMATICS); do test -s netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice missing"; exit 1; }; done
-	@for cell in row5 row5_hold; do tclsh netlist/row5.tcl $$cell | cmp -s - netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice differs from what netlist/row5.tcl $$cell types out"; exit 1; }; done
+	@for cell in row5 row5_hold row16; do tclsh netlist/row5.tcl $$cell | cmp -s - netlist/$$cell.spice || { echo "netlist: netlist/$$cell.spice differs from what netlist/row5.tcl $$cell types out"; exit 1; }; done
 	@rm -rf build/netlist_grid && tclsh netlist/grid.tcl layout/grid_sets.tcl build/netlist_grid > /dev/null
 	@for file in build/netlist_grid/*.spice; do cmp -s $$file netlist/$${file##*/} || { echo "netlist: netlist/$${file##*/} differs from what netlist/grid.tcl types out"; exit 1; }; done
 	@for file in netlist/grid_*.spice; do test -f build/netlist_grid/$${file##*/} || { echo "netlist: $$file has no set in layout/grid_sets.tcl"; exit 1; }; done
 
+# The Verilog-A models of the synapse and the neuron, compiled by OpenVAF.
+# model-data runs the fit's benches on the extracted cells at every corner
+# and at 3.0, 3.3 and 3.6 V, and model-fit types out model/ascot_params.spice
+# from them (minutes; not part of make test).
+MODELS := synapse neuron
+model: $(MODELS:%=build/model/ascot_%.osdi)
+
+build/model/ascot_%.osdi: model/ascot_%.va
+	@mkdir -p build/model
+	@openvaf $< -o $@ > build/model/openvaf_$*.txt 2>&1 || { cat build/model/openvaf_$*.txt; exit 1; }
+	@echo "model: compiled $@"
+
+MODEL_DATA := build/model/data
+model-data: layout
+	@rm -rf $(MODEL_DATA) && mkdir -p $(MODEL_DATA)
+	@for bench in bilinear neuron bandwidth; do \
+	    signoff sim $(CONFIG) $$bench --at vdd=3.0,3.3,3.6 > $(MODEL_DATA)/$$bench.txt 2>&1; \
+	    test -d build/signoff/otanps.sim.$$bench/spec/$$bench || { echo "model-data: no runs of $$bench, see $(MODEL_DATA)/$$bench.txt"; exit 1; }; \
+	    cp -r build/signoff/otanps.sim.$$bench/spec/$$bench $(MODEL_DATA)/$$bench; \
+	done
+	@echo "model-data: runs in $(MODEL_DATA)"
+
+# Speed of the models against the extracted row5, and a 16 x 16 array of
+# models, outside CI (study/model/benchmark.tcl; the README gives the figures)
+model-benchmark: layout lef model
+	@mkdir -p build/model
+	@signoff sim $(CONFIG) model_row5 --corner tt > build/model/benchmark_sim.txt 2>&1 || { tail -n 5 build/model/benchmark_sim.txt; exit 1; }
+	@tclsh study/model/benchmark.tcl build/signoff/otanps.sim.model_row5/spec/model_row5/tt build/model/benchmark
+
+FIT_CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot
+FIT_CARDS := build/model/cards
+model-fit: $(FIT_CORNERS:%=$(FIT_CARDS)/%.spice)
+	@tclsh model/fit.tcl --join $(FIT_CARDS) --out model/ascot_params.spice
+	@echo "model-fit: wrote model/ascot_params.spice"
+
+# The typical corner is fitted first, and every other corner also starts from it.
+$(FIT_CARDS)/tt.spice:
+	@mkdir -p $(FIT_CARDS)
+	@tclsh model/fit.tcl --data $(MODEL_DATA) --corner tt --card $@
+
+$(FIT_CARDS)/%.spice: $(FIT_CARDS)/tt.spice
+	@tclsh model/fit.tcl --data $(MODEL_DATA) --corner $* --start $< --card $@
+
 # The published steering runs our benches with its own multiplier as the DUT.
+# The model benches are typed out by benches/model_decks.tcl and committed.
 benches: $(PUBLISHED)
+	@for deck in model model_row5 model_row16; do tclsh benches/model_decks.tcl $$deck | cmp -s - benches/$$deck.sp || { echo "benches: benches/$$deck.sp differs from what benches/model_decks.tcl $$deck types out"; exit 1; }; done
 
 build/benches/published_%.sp: benches/%.sp
 	@mkdir -p build/benches
@@ -94,7 +139,7 @@ build/benches/published_%.sp: benches/%.sp
 	    -e 's/^  dc vw 1.45 1.85 0.005$$/  dc vw 0.5 2.8 0.005/' $< > $@
 	@grep -q ' multiplier_published$$' $@ || { echo "benches: no multiplier instance in $<"; rm -f $@; exit 1; }
 
-signoff: layout lef netlist benches
+signoff: layout lef netlist benches model
 	signoff run $(CONFIG)
 
 # The datasheet is typed out from a whole sign-off run and committed with
@@ -118,7 +163,7 @@ datasheet-check:
 	      head -n 40 build/datasheet/diff.txt; exit 1; }
 	@echo "datasheet: doc/datasheet.md holds this run's rows, limits, statuses and pins (build/datasheet/datasheet.md has its figures)"
 
-test: layout lef netlist benches
+test: layout lef netlist benches model
 	tclsh tests/run.tcl
 	@$(MAKE) --no-print-directory ringcheck
 	@$(MAKE) --no-print-directory fullscale-check

@@ -32,6 +32,7 @@ foreach weight 3.3 0
     meas ac f3db when gain_db=$level fall=1
     let f3db_mhz = f3db/1e6
     echo "f3db_mhz = $&f3db_mhz"
+    echo "pole: $weight $input $&f3db_mhz"
   end
 end
 .endc
