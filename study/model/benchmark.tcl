@@ -103,6 +103,8 @@ proc main {arguments} {
     }
     set root [file normalize [file join [file dirname [info script]] .. ..]]
     set cores [expr {[info exists ::env(ASCOT_BENCHMARK_CORE)] ? $::env(ASCOT_BENCHMARK_CORE) : 0}]
+    set work [file normalize $work]
+    set run [file normalize $run]
     file mkdir $work
     set deck [read_text [file join $run run.sp]]
     set cells [file normalize [file join $run cells.spice]]
