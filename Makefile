@@ -105,6 +105,7 @@ model-data: layout
 	    test -d build/signoff/otanps.sim.$$bench/spec/$$bench || { echo "model-data: no runs of $$bench, see $(MODEL_DATA)/$$bench.txt"; exit 1; }; \
 	    cp -r build/signoff/otanps.sim.$$bench/spec/$$bench $(MODEL_DATA)/$$bench; \
 	done
+	@touch $(MODEL_DATA)/stamp
 	@echo "model-data: runs in $(MODEL_DATA)"
 
 # Speed of the models against the extracted row5, and a 16 x 16 array of
@@ -121,7 +122,7 @@ model-fit: $(FIT_CORNERS:%=$(FIT_CARDS)/%.spice)
 	@echo "model-fit: wrote model/ascot_params.spice"
 
 # The typical corner is fitted first, and every other corner also starts from it.
-$(FIT_CARDS)/tt.spice:
+$(FIT_CARDS)/tt.spice: $(MODEL_DATA)/stamp model/fit.tcl netlist/otanps_sizes.spice
 	@mkdir -p $(FIT_CARDS)
 	@tclsh model/fit.tcl --data $(MODEL_DATA) --corner tt --card $@
 

@@ -326,9 +326,24 @@ multiplier at commit 66db075.
        by 12.6 % at 3.6 V and sums 16 synapses linearly, where the neuron
        compresses them by half.
      - Serious
-     - The model is to be split as the layout is and fitted over 3.0 to
-       3.6 V.
-     - Not built yet. The Verilog-A step adds the model and model_error.
+     - The model is split as the layout is: a synapse model
+       (model/ascot_synapse.va) drives A, B and C, and a neuron model
+       (model/ascot_neuron.va) mirrors them. Each is its circuit cut down
+       to one EKV transistor a device group, with the tail solved by
+       Kirchhoff's law, so the pairs lose drain headroom as the neuron's
+       diode voltage falls. One card a corner is fitted over 3.0 to 3.6 V
+       at once (model/fit.tcl), and outside that supply the models warn.
+       Page "Verilog-A model".
+     - Own binding rows model_error (5 %, every corner, 3.0, 3.3 and
+       3.6 V), model_row5_error and model_row16_error (5 %, sixteen
+       models against the schematic row16 at tt and sf_hot, where the
+       neuron compresses most). Worst 4.26 % (ff_cold, 3.6 V), 2.28 %
+       (ff_cold) and 4.56 % (tt), from signoff sim runs of the tree at
+       commit 9f45668; sixteen synapses at tt give 21.2 uA against 22.9
+       uA for the models and 36.5 uA linear. Faults
+       model_input_sign_swapped and model_gain_doubled must fail
+       model_error; tests/model_hand.test holds the compiled model to a
+       hand calculation at Vw = 3.3 V, Vin = 1.75 V, tt (ratio 1.00000).
    * - U4
      - At 3.0 V with 3.3 V stored at 85 C, the hold switch's pfet drain is
        forward-biased to its well and the droop is -23 to -42 mV over 2 ms.

@@ -11,7 +11,9 @@
 #   array16.sp         sixteen rows of sixteen synapse models, each row on its
 #                      own neuron model, and a DC sweep of one column's Vin
 #                      from 1.55 to 1.75 V in 5 mV steps
-# Each deck runs three times and the shortest wall time counts.
+# Each deck runs three times and the shortest wall time counts (ngspice's
+# rusage prints nothing after operating points in a loop, so the wall time of
+# the whole run, loading included, is what is compared).
 #
 #   tclsh study/model/benchmark.tcl RUN_FOLDER WORK_FOLDER
 
@@ -55,7 +57,6 @@ proc row_control {output} {
         "    end" \
         "  end" \
         "end" \
-        "rusage totaltime" \
         ".endc" \
         ".end"] \n]
 }
@@ -86,13 +87,10 @@ proc timed {deck log} {
         }
     }
     set text [read_text $log]
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> analysis]} {
-        error "no analysis time in $log"
-    }
     if {[regexp -line {^\s*(Error|error:).*$} $text line]} {
         error "$log: $line"
     }
-    return [list $best $analysis]
+    return $best
 }
 
 proc main {arguments} {
@@ -148,24 +146,25 @@ proc main {arguments} {
         }
         lappend lines "Nneu$r VDD 0 A$r B$r OUT$r ascot_neuron_tt"
     }
-    lappend lines ".control" [osdi_lines $root] "dc vin1 1.55 1.75 0.005" "print i(vout1) i(vout16)" "rusage totaltime" ".endc" ".end"
+    lappend lines ".control" [osdi_lines $root] "dc vin1 1.55 1.75 0.005" "print i(vout1) i(vout16)" ".endc" ".end"
     set array [file join $work array16.sp]
     write $array [join $lines \n]
 
     cd $work
-    lassign [timed $extracted [file join $work row5_extracted.log]] wall_x analysis_x
-    lassign [timed $models [file join $work row5_models.log]] wall_m analysis_m
-    lassign [timed $array [file join $work array16.log]] wall_a analysis_a
+    set wall_x [timed $extracted [file join $work row5_extracted.log]]
+    set wall_m [timed $models [file join $work row5_models.log]]
+    set wall_a [timed $array [file join $work array16.log]]
     # the two row runs must agree, as the model_row5 bench holds them
     set x [regexp -all -inline -line {^point: .*$} [read_text [file join $work row5_extracted.log]]]
     set m [regexp -all -inline -line {^point: .*$} [read_text [file join $work row5_models.log]]]
     if {[llength $x] != 24 || [llength $m] != 24} {
         error "the row runs printed [llength $x] and [llength $m] points, not 24"
     }
-    puts "benchmark: row bench points, extracted row5: wall [format %.2f $wall_x] s, analysis $analysis_x s"
-    puts "benchmark: row bench points, five synapse models on one neuron model: wall [format %.2f $wall_m] s, analysis $analysis_m s"
-    puts "benchmark: speed ratio [format %.1f [expr {$wall_x / $wall_m}]] by wall time, [format %.1f [expr {$analysis_x / max($analysis_m, 1e-3)}]] by analysis time"
-    puts "benchmark: 16 x 16 synapse models on 16 neuron models, 41-point DC sweep of one Vin: wall [format %.2f $wall_a] s, analysis $analysis_a s"
+    puts "benchmark: row bench points, extracted row5: [format %.2f $wall_x] s"
+    puts "benchmark: row bench points, five synapse models on one neuron model: [format %.2f $wall_m] s"
+    puts "benchmark: speed ratio [format %.1f [expr {$wall_x / $wall_m}]]"
+    set sweep [regexp -all -line {^\d+\s+\S+\s+\S+\s+\S+\s*$} [read_text [file join $work array16.log]]]
+    puts "benchmark: 16 x 16 synapse models on 16 neuron models, DC sweep of one Vin over 41 points ($sweep printed): [format %.2f $wall_a] s"
 }
 
 if {[catch {main $argv} message]} {

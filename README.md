@@ -19,6 +19,12 @@ On a fresh machine, from the top of the checkout:
 | `make datasheet RUN=build/signoff/otanps` | types out doc/datasheet.md from a whole sign-off run (doc/datasheet.tcl), naming the commit and the command; run it after a whole run and commit the page with the pictures |
 | `make datasheet-check` | types the datasheet out again from the last run into build/datasheet and fails when doc/datasheet.md lists other rows, limits, units, statuses, blocks or pins |
 | `make pictures` | Magic writes the GDS of the synapse, the multiplier and row5_hold, and KLayout's Python draws doc/pictures/layout_*.png. The transfer bench (doc/pictures/transfer.sp) then runs through `signoff sim` on the extracted multiplier at tt and at the corner of the largest bilinear error in the last run, and gnuplot draws doc/pictures/transfer_vw.png and transfer_vin.png. GDS, the scratch configuration and the curve data stay in build/pictures. About 80 s once the layouts are built |
+| `make model` | compiles the Verilog-A models model/ascot_synapse.va and model/ascot_neuron.va with OpenVAF into build/model; `make test` and `make signoff` do it first, and signoff loads them through `[spice] osdi` |
+| `make model-data`, then `make -j6 model-fit` | runs the bilinear, neuron and bandwidth benches on the extracted cells at every corner and at 3.0, 3.3 and 3.6 V (`signoff sim`, logs in build/model/data), then fits each corner's cards (model/fit.tcl) and writes model/ascot_params.spice; needed after any change to the synapse, the neuron or their sizes, outside CI (page "Verilog-A model") |
+| `make model-benchmark` | times the row bench's points on the extracted row5 against five synapse models on one neuron model, and a 16 x 16 array of models (study/model/benchmark.tcl, decks and logs in build/model/benchmark) |
+| `ngspice -b model/example.sp` | the example deck for users: one synapse model on one neuron model with the tt cards, Iout against Vw at three inputs |
+| `tclsh benches/model_decks.tcl model > benches/model.sp` | types out the model benches (`model`, `model_row5`, `model_row16`); `make benches` fails when a committed one differs |
+| `signoff sim study/model/compression.toml compression --schematic` | sixteen synapses on one neuron against sixteen times one, at every corner: where the neuron compresses most |
 | `make ringcheck` | builds every layout and checks that each mirror, pair and device array sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice (`--synapse10` prints the ten-device stage and writes nothing) |
@@ -26,7 +32,7 @@ On a fresh machine, from the top of the checkout:
 | `signoff sim signoff/otanps.toml BENCH --schematic --at vdd=3.0,3.3,3.6` | runs one bench over the supply range, as the weight-stage candidates in study/weight_stage were run (copied over netlist/synapse.spice) |
 | `tclsh study/weight_law/ideal_law.tcl` | prints the bilinear error of an ideal square-law weight stage, saturated and clamped |
 | `signoff sim study/row5/headroom.toml headroom --schematic` | prints the saturation margins of the neuron and the input pairs in the five-synapse row at full scale, at every corner |
-| `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist, and with the argument `row5_hold` the netlist of the row with hold cells (`make netlist` fails when a committed one differs) |
+| `tclsh netlist/row5.tcl > netlist/row5.spice` | types out the row's netlist, with the argument `row5_hold` the netlist of the row with hold cells, and with `row16` the sixteen-synapse schematic row that the model's check runs against (`make netlist` fails when a committed one differs) |
 | `tclsh netlist/grid.tcl` | types out netlist/grid_*.spice, the schematics of the parameter grid's samples, from layout/grid_sets.tcl (`make netlist` fails when a committed one differs or has no set) |
 | `$PYTHON_EXE study/weight_hold/m3_field.py build/signoff/otanps/cells/synapse/layout.gds` | packs hold capacitors into the metal-3 field over the synapse, as drawn and with the risers moved to metal 4 (KLayout's Python; output in study/weight_hold/m3_field.txt) |
 | `tclsh sizing/characterise.tcl` | refits the kit parameters of sizing/kit_params.tcl from ngspice runs (about 60 s with its six jobs on eight cores) |
@@ -52,6 +58,7 @@ list holds a row.
 | Magic 8.3 | layout generation (sky130A technology from `$PDK_ROOT`) |
 | netgen, KLayout | LVS and DRC, called by signoff, and the layout pictures of the datasheet (KLayout's Python, `$PYTHON_EXE`) |
 | ngspice | benches and the hand-calculation tests |
+| OpenVAF (`openvaf`) | compiles the Verilog-A models into build/model |
 | tclsh 8.6 with tcllib | the test runner and tcltest |
 | GNU make | the build |
 | gnuplot (Debian's gnuplot-nox) | the transfer curves of the datasheet, drawn by `make pictures` outside CI |
@@ -68,8 +75,9 @@ gnuplot is installed only where `make pictures` runs
 | layout/ | the rules table, the primitive library, one script per cell, the parameter grid (its table of sets and the reader), and the LEF writer with the pin table that it shares with the datasheet |
 | netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the netlists of the row and of the grid's samples with the scripts that type them out |
 | benches/ | ngspice testbenches run by signoff |
-| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
-| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell") |
+| model/ | the Verilog-A models of the synapse and the neuron, their fit (fit.tcl), the generated cards of every corner (ascot_params.spice) and an example deck |
+| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the model benches' post script, the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
+| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell"); the compression deck of sixteen synapses and the model's benchmark (model) |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
@@ -148,6 +156,23 @@ against 1.2) are measured and missed, and stay in signoff/pending as unmet
 with the studies behind them. The pattern rows pattern_read and
 pattern_full_scale and the own binding row pattern_write_level are held on
 the extracted row5_hold at every corner (page "Row with hold cells").
+
+The Verilog-A models (page "Verilog-A model") are held to the layout in
+every CI run. The own binding row model_error holds one synapse model on one
+neuron model against the extracted multiplier over the bilinear grid, at
+every corner and at 3.0, 3.3 and 3.6 V, within 5 % of full scale. Its worst
+was 4.26 % (ff_cold, 3.6 V) in `signoff sim signoff/otanps.toml model --at
+vdd=3.0,3.3,3.6` on the tree of commit 9f45668. Five models on one neuron
+model miss the extracted row5 by 2.28 % at worst (model_row5_error, at tt,
+sf_hot and ff_cold). Sixteen miss the schematic row16 by 4.56 % (tt) and
+4.29 % (sf_hot) (model_row16_error), where the row gives 0.579 and 0.348 of
+sixteen times one synapse. `make model-benchmark` at commit 2be9d15, each
+deck on one core while CI ran on two others, ran the row bench's 24
+operating points in 10.16 s on the extracted row5 and in 0.04 s on five
+synapse models and one neuron model: 254 times faster, loading included,
+shortest of three runs each. A 16 x 16 array of synapse models on 16 neuron
+models ran a 41-point DC sweep of one column's Vin in 0.15 s.
+model/example.sp is a deck to copy.
 
 signoff refuses to extract a layout whose ports are shorted, so the fault
 that shorts VIN to VREF cannot reach the full-scale row there. That fault's
