@@ -23,14 +23,10 @@ proc write {path text} {
     close $channel
 }
 
+source [file join [file dirname [info script]] .. .. model fit.tcl]
+
 proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [fit::read_file $path]
 }
 
 # The row bench's points, with the output and the time ngspice reports
