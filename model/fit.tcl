@@ -95,14 +95,8 @@ proc tcl::mathfunc::diode {current beta vth slope dibl ut} {
 # Widths over lengths of the device groups, from the sizing parameters
 proc fit::sizes {file} {
     variable number
-    if {![file readable $file]} {
-        error "sizes: cannot read $file"
-    }
     set values [dict create]
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $text] {
+    foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} [read_file $file]] {
         dict set values $name $value
     }
     foreach name {w_m1 l_m1u w_m8 l_m8u w_m9 l_m9 w_m11 l_m11 w_m4 l_m4 w_m13 l_m13} {

@@ -108,6 +108,10 @@ test sizes-3 {a width that is not a multiple of its length is not cut to a whole
     dict get [fit::sizes $path] wl4
 } -result 6.25
 
+test sizes-4 {a missing sizing file stops the fit} -body {
+    fit::sizes [file join $work none.spice]
+} -returnCodes error -match glob -result {read: cannot read *none.spice}
+
 test sizes-2 {a sizing file without a parameter stops the fit} -body {
     set path [file join $work sizes.spice]
     set channel [open $path w]
