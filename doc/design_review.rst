@@ -335,9 +335,10 @@ multiplier at commit 66db075.
        at once (model/fit.tcl), and outside that supply the models warn.
        Page "Verilog-A model".
      - Own binding rows model_error (5 %, every corner, 3.0, 3.3 and
-       3.6 V), model_row5_error and model_row16_error (5 %, sixteen
-       models against the schematic row16 at tt and sf_hot, where the
-       neuron compresses most). Worst 4.26 % (ff_cold, 3.6 V), 2.28 %
+       3.6 V) and model_row5_error, and the own stretch row
+       model_row16_error (5 %, sixteen models against the schematic row16
+       at tt and sf_hot, where the neuron compresses most; stretch because
+       row16 has no layout). Worst 4.26 % (ff_cold, 3.6 V), 2.28 %
        (ff_cold) and 4.56 % (tt), from signoff sim runs of the tree at
        commit 9f45668; sixteen synapses at tt give 21.2 uA against 22.9
        uA for the models and 36.5 uA linear. Faults

@@ -275,9 +275,11 @@ Rows of synapses:
 - **Sixteen synapses.** ``benches/model_row16.sp`` holds sixteen on one
   neuron model against the schematic ``row16``, which ``netlist/row5.tcl
   row16`` types out. It runs every Vw at 0, 0.9, 2.4 and 3.3 V with every Vin
-  at 1.55, 1.60, 1.70 and 1.75 V. The own binding row
-  ``model_row16_error`` (5 %) runs at tt and at sf_hot, where the neuron
-  compresses most. Largest misses: 4.56 % at tt and 4.29 % at sf_hot, both
+  at 1.55, 1.60, 1.70 and 1.75 V. The own row ``model_row16_error`` (5 %)
+  runs at tt and at sf_hot, where the neuron compresses most. It is a
+  stretch row, printed and gating nothing: row16 has no layout, and signoff
+  holds a binding row only on a layout (the first CI run at 2be9d15 failed
+  it as binding with "row16 has no layout yet; met on the schematic"). Largest misses: 4.56 % at tt and 4.29 % at sf_hot, both
   at Vw = 3.3 V and Vin = 1.75 V. At tt there the row gives 21.2 uA and the
   model 22.9 uA, against 36.5 uA for sixteen single synapses.
 

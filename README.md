@@ -165,8 +165,8 @@ was 4.26 % (ff_cold, 3.6 V) in `signoff sim signoff/otanps.toml model --at
 vdd=3.0,3.3,3.6` on the tree of commit 9f45668. Five models on one neuron
 model miss the extracted row5 by 2.28 % at worst (model_row5_error, at tt,
 sf_hot and ff_cold). Sixteen miss the schematic row16 by 4.56 % (tt) and
-4.29 % (sf_hot) (model_row16_error), where the row gives 0.579 and 0.348 of
-sixteen times one synapse. `make model-benchmark` with the tree of commit 39b8535, each
+4.29 % (sf_hot) (model_row16_error, a stretch row because row16 has no
+layout), where the row gives 0.579 and 0.348 of sixteen times one synapse. `make model-benchmark` with the tree of commit 39b8535, each
 deck on one core while CI ran on two others, ran the row bench's 24
 operating points in 10.16 s on the extracted row5 and in 0.04 s on five
 synapse models and one neuron model: 254 times faster, loading included,
