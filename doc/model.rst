@@ -307,19 +307,33 @@ Checks and tests:
 Convergence and speed
 ---------------------
 
-An operating point of the models starts from zero like any other. At some
-points of some corners ngspice needs gmin stepping to find it (with one
-synapse on one neuron: 6 of 66 corner, weight and input points at Vw = 0,
-1.65 and 3.3 V and Vin = 1.55 and 1.75 V). DC sweeps go on from the point
-before and do not. In a deck with an extracted cell the stepping repeats the
-cell's solution too. This is why a run of the row bench's 24 operating
-points with 55 models beside the extracted row5 takes about 40 s of one core,
-against 13 s without them (47 s before the tail started from its estimate).
-Starting the tail from its estimate cut the failing synapse points; the
-neuron's diode nodes still start at 0 V. Voltage limiting with ``$limit``
-and ``pnjlim`` on A and B was tried without the tail's estimate. At six
-corners it left 7 of 24 points stepping, against 10 without it. With the
-estimate it changed nothing, and it was not kept.
+An operating point of the models starts from zero like any other. Without
+a starting guess for the neuron's inputs, ngspice needs gmin stepping at
+some points of some corners. With one synapse on one neuron this happened
+at 6 of 66 corner, weight and input points (Vw = 0, 1.65 and 3.3 V, Vin =
+1.55 and 1.75 V). With ``.nodeset v(A)=2.0 v(B)=1.0`` it happened at none
+of the 24 points tried at the six corners that had failed. DC sweeps go on
+from the point before.
+
+The extracted multiplier and row5 need the same guesses on their A and B.
+Without them, the bilinear grid of one run logs 56 gmin steppings and the
+model bench 66. In a deck with an extracted cell, every stepping repeats the
+cell's solution. The model benches therefore start every set's A and B, and
+the extracted cell's, with ``.nodeset``. A guess only starts the
+iterations: the figures at tt were the same to the printed digits.
+
+One run of the model bench at tt and 3.3 V took 12.3 s of one core with the
+guesses and 16.3 s without. The row5 bench took 19.0 s, against 9.5 s for
+the extracted row5 alone and 47 s with neither the guesses nor the tail's
+estimate.
+
+Two other remedies were tried:
+
+- **The tail's estimate.** Starting the tail from an estimate (see the law)
+  cut the failing points of the synapse alone to none.
+- **Limiting.** ``$limit`` with ``pnjlim`` on A and B, tried without the
+  estimate, left 7 of 24 points stepping at six corners, against 10 without
+  it. With the estimate it changed nothing, and it was not kept.
 
 ``make model-benchmark`` times the row bench's points on the extracted row5
 and on five models in one session, each on one core, and a 16 x 16 array of

@@ -21,6 +21,9 @@ Vw VW 0 0
 Vin VIN 0 1.75
 Vref VREF 0 1.65
 Vout OUT 0 1.65
+* Starting guesses for the neuron's inputs: without them some operating
+* points take gmin stepping (page "Verilog-A model")
+.nodeset v(A)=2.0 v(B)=1.0
 
 .control
 pre_osdi build/model/ascot_synapse.osdi

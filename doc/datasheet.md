@@ -141,6 +141,8 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | Quadrant sign less the 0.1 nA floor at 3.0 and 3.6 V, where the ten-device stage's sign failed (fs_hot, 3.6 V) (`quadrant_sign_supply_ends`) | at least 0 | n/a | 106.68 | ss_hot vdd=3.0 | 106.68 | nA | met |
 | Full scale at 3.0 and 3.6 V, where the ten-device stage fell to 0.895 uA (ss_hot, 3.0 V) (`full_scale_supply_ends`) | at least 1 | n/a | 1.1004 | ss_hot vdd=3.0 | 0.10042 | uA | met |
 | Each held weight of row5_hold less its target on WBL (0.9, 0, 2.4, 3.3 and 1.2 V, each written after the opposite rail), after its write and at every read (`pattern_write_level`) | at most 50 | 2.159 | 2.204 | fs_hot | 47.796 | mV | met |
+| Largest miss of the Verilog-A synapse and neuron models' output against the extracted multiplier over the bilinear grid (Vw 0 to 3.3 V in 0.1 V steps, Vin 1.55 to 1.75 V), in percent of the extracted full scale (`model_error`) | at most 5 | n/a | 4.2604 | ff_cold vdd=3.6 | 0.7396 | % | met |
+| Largest miss of five synapse models on one neuron model against the extracted row5 at the row bench's points, in percent of the row's full scale (`model_row5_error`) | at most 5 | 1.6599 | 2.2757 | ff_cold | 2.7243 | % | met |
 
 ## Own stretch rows
 
@@ -153,6 +155,7 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | Each synapse of the row driven alone (others at Vref, every Vw at 0 or 3.3 V, Vin at 1.55 or 1.75 V), less the read with every Vin at Vref, against the multiplier read the same way (`row5_position`) | -5 to 5 | -0.81261 | -0.8842 | ff_cold | 4.1158 | % | met (stretch) |
 | Step of the held weight as the access switch opens (charge injection and clock feedthrough), at 0.3, 1.65 and 3.0 V (`weight_step`) | at most 10 | 2.068 | 2.123 | fs_hot | 7.877 | mV | met (stretch) |
 | Held weight less the level on WBL at the end of a 30 us write from the opposite rail, at 0.3, 1.65 and 3.0 V (`weight_write_error`) | at most 10 | 0.0002 | 0.0002 | tt | 9.9998 | mV | met (stretch) |
+| Largest miss of sixteen synapse models on one neuron model against the sixteen-synapse schematic row (Vw 0, 0.9, 2.4 and 3.3 V, Vin 1.55 to 1.75 V), in percent of the row's full scale (`model_row16_error`) | at most 5 | 4.5646 | 4.5646 | tt | 0.4354 | % | met on the schematic (stretch) |
 
 ## The published steering, for comparison
 
@@ -185,7 +188,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 | supply_current (uA) | 7.9841 | 9.462 | 7.2135 | 8.024 | 6.1777 | 11.01 | 8.3389 | 9.5766 | 7.1467 | 9.4847 | 7.3589 |
 | full_scale (uA) | 2.0288 | 2.5238 | 1.6947 | 2.1794 | 1.4942 | 2.8878 | 1.8918 | 2.3222 | 1.6444 | 2.6797 | 1.7571 |
 | offset_weight_high (%) | 5.5718 | 5.6607 | 5.6559 | 5.7248 | 5.6975 | 5.6153 | 5.6302 | -5.6151 | 5.5236 | 5.7878 | 5.7784 |
-| offset_weight_low (%) | -6.1028 | -6.0795 | -6.2425 | -6.15 | -6.2713 | -6.0188 | -6.2217 | -6.2671 | -6.4134 | -5.896 | -6.0774 |
+| offset_weight_low (%) | -6.1028 | -6.0795 | -6.2425 | -6.15 | -6.2714 | -6.0188 | -6.2217 | -6.2671 | -6.4134 | -5.896 | -6.0774 |
 | quadrant_sign (nA) | 153.55 | 188.13 | 131.93 | 193.65 | 126.6 | 159.54 | 129.99 | 163.38 | 125.22 | 213.41 | 138.6 |
 | row_gain (%) | -1.0894 | -0.91165 | -1.2484 | -0.85416 | -1.1813 | -0.96811 | -1.3177 | -0.8835 | -1.2511 | -0.96139 | -1.2737 |
 | pattern_read (nA) | 872.54 | 1112.8 | 723.08 | 954.69 | 636.97 | 1276.8 | 810.11 | 1071.4 | 700.65 | 1152.6 | 745.42 |
@@ -193,7 +196,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 | pattern_write_level (mV) | 2.159 | 2.126 | 2.187 | 2.124 | 2.182 | 2.124 | 2.189 | 2.111 | 2.171 | 2.136 | 2.204 |
 | bilinear_error (%) | 25.027 | 26.834 | 25.839 | 27.777 | 25.981 | 25.386 | 25.957 | 29.97 | 24.521 | 26.274 | 26.844 |
 | bandwidth (MHz) | 2.1388 | 2.3578 | 1.9987 | 2.1582 | 1.8389 | 2.5406 | 2.1497 | 2.3028 | 1.9384 | 2.4301 | 2.0695 |
-| weight_droop (mV) | 0.6581 | 0.8326 | 1.316 | 0.8407 | 0.923 | 0.8199 | 2.154 | 0.8054 | 4.203 | 0.8279 | 0.713 |
+| weight_droop (mV) | 0.6581 | 0.8326 | 1.316 | 0.8407 | 0.924 | 0.8199 | 2.154 | 0.8054 | 4.203 | 0.8279 | 0.714 |
 | neuron_mirror_error (%) | 0.42376 | 0.39279 | 0.46613 | 0.37852 | 0.44956 | 0.40709 | 0.48298 | 0.43664 | 0.51779 | 0.35119 | 0.41828 |
 | zero_crossing (V) | 1.6349 | 1.6712 | 1.635 | 1.6682 | 1.635 | 1.6758 | 1.6347 | 1.6726 | 1.6346 | 1.6701 | 1.6349 |
 | replica_ratio (A/A) | 1.4884 | 1.8912 | 1.2609 | 1.9529 | 1.274 | 1.8387 | 1.2523 | 3.1043 | 1.8385 | 1.1667 | 1.0019 |
@@ -233,7 +236,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 
 | Item | Value |
 | --- | --- |
-| Commit | 8cbf068 |
+| Commit | 299eea9 |
 | Command | `signoff run signoff/otanps.toml` |
 | signoff | 1.6c |
 | Verdict | OPEN |
