@@ -266,7 +266,9 @@ with schematic runs of its own.
      - Each step reports the fault stage's time apart from the rest of the
        CI run.
      - The README's notes give both times for each step's run. With the
-       LEF and the datasheet, at c07f37f, the fault stage took 744 of
+       Verilog-A model, at 4d1b124, the fault stage took 1072 of 2679 s
+       (the two model faults rerun the model bench 33 times each). With
+       the LEF and the datasheet, at c07f37f, the fault stage took 744 of
        2035 s. The grid step measured both at 05a3aa1: the fault stage
        took 624 of 1555 s, and the grid adds about 83 s to
        pair_spacing_cut and 45 s to vin_vref_short_lvs, which run beside
@@ -359,4 +361,4 @@ multiplier at commit 66db075.
        case of this finding with the gate's own well; the corner-crossing
        study adds the other supply ends. The datasheet states the limit
        (Vw from 0 V to VDD) under "Operating conditions", typed out from
-       the sign-off run at 8cbf068.
+       the sign-off run at 299eea9.

@@ -87,25 +87,38 @@ gnuplot is installed only where `make pictures` runs
 ## Notes
 
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 33 min 55 s (2035 s) at commit c07f37f, on
+cores with `taskset -c 0,1`, took 44 min 39 s (2679 s) at commit 4d1b124, on
 a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 2031 s of it. It built 74 cells (fourteen
+their download. `make test` took 2675 s of it. It built 74 cells (fourteen
 blocks and samples, row5_hold among them, and the 60 cells of the primitive
-parameter grid) and the LEF abstracts of the six placed blocks, ran 554 own
-tests, the ring check over 155 instances in 74 cells, the own full-scale
-check, one sign-off run on 11 corners and the datasheet check. The sign-off
-run held the LEF abstracts and their rebuilt copies, and ran DRC, LVS and
-extraction of every cell, the multiplier's rows on its extracted netlist
-with 40 mismatch samples at every corner for the offset rows, the rows at
-the supply ends (fs_hot and ss_hot at 3.0 and 3.6 V), the bilinear and
-bandwidth benches, the row bench on the extracted row and multiplier, the
-replica bench on both synapse tiles, the retention bench on the extracted
-hold cell and multiplier, the pattern bench on the extracted row5_hold, the
-published steering on the schematic, and the nine fault entries. Signoff's
-spec stage took 1047 s and its fault stage 744 s; DRC took 148 s and LVS
-and extraction 153 s, beside the spec stage. The LEF, rebuilt and goals
-checks and the datasheet check take seconds. The run at ac04448, with the
-same benches, took 2140 s (spec 1192 s, faults 747 s).
+parameter grid), the LEF abstracts of the six placed blocks and the two
+Verilog-A models. It ran 609 own tests, the ring check over 155 instances
+in 74 cells, the own full-scale check, one sign-off run on 11 corners and
+the datasheet check. The sign-off run held the LEF abstracts and their
+rebuilt copies, and ran DRC, LVS and extraction of every cell, the
+multiplier's rows on its extracted netlist with 40 mismatch samples at
+every corner for the offset rows, the rows at the supply ends (fs_hot and
+ss_hot at 3.0 and 3.6 V), the bilinear and bandwidth benches, the row bench
+on the extracted row and multiplier, the replica bench on both synapse
+tiles, the retention bench on the extracted hold cell and multiplier, the
+pattern bench on the extracted row5_hold, the model benches (the extracted
+multiplier at 11 corners and three supplies, the extracted row5 at three
+corners, the schematic row16 at two), the published steering on the
+schematic, and the eleven fault entries. Signoff's spec stage took 1358 s
+and its fault stage 1072 s; DRC took 142 s and LVS and extraction 160 s,
+beside the spec stage. The LEF, rebuilt and goals checks and the datasheet
+check take seconds.
+
+The model step added about 640 s to the run at c07f37f (2035 s; spec 1047
+s, faults 744 s). The model bench runs 33 times in the spec stage, and
+again 33 times under each of the two model faults, which is most of the
+fault stage's 328 s more. The step's earlier CI run at 2be9d15, which
+failed only on model_row16_error (then binding, on a schematic), took 2947 s
+(spec 1405 s, faults 1298 s). Its model benches let ngspice start the neuron
+inputs from zero, and gmin stepping at many operating points took a third of
+each model bench's time. The `.nodeset`
+guesses on A and B (page "Verilog-A model") cut that, and kept
+model_row5_error at three corners.
 
 row5_hold added about 270 s to the fault stage (867 s against 580 to 599 s
 in the runs at 6534c99 and 51fd78a): its two faults each rerun the pattern
@@ -126,8 +139,9 @@ abstracts fails. weight_hold's abstract is 28.05 um high against its 27.89 um
 tile, because the metal-2 end of its WE pin reaches 0.16 um below the tile,
 and row5_hold's is 55.94 um for the same reason.
 
-The datasheet is typed out from the whole sign-off run at 8cbf068 (run in a
-clone on four cores). `make datasheet-check` types it out again after each CI
+The datasheet is typed out from the whole sign-off run at 299eea9 (run in a
+clone on six cores; spec stage 555 s, fault stage 627 s), the first with the
+model rows; the earlier page came from the run at 8cbf068. `make datasheet-check` types it out again after each CI
 sign-off run and fails when the committed page lists other rows, limits,
 units, statuses, blocks or pins, so a new row or a figure that crosses its
 limit needs a new page from a whole run. The measured numbers are not
@@ -136,7 +150,7 @@ and benches, printed 42 of 9043 values apart, most in the last digit, and the
 hold cell's droop at tt by up to 3.5 uV (0.6581 against 0.6546 mV), which
 moved three lines of the page. The two efficiency goals,
 2 f-3dB per synapse power and per synapse area, were 101.2 MCPS/mW and 1767
-MCPS/mm2 in that run from the worst bandwidth (1.839 MHz, ss_hot) and the
+MCPS/mm2 in the run at 8cbf068 and again at 299eea9 from the worst bandwidth (1.839 MHz, ss_hot) and the
 worst supply current (11.01 uA, ff_cold), and the page gives 162.4 MCPS/mW
 and 2056 MCPS/mm2 at tt. The translinear multiplier of "Low Power Design
 Techniques and Neural Applications: translinear primitive cells" reports
