@@ -13,8 +13,8 @@
 //   M9/M10 returning M2's current into T, M11/M12 taking M3's out of it,
 //   M4/M5 the N-input pair (drains A and C), M13/M14 the P-input pair
 //   (drains C and B).
-// Every parameter but the widths over lengths is fitted per corner by
-// model/fit.tcl; model/ascot_params.spice holds one .model card a corner.
+// model/fit.tcl fits or reads each corner's parameters (the widths over
+// lengths and the supply range are fixed) into model/ascot_params.spice.
 // See the page "Verilog-A model" for the law and where it must not be used.
 
 `include "constants.vams"
