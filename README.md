@@ -107,7 +107,9 @@ corners, the schematic row16 at two), the published steering on the
 schematic, and the eleven fault entries. Signoff's spec stage took 1358 s
 and its fault stage 1072 s; DRC took 142 s and LVS and extraction 160 s,
 beside the spec stage. The LEF, rebuilt and goals checks and the datasheet
-check take seconds.
+check take seconds. The run at b092dff, which differs from 4d1b124 only in
+a comment of the synapse model and in text, took 2733 s (spec 1340 s,
+faults 1152 s, DRC 125 s, LVS and extraction 146 s).
 
 The model step added about 640 s to the run at c07f37f (2035 s; spec 1047
 s, faults 744 s). The model bench runs 33 times in the spec stage, and
