@@ -164,12 +164,17 @@ datasheet-check:
 	      head -n 40 build/datasheet/diff.txt; exit 1; }
 	@echo "datasheet: doc/datasheet.md holds this run's rows, limits, statuses and pins (build/datasheet/datasheet.md has its figures)"
 
-test: layout lef netlist benches model
-	tclsh tests/run.tcl
-	@$(MAKE) --no-print-directory ringcheck
-	@$(MAKE) --no-print-directory fullscale-check
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory datasheet-check
+# Each step of make test prints its time, for the profile of a CI run
+# (checks/profile.tcl --ci).
+step = @start=$$(date +%s); $(2); status=$$?; echo "make test: $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	$(call step,build,$(MAKE) --no-print-directory layout lef netlist benches model)
+	$(call step,own tests,tclsh tests/run.tcl)
+	$(call step,ring check,$(MAKE) --no-print-directory ringcheck)
+	$(call step,full-scale check,$(MAKE) --no-print-directory fullscale-check)
+	$(call step,sign-off,signoff run $(CONFIG))
+	$(call step,datasheet check,$(MAKE) --no-print-directory datasheet-check)
 
 clean:
 	rm -rf build

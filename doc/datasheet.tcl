@@ -229,8 +229,27 @@ proc datasheet::read_lef {path} {
             || ![is_number $width] || ![is_number $height]} {
         error "$path: no SIZE line"
     }
+    # Pins are read line by line, because a pattern with a back reference
+    # to the pin's name takes Tcl's regexp seconds on a 4 kB abstract.
+    set bodies {}
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$name eq ""} {
+            if {[lindex $words 0] eq "PIN" && [llength $words] >= 2} {
+                set name [lindex $words 1]
+                set body [join [lrange $words 2 end]]
+            }
+        } elseif {[lindex $words 0] eq "END" && [lindex $words 1] eq $name} {
+            lappend bodies $name $body
+            set name ""
+        } else {
+            append body \n $line
+        }
+    }
+
     set pins {}
-    foreach {- name body} [regexp -all -inline {\n\s*PIN\s+(\S+)(.*?)\n\s*END\s+\1\M} $text] {
+    foreach {name body} $bodies {
         set details {}
         foreach {key pattern} {direction {DIRECTION\s+(\S+)\s*;} use {USE\s+(\S+)\s*;} layer {LAYER\s+(\S+)\s*;}} {
             if {![regexp $pattern $body -> value]} {
