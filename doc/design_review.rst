@@ -272,7 +272,9 @@ with schematic runs of its own.
        2035 s. The grid step measured both at 05a3aa1: the fault stage
        took 624 of 1555 s, and the grid adds about 83 s to
        pair_spacing_cut and 45 s to vin_vref_short_lvs, which run beside
-       m4_width_doubled's 621 s spec run.
+       m4_width_doubled's 621 s spec run. With the faults on twin rows, at
+       469aa52, the fault stage took 193 of 1371 s (1027 of 2399 s at
+       01f3ed4).
 
 Findings of the fourth review
 -----------------------------
@@ -345,7 +347,7 @@ multiplier at commit 66db075.
        commit 9f45668; sixteen synapses at tt give 21.2 uA against 22.9
        uA for the models and 36.5 uA linear. Faults
        model_input_sign_swapped and model_gain_doubled must fail
-       model_error; tests/model_hand.test holds the compiled model to a
+       model_error's twins at fs_cold, 3.0 V and ff_cold, 3.6 V; tests/model_hand.test holds the compiled model to a
        hand calculation at Vw = 3.3 V, Vin = 1.75 V, tt (ratio 1.00000).
    * - U4
      - At 3.0 V with 3.3 V stored at 85 C, the hold switch's pfet drain is
@@ -362,3 +364,126 @@ multiplier at commit 66db075.
        study adds the other supply ends. The datasheet states the limit
        (Vw from 0 V to VDD) under "Operating conditions", typed out from
        the sign-off run at 299eea9.
+
+Findings of the fifth review
+----------------------------
+
+The fifth review took the sixteen-synapse column, neuron16 and the refresh
+sequencer, and worked its cases in schematic runs of its own with a stand-in
+column and ideal WE pulses. None of these blocks is built yet, so each row
+names the step of the order of work that adds its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The landed hold cell loaded by the multiplier, written after the
+       opposite rail at ss -40 C and 3.0 V, is 108 mV short of a 1.75 V
+       target after the 2 us of a 4 us slot in which WE is high. It needs
+       3.05 us to come within 50 mV.
+     - Serious
+     - A slot of 8 us, CLK high for 1 us and low for 7 us, so the write
+       window is more than twice the settling time, and the column's write
+       rows also run at ss -40 C and 3.0 V.
+     - column_write_error at 3.0 V in CI (step 17, column16, not built).
+   * - V2
+     - WBL stepped from 0 to 3.3 V 1 ns before WE falls moves the held
+       level by 25 mV at ff -40 C (126 mV for 5 ns). WE falls on CLK rising
+       through the decoder and the inverter, so a WBL step on that edge
+       overlaps the write.
+     - Serious
+     - A WBL hold time of 100 ns after CLK rising, kept by every bench and
+       stated on the datasheet, with an own binding row column_release
+       (5 mV) and a fault that moves WBL on the edge.
+     - column_release and that fault (step 17, not built).
+   * - V3
+     - With the column's pattern at four corners, its sequencer faults
+       and the longer slot, the column alone takes 13 to 19 minutes, and
+       the whole run would reach 50 to 57 minutes.
+     - Serious
+     - Each step to come has an allowance in the plan, the column's
+       pattern runs at tt, ss -40 C and sf 85 C, the sequencer's bench runs
+       on the sequencer alone, and the column's faults on a short pattern
+       at one corner. No limit is eased.
+     - The allowance table in the README's notes, held against the
+       profile of the CI-time repair (step 13), and each later step's
+       notes.
+   * - V4
+     - An 8-finger neuron16 at 3.0 V leaves M4 0.054 V above saturation at
+       sf -40 C (0.225 V at ss -40 C), and the row16 gain error is -2.7 %
+       there. The largest mirror current is 77.5 uA at 3.6 V.
+     - Minor
+     - The sizing code sizes neuron16 at every corner over 3.0 to 3.6 V
+       and names sf -40 C at 3.0 V as the worst case.
+     - The row16 headroom run and row16_gain (step 15, not built).
+   * - V5
+     - With RSTN low while CLK is low the count is forced to 1, so WE1 is
+       high and cell 1 is written. Released in that half, the first WE to
+       rise is WE2.
+     - Minor
+     - RSTN gates every WE and is released while CLK is high, with a
+       stated recovery time, once early and once late in that half.
+     - refresh_reset and refresh_first_slot (step 16, not built).
+
+Findings of the sixth review
+----------------------------
+
+The sixth review took the tanh neuron and the CI run's time. W1 to W3 were
+worked in schematic runs of a feasibility stage on sixteen landed synapses,
+and W4 from the spans of a CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With Rt and Ro returned to VREF, the summed current flows through
+       the benches' 10 kOhm on VREF. row16_tanh at tt lifts V(VREF) to
+       2.258 V at Vw = 0 and Vin = 1.55 V, and reads the wrong sign.
+     - Serious
+     - The resistors return to a pin of their own, VCM, which every bench
+       drives directly, while VIN and VREF keep their 10 kOhm.
+     - The tanh and row16_tanh benches (step 18, not built).
+   * - W2
+     - With C free, a sixteen-synapse DC sweep at ff -40 C and 3.6 V
+       reaches V(C) = 4.72 V with 0.22 A from VDD, and at sf 85 C and
+       3.0 V V(C) = -1.19 V while the sign row still passes.
+     - Serious
+     - Every bench with the stage starts C, A and B with .nodeset and
+       prints V(C) and the supply current at every point, under own binding
+       rows for the summing node (0.5 V to VDD - 0.5 V) and the supply.
+     - Those rows over the row16_tanh sweep (step 18, not built).
+   * - W3
+     - With Rt opened the stage bench's matrix is singular at C, so the
+       run is void and catches nothing.
+     - Serious
+     - The stage bench shunts C to VCM with 10 MOhm, so an opened Rt gives
+       a knee of a few nA and fails tanh_knee.
+     - The fault tanh_rt_open (step 18, not built).
+   * - W4
+     - The steps still to come add about 31 minutes to a whole run, so a
+       30-minute run would end near 61 minutes, over the 60 that the
+       statement allows.
+     - Serious
+     - The repair brings today's run to 30 minutes or less on two cores
+       with every row, corner, sample, point and fault kept, and each later
+       step gets an allowance (20 minutes in all), runs its faults on twin
+       rows at one to three corners and its own rows at the corners its
+       page names.
+     - The profile in the README's notes (section "CI time"). The CI run at
+       469aa52 took 1371 s on two cores against 2399 s at 01f3ed4, with the
+       fault stage at 193 s against 1027 s, every row, corner, sample and
+       bench point kept, six twin rows added and every fault caught as
+       before. The allowance table there puts the steps still to come at
+       about 42 minutes in all.

@@ -294,8 +294,12 @@ Checks and tests:
   at the corner's 85 C.
 - **Faults.** ``model_input_sign_swapped`` reflects Vin about VREF in the
   synapse model. ``model_gain_doubled`` doubles every current of its weight
-  stage, and with it the tail and the output. Each must fail
-  ``spec:model_error``.
+  stage, and with it the tail and the output. Each must fail a twin of
+  model_error (the same bench, figure and limit) at the point where it
+  missed by the least in the fault runs at 01f3ed4, so that it reruns one
+  model run and not 33: ``model_error_twin_fs_cold`` (fs_cold, 3.0 V,
+  188.50 %) for the swapped sign and ``model_error_twin_ff_cold`` (ff_cold,
+  3.6 V, 60.36 %) for the doubled gain.
 - **Fit and post script.** ``tests/model_fit.test`` holds the fit: a grid
   made from a known law gives four of its parameters back. A missing,
   doubled or garbled grid line, a missing node line and a point off the grid

@@ -274,7 +274,11 @@ side in 72 s of wall time. In the CI run at 05a3aa1 (pinned to two cores)
 the grid took DRC from 21 to 140 s and LVS and extraction to 146 s. The
 fault stage rebuilds and checks the grid again in pair_spacing_cut (111 s,
 about 28 s without the grid) and vin_vref_short_lvs (59 s, about 14 s),
-beside a spec fault of 621 s, which still sets the stage's length.
+beside a spec fault of 621 s, which then set the stage's length. Since the
+spec faults run on twin rows at one to three corners, pair_spacing_cut is
+the longest entry (122 s in the CI run at 469aa52, against 61 s for
+m4_width_doubled), because signoff runs DRC on every cell under a fault even
+where the entry names the one cell it must fail (``drc:pair_cc_p``).
 
 Ring check
 ----------

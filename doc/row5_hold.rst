@@ -291,14 +291,14 @@ touches that instance alone.
      - Caught as
    * - row5_hold_c_open
      - synapse 1's C rail cut at its right edge, so its output drains float
-     - spec:pattern_read
+     - spec:pattern_read_twin
      - pattern_read at all 11 corners, synapse 1 reading -0.114 to
        -0.103 nA, so its current differs from the baseline by 0.014 nA
        at most
    * - row5_hold_switch_pfet_removed
      - the switch pfet MP of hold cell 4 erased, so W4 is written through
        the nfet alone
-     - spec:pattern_write_level
+     - spec:pattern_write_level_twin
      - pattern_write_level at all 11 corners, W4 reaching 1.82 to 2.08 V
        (1475.8 mV short at fs_cold)
 
@@ -306,6 +306,14 @@ Under the second fault the full-scale reads of W4 also fall, to 0.42 to
 0.75 uA, below the 1 uA limit, so the shipped weight law no longer hides a
 short write as the step-like law of design review T2 did. The faults'
 figures are from the fault stage of the same CI run.
+
+The faults now fail twins of the two rows, so that each reruns the pattern
+bench at one or two corners and not 11. A twin has its row's bench, figure
+and limit, and its corners are where the fault missed by the least in the
+fault runs at 01f3ed4: pattern_read_twin at sf_hot and ff_hot (-0.103 and
+-0.108 nA) and pattern_write_level_twin at sf_hot (1221.5 mV). In the CI
+run at 469aa52 the faults were caught at -0.108 nA (ff_hot) and 1221.5 mV
+(sf_hot), in 50 and 34 s.
 
 Not measured here
 -----------------

@@ -308,14 +308,16 @@ signoff/otanps.toml`` at commit 640931c.
        rail, whose contacts it overlaps, which the copy does not need to
        pass in DRC
      - offset_weight_high, whose mean plus 3 sigma reaches 55.3 % at
-       ff_hot (run at commit 640931c)
+       ff_hot (run at commit 640931c); now its twin at ss_cold, where
+       the fault misses by the least, 42.23 % (CI run at 469aa52)
    * - wire_b_open
      - the first micrometre of the neuron's B rail is erased, so wire B no
        longer joins the synapse to the neuron in the multiplier
-     - full_scale
+     - full_scale; now its twin at ss_hot, ss_cold and sf_hot, -2.138 uA
+       at sf_hot (CI run at 469aa52)
    * - vin_vref_short (lvs)
      - a via 2 joins the VIN riser to the VREF rail in the synapse
-     - lvs
+     - lvs, on the item multiplier
    * - vin_vref_short (full scale)
      - the same short
      - not caught by signoff, which refuses to extract a cell whose ports

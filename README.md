@@ -14,7 +14,8 @@ On a fresh machine, from the top of the checkout:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and checks the netlists, then runs `signoff run signoff/otanps.toml` |
-| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run and the datasheet check |
+| `make test` | builds the same, runs our own tests (`tclsh tests/run.tcl`), the ring check and the full-scale check, then the same sign-off run and the datasheet check, and prints the time of each step as `make test: STEP took N s` |
+| `tclsh checks/profile.tcl build/signoff/otanps --ci build/log/make_test.txt` | prints the profile of a whole run as a table: each check's time, each bench's simulator time summed over its runs, each fault entry's time and build, and the steps of `make test` from the log that `.ci/run` keeps; `.ci/run` prints it after every green run |
 | `make lef` | writes the LEF abstracts of synapse, neuron, multiplier, row5, weight_hold and row5_hold into build/lef with Magic (layout/lef.tcl), each pin with its direction and use; lef/ holds the committed copies, which signoff holds equal to these |
 | `make datasheet RUN=build/signoff/otanps` | types out doc/datasheet.md from a whole sign-off run (doc/datasheet.tcl), naming the commit and the command; run it after a whole run and commit the page with the pictures |
 | `make datasheet-check` | types the datasheet out again from the last run into build/datasheet and fails when doc/datasheet.md lists other rows, limits, units, statuses, blocks or pins |
@@ -76,7 +77,7 @@ gnuplot is installed only where `make pictures` runs
 | netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the netlists of the row and of the grid's samples with the scripts that type them out |
 | benches/ | ngspice testbenches run by signoff |
 | model/ | the Verilog-A models of the synapse and the neuron, their fit (fit.tcl), the generated cards of every corner (ascot_params.spice) and an example deck |
-| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the model benches' post script, the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
+| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the model benches' post script, the profile of a run's time, the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
 | study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell"); the compression deck of sixteen synapses and the model's benchmark (model) |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
@@ -86,51 +87,116 @@ gnuplot is installed only where `make pictures` runs
 
 ## Notes
 
+### CI time
+
 A whole run of `.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, took 44 min 39 s (2679 s) at commit 4d1b124, on
-a machine whose apt packages were already installed, so a fresh machine adds
-their download. `make test` took 2675 s of it. It built 74 cells (fourteen
-blocks and samples, row5_hold among them, and the 60 cells of the primitive
-parameter grid), the LEF abstracts of the six placed blocks and the two
-Verilog-A models. It ran 609 own tests, the ring check over 155 instances
-in 74 cells, the own full-scale check, one sign-off run on 11 corners and
-the datasheet check. The sign-off run held the LEF abstracts and their
-rebuilt copies, and ran DRC, LVS and extraction of every cell, the
-multiplier's rows on its extracted netlist with 40 mismatch samples at
-every corner for the offset rows, the rows at the supply ends (fs_hot and
-ss_hot at 3.0 and 3.6 V), the bilinear and bandwidth benches, the row bench
-on the extracted row and multiplier, the replica bench on both synapse
-tiles, the retention bench on the extracted hold cell and multiplier, the
-pattern bench on the extracted row5_hold, the model benches (the extracted
-multiplier at 11 corners and three supplies, the extracted row5 at three
-corners, the schematic row16 at two), the published steering on the
-schematic, and the eleven fault entries. Signoff's spec stage took 1358 s
-and its fault stage 1072 s; DRC took 142 s and LVS and extraction 160 s,
-beside the spec stage. The LEF, rebuilt and goals checks and the datasheet
-check take seconds. The run at b092dff, which differs from 4d1b124 only in
-a comment of the synapse model and in text, took 2733 s (spec 1340 s,
-faults 1152 s, DRC 125 s, LVS and extraction 146 s).
+cores with `taskset -c 0,1`, took 22 min 51 s (1371 s) at commit 469aa52,
+against 39 min 59 s (2399 s) for the same run at 01f3ed4 before the repair of
+the run's time. The machine had its apt packages installed already, so a
+fresh machine adds their download. Both runs built 74 cells, the six LEF
+abstracts and the two Verilog-A models, ran the own tests, the ring check
+over 155 instances, the own full-scale check, one sign-off run on 11 corners
+and the datasheet check. The run at 469aa52 failed only the datasheet
+check, because the page did not yet hold the new twin rows, and the page
+was then typed out from that run. `.ci/run` stops `make test` after 3500 s
+and prints the profile below after every green run.
 
-The model step added about 640 s to the run at c07f37f (2035 s; spec 1047
-s, faults 744 s). The model bench runs 33 times in the spec stage, and
-again 33 times under each of the two model faults, which is most of the
-fault stage's 328 s more. The step's earlier CI run at 2be9d15, which
-failed only on model_row16_error (then binding, on a schematic), took 2947 s
-(spec 1405 s, faults 1298 s). Its model benches let ngspice start the neuron
-inputs from zero, and gmin stepping at many operating points took a third of
-each model bench's time. The `.nodeset`
-guesses on A and B (page "Verilog-A model") cut that, and kept
-model_row5_error at three corners.
+The table is the output of `tclsh checks/profile.tcl` on the two runs,
+rounded to seconds. A bench's simulator time is summed over its runs on both
+cores, so the spec stage's wall time is about half the sum, with DRC, LVS
+and extraction running beside it.
 
-row5_hold added about 270 s to the fault stage (867 s against 580 to 599 s
-in the runs at 6534c99 and 51fd78a): its two faults each rerun the pattern
-bench at 11 corners, and the stage also runs it once on the clean copy. The
-pattern bench took 260 s of processor time for its 11 corners in a `signoff
-sim` run of the same deck, about 24 s a corner. The spec stage
-has varied from 904 to 1155 s between runs with the same benches (at
-51fd78a and 6534c99), so its share of row5_hold cannot be read from one
-run. The whole run stays under the 50 minutes that the issues ask for and
-the 60 of the statement, and `.ci/run` stops `make test` after 3500 s.
+| Step | 01f3ed4 (s) | 469aa52 (s) |
+|---|---|---|
+| build (layout, LEF, netlists, benches, models) | 6 | 7 |
+| own tests (627 at 469aa52, 609 before) | 215 | 14 |
+| ring check and own full-scale check | 3 | 1 |
+| sign-off | 2162 | 1348 |
+| of which the spec stage (DRC 121 s, LVS and extraction 151 to 158 s beside it) | 1136 | 1153 |
+| of which the fault stage | 1027 | 193 |
+| datasheet check | under 1 | under 1 |
+| whole run | 2399 | 1371 |
+
+| Bench (spec stage, runs) | 01f3ed4 (s) | 469aa52 (s) |
+|---|---|---|
+| model (33) | 430 | 415 |
+| offset (440) | 369 | 378 |
+| row5 (11) | 174 | 187 |
+| pattern (11) | 165 | 191 |
+| supply (11) | 168 | 164 |
+| crossing (15) | 168 | 168 |
+| retention (11) | 154 | 136 |
+| bilinear (11) | 123 | 124 |
+| quadrants (15) | 111 | 113 |
+| published_offset (440) | 89 | 90 |
+| model_row5 (3) | 44 | 43 |
+| bandwidth (11) | 29 | 29 |
+| published_crossing (11) | 23 | 24 |
+| fullscale (15), model_row16 (2), replica, neuron and the other published benches (11 each) | 40 | 38 |
+| all 1095 runs | 2097 | 2111 |
+
+| Fault entry | Fails | 01f3ed4 (s) | 469aa52 (s) |
+|---|---|---|---|
+| pair_spacing_cut | drc, item pair_cc_p | 109 | 122 |
+| row5_hold_c_open | pattern_read, then its twin at sf_hot and ff_hot | 204 | 50 |
+| vin_vref_short_lvs | lvs, item multiplier | 54 | 54 |
+| m4_width_doubled | offset_weight_high, then its twin at ss_cold | 493 | 61 |
+| row5_hold_switch_pfet_removed | pattern_write_level, then its twin at sf_hot | 205 | 34 |
+| model_input_sign_swapped | model_error, then its twin at fs_cold and 3.0 V | 428 | 23 |
+| model_gain_doubled | model_error, then its twin at ff_cold and 3.6 V | 426 | 17 |
+| wire_b_open | full_scale, then its twin at ss_hot, ss_cold and sf_hot | 15 | 9 |
+| vin_vref_short_full_scale (open, a 'tool:' row) | full_scale, then the same twin | 4 | 4 |
+| vin_vref_short_full_scale_own | `make fullscale-check` | 3 | 3 |
+| guard_ring_deleted | `make ringcheck` | 1 | 1 |
+
+Two changes made the difference. Each fault that names a spec row now names
+an own binding twin of it (the same bench, figure and limit) at the one to
+three corners where the fault's figure missed its limit by the least in the
+fault runs at 01f3ed4, so m4_width_doubled reruns 40 offset samples in
+place of 440 and each model fault one model run in place of 33. The twins
+share their runs with their rows in the spec stage, which still holds
+every corner, sample and point (the rows, their values and every bench's
+printed values were counted in both runs and are the same, with six twin
+rows more). A drc or lvs fault now names the cell that it must fail, but
+signoff still runs those checks on every cell under a fault, so
+pair_spacing_cut and vin_vref_short_lvs cost what they did. Faults run two
+at a time on two cores, so the entries are listed longest first. The other
+change is in our own code: the datasheet generator read each LEF pin with a
+pattern that held a back reference, which took Tcl up to 5 s an abstract
+and 205 s for the datasheet tests. It now reads the pins line by line, and
+the six abstracts give the same pins as before.
+
+No bench, step or simulator option was changed, so the spec stage's figures
+are those of the same decks. One lever was measured and not taken. The
+`.spiceinit` that signoff writes sets ngspice's HSPICE compatibility mode,
+in which every point of a DC sweep is solved from scratch, and the points
+where an input pair is off then fall back to gmin stepping (60 of 201 in
+the supply bench at tt). Switching the mode off inside a bench's control
+section after the kit is read, with reltol at 1e-5, took the supply bench
+at tt from 9.5 to 2.0 s and crossing from 7.0 to 1.1 s, and moved no
+figure by more than 0.14 % of its margin at tt, ss_cold and ff_hot
+(`signoff sim` runs on the tree of 01f3ed4). It relies on how ngspice 45
+re-reads that flag, which its manual does not state, and the run is under
+its target without it, so a later step that needs time can take it with
+its own before-and-after table.
+
+The steps still to come keep to these allowances (the plan's section
+"Budget of a CI run"). Each estimate takes its unit costs from the profile
+at 469aa52: the row5 bench costs 17 s of one core a corner, the pattern
+bench on row5_hold 17 s, a fault on a twin at one corner 9 to 61 s, and
+DRC, LVS and extraction of one more small cell a few seconds beside the
+spec stage.
+
+| Step | Allowance | What it adds to CI | Estimate on two cores |
+|---|---|---|---|
+| latch-up taps | 1 min | a few more grid sets in DRC, LVS, extraction and the ring check, and generator tests | under 0.5 min |
+| neuron16 and row16 | 4 min | two cells in DRC, LVS and extraction, and the row16 DC bench at 11 corners, about three times the row5 bench (51 s a corner) | about 4.9 min, so the row bench must get faster (the compatibility lever above, or fewer operating points from scratch) or run fewer corners with a reason before it lands |
+| refresh16 | 5 min | the sequencer's 34-slot transient at 11 corners, and two faults on twin rows at one corner | within 5 min if the transient costs 40 s of one core a corner or less and each fault 60 s or less |
+| column16 | 7 min | extraction of the column, its pattern bench at three corners (16 tiles and 34 slots against 5 tiles and 81 us, about 190 s a corner), and two faults on a short pattern at one corner | about 6.5 min |
+| tanh neuron | 3 min | the stage's DC sweep at 11 corners, its zero over 40 samples at 11 corners (440 runs, about 0.5 s each), row16_tanh at three corners (about 51 s each) and two faults on twin rows | about 3.8 min, so its Monte Carlo or the row bench must get faster before it lands |
+
+With these steps the run would take about 42 minutes on two cores, inside
+the plan's 50 and the statement's 60.
 
 The LEF abstracts are written by Magic's `lef write -hide`. Each pin is the
 labelled piece of its port (1 um at the left end of a rail, the top end of a
@@ -141,9 +207,9 @@ abstracts fails. weight_hold's abstract is 28.05 um high against its 27.89 um
 tile, because the metal-2 end of its WE pin reaches 0.16 um below the tile,
 and row5_hold's is 55.94 um for the same reason.
 
-The datasheet is typed out from the whole sign-off run at 299eea9 (run in a
-clone on six cores; spec stage 555 s, fault stage 627 s), the first with the
-model rows; the earlier page came from the run at 8cbf068. `make datasheet-check` types it out again after each CI
+The datasheet is typed out from the whole sign-off run of the CI run at
+469aa52 (two cores), the first with the twin rows; the page before came from
+the run at 299eea9. `make datasheet-check` types it out again after each CI
 sign-off run and fails when the committed page lists other rows, limits,
 units, statuses, blocks or pins, so a new row or a figure that crosses its
 limit needs a new page from a whole run. The measured numbers are not

@@ -132,7 +132,7 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Largest error against the best-fit bilinear product, in percent of full scale (`bilinear_error`) | at most 10 | 25.027 | 29.97 | sf_cold | -19.97 | % | missed (stretch) |
 | Small-signal -3 dB bandwidth from Vin to Iout at full-scale weight (`bandwidth`) | at least 1 | 2.1388 | 1.8389 | ss_hot | 0.83887 | MHz | met (stretch) |
-| Change of the held weight over 2 ms with the access switch off (`weight_droop`) | at most 10 | 0.6581 | 4.203 | sf_hot | 5.797 | mV | met (stretch) |
+| Change of the held weight over 2 ms with the access switch off (`weight_droop`) | at most 10 | 0.6582 | 4.203 | sf_hot | 5.797 | mV | met (stretch) |
 
 ## Own binding rows
 
@@ -143,6 +143,12 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | Each held weight of row5_hold less its target on WBL (0.9, 0, 2.4, 3.3 and 1.2 V, each written after the opposite rail), after its write and at every read (`pattern_write_level`) | at most 50 | 2.159 | 2.204 | fs_hot | 47.796 | mV | met |
 | Largest miss of the Verilog-A synapse and neuron models' output against the extracted multiplier over the bilinear grid (Vw 0 to 3.3 V in 0.1 V steps, Vin 1.55 to 1.75 V), in percent of the extracted full scale (`model_error`) | at most 5 | n/a | 4.2604 | ff_cold vdd=3.6 | 0.7396 | % | met |
 | Largest miss of five synapse models on one neuron model against the extracted row5 at the row bench's points, in percent of the row's full scale (`model_row5_error`) | at most 5 | 1.6599 | 2.2757 | ff_cold | 2.7243 | % | met |
+| Twin of offset_weight_high at ss_cold, for the fault m4_width_doubled (`offset_weight_high_twin`) | -10 to 10 | n/a | 5.7248 | ss_cold, 3sigma of 40 samples | 4.2752 | % | met |
+| Twin of full_scale at ss_hot, ss_cold and sf_hot, for the faults wire_b_open and vin_vref_short_full_scale (`full_scale_twin`) | at least 1 | n/a | 1.4942 | ss_hot | 0.49424 | uA | met |
+| Twin of model_error at fs_cold and 3.0 V, for the fault model_input_sign_swapped (`model_error_twin_fs_cold`) | at most 5 | n/a | 2.6774 | fs_cold vdd=3.0 | 2.3226 | % | met |
+| Twin of model_error at ff_cold and 3.6 V, for the fault model_gain_doubled (`model_error_twin_ff_cold`) | at most 5 | n/a | 4.2604 | ff_cold vdd=3.6 | 0.7396 | % | met |
+| Twin of pattern_read at sf_hot and ff_hot, for the fault row5_hold_c_open (`pattern_read_twin`) | at least 0 | n/a | 700.65 | sf_hot | 700.65 | nA | met |
+| Twin of pattern_write_level at sf_hot, for the fault row5_hold_switch_pfet_removed (`pattern_write_level_twin`) | at most 50 | n/a | 2.171 | sf_hot | 47.829 | mV | met |
 
 ## Own stretch rows
 
@@ -196,7 +202,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 | pattern_write_level (mV) | 2.159 | 2.126 | 2.187 | 2.124 | 2.182 | 2.124 | 2.189 | 2.111 | 2.171 | 2.136 | 2.204 |
 | bilinear_error (%) | 25.027 | 26.834 | 25.839 | 27.777 | 25.981 | 25.386 | 25.957 | 29.97 | 24.521 | 26.274 | 26.844 |
 | bandwidth (MHz) | 2.1388 | 2.3578 | 1.9987 | 2.1582 | 1.8389 | 2.5406 | 2.1497 | 2.3028 | 1.9384 | 2.4301 | 2.0695 |
-| weight_droop (mV) | 0.6581 | 0.8326 | 1.316 | 0.8407 | 0.924 | 0.8199 | 2.154 | 0.8054 | 4.203 | 0.8279 | 0.714 |
+| weight_droop (mV) | 0.6582 | 0.8326 | 1.316 | 0.8407 | 0.923 | 0.82 | 2.154 | 0.8054 | 4.203 | 0.8279 | 0.713 |
 | neuron_mirror_error (%) | 0.42376 | 0.39279 | 0.46613 | 0.37852 | 0.44956 | 0.40709 | 0.48298 | 0.43664 | 0.51779 | 0.35119 | 0.41828 |
 | zero_crossing (V) | 1.6349 | 1.6712 | 1.635 | 1.6682 | 1.635 | 1.6758 | 1.6347 | 1.6726 | 1.6346 | 1.6701 | 1.6349 |
 | replica_ratio (A/A) | 1.4884 | 1.8912 | 1.2609 | 1.9529 | 1.274 | 1.8387 | 1.2523 | 3.1043 | 1.8385 | 1.1667 | 1.0019 |
@@ -207,7 +213,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 | published_offset_weight_low (%) | -11.024 | -11.266 | -11.109 | -11.491 | -11.11 | -11.102 | -11.132 | -12.119 | -11.486 | -10.666 | -10.801 |
 | published_quadrant_sign (nA) | -0.42631 | -0.17336 | 1.1594 | -0.13124 | 0.22516 | -0.25664 | 3.4303 | -0.57065 | -15.681 | -0.031811 | 3.8078 |
 | published_zero_crossing (V) | 1.4749 | 1.3933 | 1.525 | 1.3607 | 1.515 | 1.419 | 1.5394 | 1.2024 | 1.3397 | 1.5841 | 1.715 |
-| weight_step (mV) | 2.068 | 2.034 | 2.098 | 2.022 | 2.084 | 2.045 | 2.112 | 2.009 | 2.074 | 2.058 | 2.123 |
+| weight_step (mV) | 2.068 | 2.034 | 2.098 | 2.022 | 2.084 | 2.045 | 2.112 | 2.009 | 2.074 | 2.059 | 2.123 |
 | weight_write_error (mV) | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0002 | 0.0002 | 0 | 0.0002 | 0 | 0.0002 | 0.0002 |
 
 ## Pictures
@@ -236,7 +242,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 
 | Item | Value |
 | --- | --- |
-| Commit | 299eea9 |
+| Commit | 469aa52 |
 | Command | `signoff run signoff/otanps.toml` |
 | signoff | 1.6c |
 | Verdict | OPEN |
