@@ -58,14 +58,20 @@ proc profile::checks {run} {
     return $rows
 }
 
+# The sorted folders inside one part of the run. A missing part stops the
+# caller, which is named by what.
+proc profile::folders {run part what} {
+    set folder [file join $run $part]
+    if {![file isdirectory $folder]} {
+        error "$what: $folder is missing"
+    }
+    lsort [glob -nocomplain -types d -directory $folder *]
+}
+
 # Simulator time of each bench in the spec stage: {bench {runs seconds} ...}
 proc profile::benches {run} {
-    set folder [file join $run spec]
-    if {![file isdirectory $folder]} {
-        error "benches: $folder is missing"
-    }
     set result [dict create]
-    foreach bench [lsort [glob -nocomplain -types d -directory $folder *]] {
+    foreach bench [folders $run spec benches] {
         set runs 0
         set total 0.0
         foreach point [glob -nocomplain -types d -directory $bench *] {
@@ -78,19 +84,15 @@ proc profile::benches {run} {
         dict set result [file tail $bench] [list $runs $total]
     }
     if {[dict size $result] == 0} {
-        error "benches: $folder holds no bench"
+        error "benches: [file join $run spec] holds no bench"
     }
     return $result
 }
 
 # Each fault entry: {name {seconds build_seconds} ...}
 proc profile::faults {run} {
-    set folder [file join $run faults]
-    if {![file isdirectory $folder]} {
-        error "faults: $folder is missing"
-    }
     set result [dict create]
-    foreach entry [lsort [glob -nocomplain -types d -directory $folder *]] {
+    foreach entry [folders $run faults faults] {
         set name [file tail $entry]
         if {[string match clean-* $name]} {
             continue
@@ -115,7 +117,7 @@ proc profile::faults {run} {
         dict set result $name [list [expr {$end - $start}] $build]
     }
     if {[dict size $result] == 0} {
-        error "faults: $folder holds no entry"
+        error "faults: [file join $run faults] holds no entry"
     }
     return $result
 }
