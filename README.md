@@ -160,7 +160,13 @@ printed values were counted in both runs and are the same, with six twin
 rows more). A drc or lvs fault now names the cell that it must fail, but
 signoff still runs those checks on every cell under a fault, so
 pair_spacing_cut and vin_vref_short_lvs cost what they did. Faults run two
-at a time on two cores, so the entries are listed longest first. The other
+at a time on two cores, so the entries are listed longest first. A fault's
+build (`make layout` or `make model`) runs in signoff's copy of the project,
+which keeps the built files with their times, so make remakes only what
+depends on the patched file: the primitive library's patch remakes every
+cell with the 60 grid cells, a synapse patch six blocks, the neuron's four,
+row5_hold's one and a model patch the compiled model alone, in 0 to 5 s
+(CI run at 469aa52). The other
 change is in our own code: the datasheet generator read each LEF pin with a
 pattern that held a back reference, which took Tcl up to 5 s an abstract
 and 205 s for the datasheet tests. It now reads the pins line by line, and
