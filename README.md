@@ -135,19 +135,19 @@ and extraction running beside it.
 | fullscale (15), model_row16 (2), replica, neuron and the other published benches (11 each) | 40 | 38 |
 | all 1095 runs | 2097 | 2111 |
 
-| Fault entry | Fails | 01f3ed4 (s) | 469aa52 (s) |
+| Fault entry | Fails | 01f3ed4, s (build) | 469aa52, s (build) |
 |---|---|---|---|
-| pair_spacing_cut | drc, item pair_cc_p | 109 | 122 |
-| row5_hold_c_open | pattern_read, then its twin at sf_hot and ff_hot | 204 | 50 |
-| vin_vref_short_lvs | lvs, item multiplier | 54 | 54 |
-| m4_width_doubled | offset_weight_high, then its twin at ss_cold | 493 | 61 |
-| row5_hold_switch_pfet_removed | pattern_write_level, then its twin at sf_hot | 205 | 34 |
-| model_input_sign_swapped | model_error, then its twin at fs_cold and 3.0 V | 428 | 23 |
-| model_gain_doubled | model_error, then its twin at ff_cold and 3.6 V | 426 | 17 |
-| wire_b_open | full_scale, then its twin at ss_hot, ss_cold and sf_hot | 15 | 9 |
-| vin_vref_short_full_scale (open, a 'tool:' row) | full_scale, then the same twin | 4 | 4 |
-| vin_vref_short_full_scale_own | `make fullscale-check` | 3 | 3 |
-| guard_ring_deleted | `make ringcheck` | 1 | 1 |
+| pair_spacing_cut | drc, then its item pair_cc_p | 109 (6) | 122 (5) |
+| row5_hold_c_open | pattern_read, then its twin at sf_hot and ff_hot | 204 (0) | 50 (0) |
+| vin_vref_short_lvs | lvs, then its item multiplier | 54 (2) | 54 (2) |
+| m4_width_doubled | offset_weight_high, then its twin at ss_cold | 493 (2) | 61 (2) |
+| row5_hold_switch_pfet_removed | pattern_write_level, then its twin at sf_hot | 205 (0) | 34 (0) |
+| model_input_sign_swapped | model_error, then its twin at fs_cold and 3.0 V | 428 (0) | 23 (0) |
+| model_gain_doubled | model_error, then its twin at ff_cold and 3.6 V | 426 (0) | 17 (0) |
+| wire_b_open | full_scale, then its twin at ss_hot, ss_cold and sf_hot | 15 (2) | 9 (2) |
+| vin_vref_short_full_scale (open, a 'tool:' row) | full_scale, then the same twin | 4 (3) | 4 (2) |
+| vin_vref_short_full_scale_own | `make fullscale-check` | 3 (2) | 3 (2) |
+| guard_ring_deleted | `make ringcheck` | 1 (0) | 1 (0) |
 
 Two changes made the difference. Each fault that names a spec row now names
 an own binding twin of it (the same bench, figure and limit) at the one to
