@@ -156,6 +156,10 @@ test profile-5.3 "a CI log without steps stops the profile" -body {
     profile::steps [write_file [file join $work ci_none.log] "ci: make test took 1500 s\n"]
 } -returnCodes error -match glob -result "steps: * holds no 'make test:' line"
 
+test profile-5.4 "a missing CI log stops the profile" -body {
+    profile::steps [file join $work no_such_ci.log]
+} -returnCodes error -match glob -result "steps: * is missing"
+
 test profile-6.1 "the command fails on a missing run folder" -body {
     set status [catch {exec tclsh [file join $root checks profile.tcl] [file join $work absent] 2>@1} output]
     list $status [string match "profile: report: *" $output]
