@@ -485,5 +485,6 @@ and W4 from the spans of a CI run.
        469aa52 took 1371 s on two cores against 2399 s at 01f3ed4, with the
        fault stage at 193 s against 1027 s, every row, corner, sample and
        bench point kept, six twin rows added and every fault caught as
-       before. The allowance table there puts the steps still to come at
-       about 42 minutes in all.
+       before. The green run at 06a4de9 took 1409 s (faults 198 s). The
+       allowance table there puts the steps still to come at about 42
+       minutes in all.

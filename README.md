@@ -98,7 +98,10 @@ abstracts and the two Verilog-A models, ran the own tests, the ring check
 over 155 instances, the own full-scale check, one sign-off run on 11 corners
 and the datasheet check. The run at 469aa52 failed only the datasheet
 check, because the page did not yet hold the new twin rows, and the page
-was then typed out from that run. `.ci/run` stops `make test` after 3500 s
+was then typed out from that run. The next run, at 06a4de9 with the page
+and this text, was green in 1409 s (spec stage 1184 s, fault stage 198 s,
+simulator time 2182 s), while another CI run used two other cores for its
+last 12 minutes. `.ci/run` stops `make test` after 3500 s
 and prints the profile below after every green run.
 
 The table is the output of `tclsh checks/profile.tcl` on the two runs,
