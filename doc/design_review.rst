@@ -486,5 +486,5 @@ and W4 from the spans of a CI run.
        fault stage at 193 s against 1027 s, every row, corner, sample and
        bench point kept, six twin rows added and every fault caught as
        before. The green run at 06a4de9 took 1409 s (faults 198 s). The
-       allowance table there puts the steps still to come at about 42
-       minutes in all.
+       allowance table there puts the whole run with the steps still to
+       come at about 44 minutes.

@@ -204,8 +204,9 @@ spec stage.
 | column16 | 7 min | extraction of the column, its pattern bench at three corners (16 tiles and 34 slots against 5 tiles and 81 us, about 190 s a corner), and two faults on a short pattern at one corner | about 6.5 min |
 | tanh neuron | 3 min | the stage's DC sweep at 11 corners, its zero over 40 samples at 11 corners (440 runs, about 0.5 s each), row16_tanh at three corners (about 51 s each) and two faults on twin rows | about 3.8 min, so its Monte Carlo or the row bench must get faster before it lands |
 
-With these steps the run would take about 42 minutes on two cores, inside
-the plan's 50 and the statement's 60.
+With these steps at their allowances the run would take about 43 minutes
+on two cores, and at the estimates about 44, inside the plan's 50 and the
+statement's 60.
 
 The LEF abstracts are written by Magic's `lef write -hide`. Each pin is the
 labelled piece of its port (1 um at the left end of a rail, the top end of a
