@@ -101,7 +101,11 @@ check, because the page did not yet hold the new twin rows, and the page
 was then typed out from that run. The next run, at 06a4de9 with the page
 and this text, was green in 1409 s (spec stage 1184 s, fault stage 198 s,
 simulator time 2182 s), while another CI run used two other cores for its
-last 12 minutes. `.ci/run` stops `make test` after 3500 s
+last 12 minutes. The run at 927c1b0, which differs only in text, was green
+in 1564 s with nothing else running (spec stage 1340 s, fault stage 190 s,
+simulator time 2481 s against 2111 s at 469aa52 for the same decks), so a
+whole run has moved by about 14 % between runs of the same work, as before
+the repair. `.ci/run` stops `make test` after 3500 s
 and prints the profile below after every green run.
 
 The table is the output of `tclsh checks/profile.tcl` on the two runs,
