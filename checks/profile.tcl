@@ -32,14 +32,20 @@ proc profile::seconds {path} {
     expr {$written - $born}
 }
 
-proc profile::report {run} {
-    set path [file join $run report.json]
+# A whole file. A missing one stops the caller, which is named by what.
+proc profile::text {path what} {
     if {![file isfile $path]} {
-        error "report: $path is missing"
+        error "$what: $path is missing"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc profile::report {run} {
+    set path [file join $run report.json]
+    set text [text $path report]
     if {[catch {json::json2dict $text} report] || ![dict exists $report checks]} {
         error "report: $path is not a sign-off report"
     }
@@ -125,12 +131,7 @@ proc profile::faults {run} {
 # Lines "make test: STEP took N s" of a CI log
 proc profile::steps {path} {
     variable number
-    if {![file isfile $path]} {
-        error "steps: $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path steps]
     set result {}
     foreach line [split $text \n] {
         if {![string match "make test:*" $line]} {
