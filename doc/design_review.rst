@@ -431,6 +431,12 @@ names the step of the order of work that adds its cover.
        stated recovery time, once early and once late in that half.
      - refresh_reset and refresh_first_slot (step 16, not built).
 
+The same review measured Magic's latch-up rules as the plan's paragraph on
+them says, with no finding. The generators now draw the taps that those
+rules need (page "Primitive library", section "Latch-up taps"), and the two
+grid sets that failed them pass DRC, LVS and extraction in the CI run at
+HEAD_COMMIT.
+
 Findings of the sixth review
 ----------------------------
 

@@ -85,7 +85,8 @@ even unit count. In two rows the second row swaps A and B (ABBA over BAAB, or
 AB over BA for one unit), so every unit count shares a centroid. A's gates
 join a poly strip over the row and B's a strip under it, so the source leaves
 on the top metal 2 bus instead of a metal 1 bus. The second row sits under
-the first with B's strip drawn once between them. Its drains are joined to
+the first with B's strip drawn once between them, unless the pair needs a
+tap row there (section "Latch-up taps"). Its drains are joined to
 the first row's on two metal 2 columns at the left end, its source on a
 column at the right end, and A's gate on a metal 2 loop outside that. The
 columns enclose the inner buses, so a block reaches a two-row pair's pins in
@@ -101,6 +102,75 @@ device, and the schematic must show the same three devices in series.
 A ring's inner edge clears the enclosed box by 0.37 um (difftap.15b). The n-tap
 ring paints the n-well over the whole ring and its inside, 0.33 um past the
 outer edge, so the pfets inside need no well of their own.
+
+Latch-up taps
+-------------
+
+Magic's deck asks for every source or drain region to lie within 15 um of
+the centre of a tap contact of its own substrate or well (LU.2 for nfets,
+LU.3 for pfets). The deck grows each tap contact by 14.915 um in x and y, so
+the distance is the larger of the x and y parts, and it leaves the channels
+under the gates out. The rule is ``LU`` in layout/rules.tcl.
+
+Before it paints anything, each generator works out where its diffusion and
+its taps will fall and measures the largest distance with
+``ascot::tap_distance``. The taps are the contact bars of the ring that
+``ring_for`` gives the primitive, plus a tap row where the primitive has one.
+Where the ring alone is too far, the generator adds taps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Primitive
+     - Taps it adds
+   * - ``pair_cc`` in two rows
+     - A tap row of the ring's kind between the rows, drawn like a ring side
+       (tap, contact bar, local interconnect and metal 1). Each row then
+       gets its own strip for B's gates, and the two strips are joined on
+       metal 2 across the tap row at both ends of the buses. The pin GB is
+       the first row's strip bus. ``ring_around`` joins the tap row to the
+       ring's sides on local interconnect and metal 1, and the tap itself
+       stops 0.37 um short of the ring so the ring check still sees the
+       ring on its own.
+   * - ``device``, ``mirror``, ``pair_cc`` and ``device_array`` in parallel
+     - A fold: each finger of W is drawn as n fingers of W/n, with the
+       least n that brings the row within 15 um (and W/n on the 5 nm grid
+       and wide enough for the buses). The unit count goes up by n, so the
+       mirror keeps its ratio and its palindrome, and the pair keeps its
+       ABBA pattern and centroid. A pair in two rows is folded only if the
+       tap row is not enough.
+   * - ``device_array`` in series
+     - None. A folded string would be n strings in parallel, another
+       device, so the call stops with an error.
+
+A folded call returns the cell of its folded parameters, so
+``ascot::device_array n 60 2 12 parallel`` returns
+``ascot_array_n_w20_l2_n36_p``. The schematic can keep the unfolded fingers,
+because signoff's LVS merges parallel devices before it compares sizes. A
+call that no fold can mend stops with an error that starts with ``ascot:``
+and gives the distance, and writes no cell. A row in its ring passes when
+its fingers are under about 28 um tall or its row is under about 28 um long.
+
+We chose the fold over a tap strip through the row after drawing both for
+grid_device_array_13 (pfet, twelve units of 60/2 in parallel) with
+study/latchup/strip.tcl in Magic. The fold is one row of 36 fingers of
+20/2, 88.9 by 22.6 um inside its ring (2009 um2, 11.10 um to the farthest
+tap). The strip splits the row into two halves of six units with a tap
+column between them, 40.0 by 62.6 um (2505 um2, 9.90 um). Both were clean in
+Magic's DRC. The strip costs a quarter more area, because each half needs
+its own end dummies and the column its clearances, and its column can reach
+the ring only on local interconnect (about 1.9 kOhm end to end), since the
+gate and source buses cross it on metal 1. A strip in a pair would also have
+to fall at the middle of its ABBA groups. The fold keeps every tap on the
+ring's metal 1 and needs no wire across the row.
+
+``ascot::tap_distance`` is held against Magic's deck in
+tests/generators.magic.test. A plain row of 60 fingers of W/0.5 in its ring,
+painted without the generators, lies W/2 + 1.095 um from the ring's
+contacts. At W = 27.79 um (14.99 um) Magic finds no latch-up error for
+either device type, and at 27.83 um (15.01 um) it finds 25 for each. In a
+trial run the same row at 14.995 um passed and at 15.005 um failed.
 
 Block helpers
 -------------
@@ -124,7 +194,8 @@ Block helpers
    * - ``ascot::ring_for info``
      - the ring cell that fits a primitive, not yet placed
    * - ``ascot::ring_around placed``
-     - put the right kind of ring around a placed primitive
+     - put the right kind of ring around a placed primitive, and join its
+       tap rows to the ring
    * - ``ascot::strap placed pin ring``
      - join a metal 1 pin (a source bus) to the ring's inner edge
    * - ``ascot::run_out placed pin x``
@@ -203,7 +274,7 @@ differs from what it types out or has no set. tests/grid.test holds the
 reader and the typer, and checks that the typer gives the same devices as
 the hand-written netlists of the seven sample cells at their parameters.
 
-The grid holds 60 sets. The ranges below are the parameters that its samples
+The grid holds 63 sets. The ranges below are the parameters that its samples
 pass with.
 
 .. list-table::
@@ -219,56 +290,67 @@ pass with.
      - grid_device_1 to 12
    * - mirror
      - W 0.78 to 100 um, L 0.5 to 20 um, every ratio from 1 to 8, 1 to 4
-       input units, in_top and out_top
-     - grid_mirror_1 to 13
+       input units, in_top and out_top, folded at 40 um in a 32 um row
+     - grid_mirror_1 to 14
    * - pair_cc
      - W 1.24 to 100 um, L 0.5 to 20 um, one row with 2, 4 and 8 units a
-       side, two rows with 1, 2, 3, 5, 6 and 8 units a side
-     - grid_pair_cc_1 to 5, 7, 8 and 10 to 14
+       side, two rows with 1, 2, 3, 4, 5, 6 and 8 units a side, with a tap
+       row at 15 and 20 um and a tap row and a fold at 40 um
+     - grid_pair_cc_1 to 15
    * - device_array
      - W 0.42 to 100 um, L 0.5 to 100 um, series with 1, 2, 3, 6 and 8
-       units, parallel with 1, 2, 3, 4, 7 and 8 units
-     - grid_device_array_1 to 12
+       units, parallel with 1, 2, 3, 4, 7, 8 and 12 units, folded at 60 um
+     - grid_device_array_1 to 13
    * - guard_ring
      - p tap and n tap, width 0.41 um (the least) to 5 um, boxes from 1.12
        by 1.46 um to 60 by 1.5 um and 1.5 by 40 um, square boxes of 2 and 10
        um, a box off the origin
      - grid_guard_ring_1 to 9
 
-Two sets fail DRC and stay in the table and in every run, listed in
-signoff/pending:
+Five sets need taps of their own. Two of them failed the latch-up rules
+before the generators drew taps, and three were added to hold each kind of
+tap:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 30 52
+   :widths: 22 30 48
 
    * - Sample
      - Parameters
-     - Failure
+     - Taps
    * - grid_pair_cc_6
      - pfet, 15/4, three units a side, two rows
-     - LU.3: the rows stand 32 um high and 62 um long, so the diffusion
-       next to the shared gate strip lies more than 15 um from the n-tap
-       ring
+     - A tap row between the rows. Without it the diffusion next to B's
+       strip lies 16.25 um from the n-tap ring, and Magic found 14 LU.3
+       errors. With it the farthest diffusion is 8.75 um from a tap, and the
+       sample grew from 2228 to 2323 um2.
    * - grid_pair_cc_9
      - nfet, 40/20, two units a side, two rows
-     - LU.2: the inner fingers of the 205 um rows have their middles about
-       20 um from the p-tap ring
+     - A tap row and a fold into four units a side of 20/20 (the cell
+       ascot_pair_n_w20_l20_u4_r2). With the ring alone the middle of each
+       finger lay 41.2 um from it (18 LU.2 errors), with a tap row alone
+       21.2 um, and with both 11.2 um. The rows are 365 um long, and the
+       sample went from 17456 to 16913 um2.
+   * - grid_pair_cc_15
+     - pfet, 20/2, four units a side, two rows
+     - A tap row.
+   * - grid_mirror_14
+     - nfet 1:2 mirror, 40/2, two input units
+     - A fold into four input units of 20/2.
+   * - grid_device_array_13
+     - pfet, twelve units of 60/2 in parallel
+     - A fold into 36 units of 20/2.
 
-Both fail the latch-up rules of Magic's deck, which ask for a tap within
-15 um of every diffusion. The ring is the only tap a primitive gets, so a
-primitive passes when its box is under about 28 um across in at least one
-direction (the shipped two-row pfet pair, 15/4 with one unit, is 28 um long
-and passes) and fails when it is larger in both. Mending the two-row pair
-needs a tap row between its rows, which splits B's shared gate strip and
-the joins of the second row, and fingers over about 28 um need taps inside
-the row. Neither is drawn yet, so a designer keeps one side of a primitive
-under 28 um or places taps between primitives.
+The areas are signoff's figures in the sign-off run of the grid at commit
+HEAD_COMMIT and in the CI run at 368eb69. Every other sample is drawn exactly as
+before, which was checked by building every cell before and after the change
+and comparing the .mag files with their timestamps taken out.
 
-Building the grid takes 1.3 to 1.7 s for the 60 cells in one Magic run
+Building the grid takes 1.7 to 2.4 s for the 63 cells in one Magic run
 pinned to two cores (three runs of ``make build/mag/grid.stamp`` with
-``taskset -c 2,3`` at commit 20ecb6f), about 25 ms a cell, of which Magic's
-start takes 0.4 s in all. In a signoff run of the grid cells alone on the
+``taskset -c 2,3`` on the tree of the latch-up taps), about 30 ms a cell, of
+which Magic's start takes 0.4 s in all. Before the taps, the 60 cells took
+1.3 to 1.7 s (commit 20ecb6f). In a signoff run of the grid cells alone on the
 same two cores, DRC took 71 s, LVS 43 s and extraction 43 s, run side by
 side in 72 s of wall time. In the CI run at 05a3aa1 (pinned to two cores)
 the grid took DRC from 21 to 140 s and LVS and extraction to 146 s. The

@@ -24,6 +24,7 @@ namespace eval ascot {
     variable gate_strip_gap [snap [expr {max([rule licon.9] - [rule licon.8a], [rule li.3] + [rule li.5] - [rule licon.5c])}]]
     variable tap_width [snap [expr {[rule licon.1] + 2 * [rule licon.7]}]]
     variable riser_width [snap [expr {max([rule via2.1a] + 2 * [rule met3.4], [rule met3.1])}]]
+    variable ring_clearance [snap [expr {max([rule difftap.15b], [rule m1.2] + 0.1)}]]
 }
 
 proc ascot::um {value} {
@@ -119,6 +120,159 @@ proc ascot::rail_ports {rails names} {
         lassign [dict get $rails $name] layer x1 y1 x2 y2
         own_port $name $layer [list $x1 $y1 [expr {$x1 + 1}] $y2]
     }
+}
+
+# latch-up
+
+# Largest distance from any point of the diffusion boxes to the centre of the
+# nearest tap contact, where the distance to a box is the larger of its x and
+# y parts, as Magic's deck grows its tap reach. Boxes are x1 y1 x2 y2 in um.
+proc ascot::tap_distance {diffusion contacts} {
+    if {[llength $contacts] == 0} {
+        error "ascot: no tap contact to measure the latch-up distance to"
+    }
+    if {[llength $diffusion] == 0} {
+        error "ascot: no diffusion to measure the latch-up distance from"
+    }
+    set half [expr {[rule licon.1] / 2.0}]
+    set centres {}
+    foreach box $contacts {
+        check_box "tap contact" $box
+        lassign $box x1 y1 x2 y2
+        set dx [expr {min($half, ($x2 - $x1) / 2.0)}]
+        set dy [expr {min($half, ($y2 - $y1) / 2.0)}]
+        lappend centres [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]]
+    }
+    set worst 0.0
+    foreach box $diffusion {
+        check_box diffusion $box
+        set distance [box_reach $box $centres]
+        if {$distance > $worst} {set worst $distance}
+    }
+    return $worst
+}
+
+proc ascot::check_box {what box} {
+    if {[llength $box] != 4} {
+        error "ascot: a $what box needs four numbers, got '$box'"
+    }
+    foreach value $box {
+        if {![string is double -strict $value]} {
+            error "ascot: a $what box holds '$value', which is not a number"
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 < $x1 || $y2 < $y1} {
+        error "ascot: a $what box '$box' is not lower-left then upper-right"
+    }
+}
+
+# The farthest point of one box from the nearest of the centres. The answer
+# is where the grown centres first cover the box, and as they grow a gap
+# closes only where a grown edge meets the box's edge or another grown edge,
+# so it is one of those distances. The least one that covers is found by
+# bisection.
+proc ascot::box_reach {box centres} {
+    set candidates {0.0}
+    foreach axis {0 1} {
+        set edges {}
+        foreach centre $centres {
+            lappend edges [lindex $centre $axis] [lindex $centre [expr {$axis + 2}]]
+        }
+        foreach edge $edges {
+            foreach side [list [lindex $box $axis] [lindex $box [expr {$axis + 2}]]] {
+                lappend candidates [expr {abs($side - $edge)}]
+            }
+        }
+        foreach first $edges {
+            foreach second $edges {
+                if {$second > $first} {
+                    lappend candidates [expr {($second - $first) / 2.0}]
+                }
+            }
+        }
+    }
+    set candidates [lsort -real -unique $candidates]
+    set low 0
+    set high [expr {[llength $candidates] - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[covered $box $centres [lindex $candidates $middle]]} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return [lindex $candidates $low]
+}
+
+# Whether the centres, each grown by a distance, cover the whole box. The
+# box is cut at every grown edge, and each piece of some area is tested at
+# its middle.
+proc ascot::covered {box centres distance} {
+    set tolerance 1e-9
+    set grown [lmap centre $centres {grow $centre $distance}]
+    lassign $box bx1 by1 bx2 by2
+    set xs [list $bx1 $bx2]
+    set ys [list $by1 $by2]
+    foreach piece $grown {
+        lassign $piece x1 y1 x2 y2
+        foreach x [list $x1 $x2] {
+            if {$x > $bx1 && $x < $bx2} {lappend xs $x}
+        }
+        foreach y [list $y1 $y2] {
+            if {$y > $by1 && $y < $by2} {lappend ys $y}
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set points {}
+    foreach x [lrange $xs 0 end-1] x_next [lrange $xs 1 end] {
+        if {$x_next - $x <= $tolerance && [llength $xs] > 2} continue
+        foreach y [lrange $ys 0 end-1] y_next [lrange $ys 1 end] {
+            if {$y_next - $y <= $tolerance && [llength $ys] > 2} continue
+            lappend points [expr {($x + $x_next) / 2.0}] [expr {($y + $y_next) / 2.0}]
+        }
+    }
+    foreach {x y} $points {
+        set inside 0
+        foreach piece $grown {
+            lassign $piece x1 y1 x2 y2
+            if {$x >= $x1 - $tolerance && $x <= $x2 + $tolerance && $y >= $y1 - $tolerance && $y <= $y2 + $tolerance} {
+                set inside 1
+                break
+            }
+        }
+        if {!$inside} {return 0}
+    }
+    return 1
+}
+
+# Stop with an error when a distance is past the latch-up rule
+proc ascot::check_reach {what distance} {
+    if {$distance > [rule LU] + 1e-9} {
+        error "ascot: $what has diffusion [format %.3f $distance] um from the nearest tap contact, over the [rule LU] um of LU.2 and LU.3"
+    }
+}
+
+# Smallest fold, from 1 up, that brings a row within the latch-up distance.
+# A fold of n draws n fingers of W/n for each finger, which keeps the sizes
+# that LVS compares after merging parallel devices. distance_of is a command
+# that takes n and returns the distance. Returns n, or stops with an error
+# when no W/n on the grid of at least least um is close enough.
+proc ascot::fold {what W least distance_of} {
+    set distance [{*}$distance_of 1]
+    if {$distance <= [rule LU] + 1e-9} {
+        return 1
+    }
+    for {set n 2} {double($W) / $n >= $least - 1e-9} {incr n} {
+        set part [expr {$W / double($n)}]
+        if {abs([snap $part] - $part) > 1e-9} continue
+        if {[{*}$distance_of $n] <= [rule LU] + 1e-9} {
+            return $n
+        }
+    }
+    error "ascot: $what has diffusion [format %.3f $distance] um from the nearest tap contact, over the [rule LU] um of LU.2 and LU.3, and no fold of its W=$W um fingers down to $least um brings it within"
 }
 
 # parameter checks
@@ -220,6 +374,9 @@ proc ascot::place {info x y} {
     foreach key {inner outer} {
         if {[dict exists $info $key]} {dict set moved $key [shift [dict get $info $key] $dx $dy]}
     }
+    if {[dict exists $info taps]} {
+        dict set moved taps [lmap box [dict get $info taps] {shift $box $dx $dy}]
+    }
     return $moved
 }
 
@@ -257,29 +414,19 @@ proc ascot::pin {info name} {
     return [lindex [dict get $info pins $name] 1]
 }
 
-# Device row: one diffusion strip, gates across it, a contact column in every
-# source or drain region. Each drain net runs on its own metal 2 bus over the
-# row. Gates marked G join a poly strip over the row with a metal 1 bus above
-# it. When some gates are marked H they join a second strip under the row
-# instead, and the source moves from its metal 1 bus under the row to the top
-# metal 2 bus. End gates may be dummies tied to the source bus under the row,
-# or ties, whose pad over the row joins the end region on metal 1. Regions
-# named X1, X2 and so on are left without contacts, as the inner nodes of a
-# series string.
-proc ascot::paint_row {type W L regions gates drains {shared ""}} {
+# Where a device row's strips, buses and regions fall, worked out before
+# anything is painted
+proc ascot::row_outline {W L gates drains} {
     variable contact_gap
     variable region_width
     variable m1_stripe
     variable bus_width
     variable gate_strip_gap
 
-    set diff [dict get {n mvndiff p mvpdiff} $type]
-    set contact [dict get {n mvndc p mvpdc} $type]
     set count [llength $gates]
     set pitch [expr {$region_width + $L}]
     set length [expr {$count * $pitch + $region_width}]
     set cut [rule licon.1]
-    set enclosure [rule licon.5c]
     set split [expr {"H" in $gates}]
     if {$split} {
         set gates [lmap gate $gates {expr {$gate eq "dummy" ? "tie" : $gate}}]
@@ -312,12 +459,52 @@ proc ascot::paint_row {type W L regions gates drains {shared ""}} {
         set top [expr {$top - $bus_width - [rule m2.2]}]
     }
 
-    # diffusion and gates
-    rect $diff 0 0 $length $W
     set strip_low [expr {$W + $strip_gap}]
     set strip_high [expr {$strip_low + $cut + 2 * [rule licon.8a]}]
     set pad_high [expr {-$strip_gap}]
     set pad_low [expr {$pad_high - $cut - 2 * [rule licon.8a]}]
+
+    # the strips' poly reaches 5 nm past their buses
+    set bbox [list [expr {$contact_gap - [rule li.5]}] [expr {min($pad_low, [lindex $lower_bus 1])}] \
+        [expr {$length - $contact_gap + [rule li.5]}] [expr {max($strip_high, [lindex $gate_bus 3])}]]
+
+    # source and drain regions, without the channels, which the latch-up rules leave out
+    set diffusion {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [expr {$index * $pitch}]
+        lappend diffusion [list $x 0 [expr {$x + $region_width}] $W]
+    }
+
+    return [dict create count $count pitch $pitch length $length cut $cut split $split gates $gates \
+        ties $ties strip_gap $strip_gap m1_margin $m1_margin x_low $x_low x_high $x_high \
+        gate_bus $gate_bus lower_bus $lower_bus metal2_nets $metal2_nets buses $buses \
+        strip_low $strip_low strip_high $strip_high pad_high $pad_high pad_low $pad_low \
+        bbox $bbox diffusion $diffusion]
+}
+
+# Device row: one diffusion strip, gates across it, a contact column in every
+# source or drain region. Each drain net runs on its own metal 2 bus over the
+# row. Gates marked G join a poly strip over the row with a metal 1 bus above
+# it. When some gates are marked H they join a second strip under the row
+# instead, and the source moves from its metal 1 bus under the row to the top
+# metal 2 bus. End gates may be dummies tied to the source bus under the row,
+# or ties, whose pad over the row joins the end region on metal 1. Regions
+# named X1, X2 and so on are left without contacts, as the inner nodes of a
+# series string.
+proc ascot::paint_row {type W L regions gates drains {shared ""}} {
+    variable contact_gap
+    variable region_width
+    variable m1_stripe
+    variable bus_width
+
+    set diff [dict get {n mvndiff p mvpdiff} $type]
+    set contact [dict get {n mvndc p mvpdc} $type]
+    set enclosure [rule licon.5c]
+    set outline [row_outline $W $L $gates $drains]
+    dict with outline {}
+
+    # diffusion and gates
+    rect $diff 0 0 $length $W
     for {set index 0} {$index < $count} {incr index} {
         set x [expr {$index * $pitch + $region_width}]
         set middle [expr {$x + $L / 2.0}]
@@ -406,9 +593,6 @@ proc ascot::paint_row {type W L regions gates drains {shared ""}} {
     dict for {net bus} $buses {
         dict set pins $net [list metal2 $bus]
     }
-    # the strips' poly reaches 5 nm past their buses
-    set bbox [list [expr {$contact_gap - [rule li.5]}] [expr {min($pad_low, [lindex $lower_bus 1])}] \
-        [expr {$length - $contact_gap + [rule li.5]}] [expr {max($strip_high, [lindex $gate_bus 3])}]]
     return [dict create pins $pins bbox $bbox pitch $pitch length $length strips $strips]
 }
 
@@ -432,6 +616,20 @@ proc ascot::row_min_width {buses} {
     return [snap [expr {max([rule model.wmin], $buses * $bus_width + ($buses - 1) * [rule m2.2])}]]
 }
 
+# Latch-up distance of one row in the ring that ring_for gives it
+proc ascot::row_distance {W L gates drains} {
+    set outline [row_outline $W $L $gates $drains]
+    return [tap_distance [dict get $outline diffusion] [ring_taps [dict get $outline bbox]]]
+}
+
+# A generator that folds returns the cell of its folded parameters, which is
+# kept under its own name too
+proc ascot::folded {name info} {
+    variable built
+    dict set built $name $info
+    return $info
+}
+
 # leaf device
 
 proc ascot::device {type W L fingers} {
@@ -441,6 +639,10 @@ proc ascot::device {type W L fingers} {
     set name "ascot_dev_${type}_w[name_part $W]_l[name_part $L]_f$fingers"
     set info [cached $name]
     if {$info ne ""} {return $info}
+    set n [fold "device $name" $W [rule model.wmin] [list ascot::device_distance $W $L $fingers]]
+    if {$n > 1} {
+        return [folded $name [device $type [snap [expr {$W / double($n)}]] $L [expr {$fingers * $n}]]]
+    }
 
     set regions {}
     for {set index 0} {$index <= $fingers} {incr index} {
@@ -452,6 +654,10 @@ proc ascot::device {type W L fingers} {
     set row [paint_row $type $W $L $regions $gates D]
     return [finish $name [dict create cell $name kind device type $type \
         pins [dict get $row pins] bbox [dict get $row bbox]]]
+}
+
+proc ascot::device_distance {W L fingers n} {
+    return [row_distance [expr {$W / double($n)}] $L [lrepeat [expr {$fingers * $n}] G] D]
 }
 
 # matched mirror
@@ -485,6 +691,24 @@ proc ascot::mirror_pattern {units ratio} {
     return [concat $left $middle [lreverse $left]]
 }
 
+# Dummy, then two fingers round each drain region, then dummy
+proc ascot::mirror_plan {pattern} {
+    set regions [list S S]
+    set gates [list dummy]
+    foreach drain $pattern {
+        lappend regions [expr {$drain eq "A" ? "IN" : "OUT"}] S
+        lappend gates G G
+    }
+    lappend regions S
+    lappend gates dummy
+    return [list $regions $gates]
+}
+
+proc ascot::mirror_distance {W L ratio units buses n} {
+    lassign [mirror_plan [mirror_pattern [expr {$units * $n}] $ratio]] - gates
+    return [row_distance [expr {$W / double($n)}] $L $gates $buses]
+}
+
 proc ascot::mirror {type W L ratio {units 2} {order in_top}} {
     check_type $type
     check_size $W $L
@@ -502,19 +726,14 @@ proc ascot::mirror {type W L ratio {units 2} {order in_top}} {
     set name "ascot_mirror_${type}_w[name_part $W]_l[name_part $L]_r${ratio}_u${units}_$order"
     set info [cached $name]
     if {$info ne ""} {return $info}
-
-    # dummy, then two fingers round each drain region, then dummy
-    set regions [list S S]
-    set gates [list dummy]
-    foreach drain $pattern {
-        lappend regions [expr {$drain eq "A" ? "IN" : "OUT"}] S
-        lappend gates G G
+    set buses [expr {$order eq "in_top" ? {IN OUT} : {OUT IN}}]
+    set n [fold "mirror $name" $W [row_min_width 2] [list ascot::mirror_distance $W $L $ratio $units $buses]]
+    if {$n > 1} {
+        return [folded $name [mirror $type [snap [expr {$W / double($n)}]] $L $ratio [expr {$units * $n}] $order]]
     }
-    lappend regions S
-    lappend gates dummy
+    lassign [mirror_plan $pattern] regions gates
 
     begin $name
-    set buses [expr {$order eq "in_top" ? {IN OUT} : {OUT IN}}]
     set row [paint_row $type $W $L $regions $gates $buses]
 
     # diode connection: every input stripe runs up into the gate bus
@@ -547,6 +766,15 @@ proc ascot::device_array {type W L count connection} {
     set name "ascot_array_${type}_w[name_part $W]_l[name_part $L]_n${count}_[string index $connection 0]"
     set info [cached $name]
     if {$info ne ""} {return $info}
+    if {$connection eq "parallel"} {
+        set n [fold "device_array $name" $W [rule model.wmin] [list ascot::array_distance $W $L $count]]
+        if {$n > 1} {
+            return [folded $name [device_array $type [snap [expr {$W / double($n)}]] $L [expr {$count * $n}] parallel]]
+        }
+    } else {
+        # a string folded would be strings in parallel, another device
+        check_reach "device_array $name, a series string that cannot be folded," [array_distance $W $L $count 1]
+    }
 
     set regions [list S S]
     if {$connection eq "parallel"} {
@@ -568,6 +796,10 @@ proc ascot::device_array {type W L count connection} {
         pins [dict get $row pins] bbox [dict get $row bbox]]]
 }
 
+proc ascot::array_distance {W L count n} {
+    return [row_distance [expr {$W / double($n)}] $L [concat tie [lrepeat [expr {$count * $n}] G] tie] D]
+}
+
 # common-centroid pair
 
 # Drain-region order of the first row of a pair. One row is a palindrome of
@@ -585,7 +817,7 @@ proc ascot::pair_pattern {units rows} {
     return $pattern
 }
 
-proc ascot::pair_row {name type W L pattern top bottom drains shared} {
+proc ascot::pair_row_plan {pattern top} {
     set regions [list S S]
     set gates [list dummy]
     foreach drain $pattern {
@@ -595,19 +827,88 @@ proc ascot::pair_row {name type W L pattern top bottom drains shared} {
     }
     lappend regions S
     lappend gates dummy
+    return [list $regions $gates]
+}
 
+proc ascot::pair_row {name type W L pattern top bottom drains shared} {
+    lassign [pair_row_plan $pattern $top] regions gates
     begin $name
     set row [paint_row $type $W $L $regions $gates $drains $shared]
     return [finish $name [dict create cell $name type $type \
         pins [dict get $row pins] bbox [dict get $row bbox] strips [dict get $row strips]]]
 }
 
+# How far the second row of a pair sits under the first, in row coordinates.
+# It shares B's strip with the first row, or leaves room for a tap row.
+proc ascot::pair_offset {upper lower tap_row} {
+    variable ring_clearance
+    variable tap_width
+    if {$tap_row} {
+        return [expr {[lindex [dict get $upper bbox] 1] - 2 * $ring_clearance - $tap_width - [lindex [dict get $lower bbox] 3]}]
+    }
+    return [expr {[lindex [dict get $upper lower_bus] 1] - [lindex [dict get $lower gate_bus] 1]}]
+}
+
+# The metal 2 columns of join_rows lie outside the source bus's ends
+proc ascot::join_margin {} {
+    variable bus_width
+    return [expr {2 * ($bus_width + [rule m2.2])}]
+}
+
+# The contact bar of a tap row whose tap runs from x1 to x2 with its bottom at y
+proc ascot::tap_row_contact {x1 x2 y} {
+    set inset [rule licon.7]
+    return [list [expr {$x1 + $inset}] [expr {$y + $inset}] [expr {$x2 - $inset}] [expr {$y + $inset + [rule licon.1]}]]
+}
+
+# Where a pair's diffusion and taps fall, in the first row's coordinates,
+# before anything is painted: its box, its diffusion and the contact bars of
+# its tap row and of the ring that ring_for gives it
+proc ascot::pair_plan {W L units rows tap_row} {
+    variable ring_clearance
+    variable tap_width
+    set pattern [pair_pattern $units $rows]
+    lassign [pair_row_plan $pattern A] - gates
+    set upper [row_outline $W $L $gates {DA DB}]
+    set diffusion [dict get $upper diffusion]
+    lassign [dict get $upper bbox] x1 y1 x2 y2
+    set taps {}
+    if {$rows == 2} {
+        lassign [pair_row_plan [string map {A B B A} $pattern] B] - gates
+        set lower [row_outline $W $L $gates {DB DA}]
+        set offset [pair_offset $upper $lower $tap_row]
+        foreach box [dict get $lower diffusion] {
+            lappend diffusion [shift $box 0 $offset]
+        }
+        set x1 [expr {[dict get $upper x_low] - [join_margin]}]
+        set x2 [expr {[dict get $upper x_high] + [join_margin]}]
+        set y1 [expr {[lindex [dict get $lower bbox] 1] + $offset}]
+        if {$tap_row} {
+            set bottom [expr {[lindex [dict get $upper bbox] 1] - $ring_clearance - $tap_width}]
+            lappend taps [tap_row_contact $x1 $x2 $bottom]
+        }
+    }
+    set bbox [list $x1 $y1 $x2 $y2]
+    return [dict create bbox $bbox diffusion $diffusion taps [concat [ring_taps $bbox] $taps]]
+}
+
+# Latch-up distance of a pair folded n times
+proc ascot::pair_distance {W L units rows tap_row n} {
+    set plan [pair_plan [expr {$W / double($n)}] $L [expr {$units * $n}] $rows $tap_row]
+    return [tap_distance [dict get $plan diffusion] [dict get $plan taps]]
+}
+
 # Two devices A and B with a shared source, in one or two rows. A's gates
 # join the strip over the first row (pin GA), B's the strip under it (pin GB),
 # and the source and both drains run on metal 2 buses over the row. A second
 # row sits under the first, sharing B's strip, and its buses are joined to the
-# first row's at the row ends.
+# first row's at the row ends. Where the rows would stand too far from the
+# ring, a tap row goes between them and B's two strips are joined on metal 2
+# across it. Fingers that are still too far are folded.
 proc ascot::pair_cc {type W L units {rows 1}} {
+    variable ring_clearance
+    variable tap_width
+    variable bus_width
     check_type $type
     check_size $W $L
     check_count units $units 1
@@ -622,12 +923,19 @@ proc ascot::pair_cc {type W L units {rows 1}} {
     set info [cached $name]
     if {$info ne ""} {return $info}
 
+    # latch-up: the tap row first, then a fold
+    set tap_row [expr {$rows == 2 && [pair_distance $W $L $units 2 0 1] > [rule LU] + 1e-9}]
+    set n [fold "pair $name" $W [row_min_width 3] [list ascot::pair_distance $W $L $units $rows $tap_row]]
+    if {$n > 1} {
+        return [folded $name [pair_cc $type [snap [expr {$W / double($n)}]] $L [expr {$units * $n}] $rows]]
+    }
+
     set base "ascot_pairrow_${type}_w[name_part $W]_l[name_part $L]_u$units"
-    set shared [expr {$rows == 2 ? "H" : ""}]
+    set shared [expr {$rows == 2 && !$tap_row ? "H" : ""}]
     set first [pair_row ${base}_a$rows $type $W $L $pattern A B {DA DB} $shared]
     if {$rows == 2} {
         set swapped [string map {A B B A} $pattern]
-        set second [pair_row ${base}_b$rows $type $W $L $swapped B A {DB DA} G]
+        set second [pair_row ${base}_b$rows $type $W $L $swapped B A {DB DA} [expr {$tap_row ? "" : "G"}]]
     }
 
     begin $name
@@ -635,7 +943,23 @@ proc ascot::pair_cc {type W L units {rows 1}} {
     set pins [dict create S [dict get $upper pins S] DA [dict get $upper pins DA] \
         DB [dict get $upper pins DB] GA [dict get $upper pins G] GB [dict get $upper pins H]]
     set bbox [dict get $upper bbox]
-    if {$rows == 2} {
+    if {$rows == 2 && $tap_row} {
+        lassign [dict get $upper bbox] x1 y1
+        lassign [dict get $second bbox] - low - high
+        set lower [place $second $x1 [expr {$y1 - 2 * $ring_clearance - $tap_width - ($high - $low)}]]
+        set bbox [join_rows $upper $lower]
+        set taps [list [tap_row $type [lindex $bbox 0] [lindex $bbox 2] [expr {$y1 - $ring_clearance - $tap_width}]]]
+
+        # B's strips, joined on metal 2 across the tap row at both ends
+        set half [expr {$bus_width / 2.0}]
+        lassign [pin $upper H] ax1 ay1 ax2 ay2
+        lassign [pin $lower G] bx1 by1 bx2 by2
+        foreach x [list [expr {max($ax1, $bx1) + $half}] [expr {min($ax2, $bx2) - $half}]] {
+            via1 $x [expr {($ay1 + $ay2) / 2.0}]
+            via1 $x [expr {($by1 + $by2) / 2.0}]
+            rect metal2 [expr {$x - $half}] [expr {($by1 + $by2) / 2.0}] [expr {$x + $half}] [expr {($ay1 + $ay2) / 2.0}]
+        }
+    } elseif {$rows == 2} {
         # the second row's G bus lies on the first row's H bus
         set offset [expr {[lindex [pin $upper H] 1] - [lindex [pin $second G] 1]}]
         lassign [dict get $upper bbox] x1
@@ -657,8 +981,25 @@ proc ascot::pair_cc {type W L units {rows 1}} {
         gate_strip [expr {$start + $dx}] [expr {$end + $dx}] [expr {$low + $dy}] $bus
         dict set pins GB [list metal1 $bus]
     }
-    return [finish $name [dict create cell $name kind pair type $type pattern $pattern rows $rows \
-        pins $pins bbox $bbox]]
+    set info [dict create cell $name kind pair type $type pattern $pattern rows $rows pins $pins bbox $bbox]
+    if {$tap_row} {
+        dict set info taps $taps
+    }
+    return [finish $name $info]
+}
+
+# A tap row of the ring's kind from x1 to x2 with its bottom at y, drawn
+# like a ring side. ring_around joins it to the ring. Returns its box.
+proc ascot::tap_row {type x1 x2 y} {
+    variable tap_width
+    set box [list $x1 $y $x2 [expr {$y + $tap_width}]]
+    set bar [tap_row_contact $x1 $x2 $y]
+    rect [dict get {n mvpsd p mvnsd} $type] {*}$box
+    rect [dict get {n mvpsc p mvnsc} $type] {*}$bar
+    rect viali {*}$bar
+    rect locali {*}$box
+    rect metal1 {*}$box
+    return $box
 }
 
 # Drains on metal 2 columns at the left end, the source and A's gates at the
@@ -788,8 +1129,8 @@ proc ascot::guard_ring {kind box {width ""}} {
         error "ascot: guard ring box '$box' cannot close, its corners are not lower-left then upper-right"
     }
 
-    set clearance [expr {max([rule difftap.15b], [rule m1.2] + 0.1)}]
-    set inner [grow [list $x1 $y1 $x2 $y2] $clearance]
+    variable ring_clearance
+    set inner [grow [list $x1 $y1 $x2 $y2] $ring_clearance]
     set outer [grow $inner $width]
     set name "ascot_ring_${kind}_[name_part [expr {$x2 - $x1}]]x[name_part [expr {$y2 - $y1}]]_w[name_part $width]"
     set info [cached $name]
@@ -797,7 +1138,6 @@ proc ascot::guard_ring {kind box {width ""}} {
 
     set tap [dict get {ptap mvpsd ntap mvnsd} $kind]
     set contact [dict get {ptap mvpsc ntap mvnsc} $kind]
-    set cut [rule licon.1]
 
     begin $name
     if {$kind eq "ntap"} {
@@ -815,16 +1155,10 @@ proc ascot::guard_ring {kind box {width ""}} {
     }
 
     # contact and mcon rings down the middle of the tap
-    set inset [expr {($width - $cut) / 2.0}]
-    set middle_inner [grow $inner $inset]
-    set middle_outer [grow $outer -$inset]
-    lassign $middle_inner mx1 my1 mx2 my2
-    lassign $middle_outer nx1 ny1 nx2 ny2
     foreach layer [list $contact viali] {
-        rect $layer $nx1 $ny1 $nx2 $my1
-        rect $layer $nx1 $my2 $nx2 $ny2
-        rect $layer $nx1 $my1 $mx1 $my2
-        rect $layer $mx2 $my1 $nx2 $my2
+        foreach bar [ring_contacts $inner $width] {
+            rect $layer {*}$bar
+        }
     }
 
     set bbox $outer
@@ -835,6 +1169,23 @@ proc ascot::guard_ring {kind box {width ""}} {
         pins [dict create RING [list metal1 [list $ox1 $oy1 $ox2 $iy1]]] bbox $bbox]]
 }
 
+# The four contact bars down the middle of a ring side of the given width,
+# bottom, top, left and right
+proc ascot::ring_contacts {inner width} {
+    set inset [expr {($width - [rule licon.1]) / 2.0}]
+    lassign [grow $inner $inset] mx1 my1 mx2 my2
+    lassign [grow $inner [expr {$width - $inset}]] nx1 ny1 nx2 ny2
+    return [list [list $nx1 $ny1 $nx2 $my1] [list $nx1 $my2 $nx2 $ny2] \
+        [list $nx1 $my1 $mx1 $my2] [list $mx2 $my1 $nx2 $my2]]
+}
+
+# The contact bars of the ring that ring_for puts round a box
+proc ascot::ring_taps {bbox} {
+    variable ring_clearance
+    variable tap_width
+    return [ring_contacts [grow $bbox $ring_clearance] $tap_width]
+}
+
 # The ring that fits a primitive, built around a box of its size at the origin.
 proc ascot::ring_for {info} {
     lassign [dict get $info bbox] x1 y1 x2 y2
@@ -842,12 +1193,26 @@ proc ascot::ring_for {info} {
     return [guard_ring $kind [list 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
 }
 
-# Put a ring around a placed primitive, as a sibling instance in the parent.
+# Put a ring around a placed primitive, as a sibling instance in the parent,
+# and join the primitive's tap rows to its sides on local interconnect and
+# metal 1.
 proc ascot::ring_around {placed} {
+    variable tap_width
     lassign [dict get $placed bbox] x1 y1
     set ring [ring_for $placed]
     lassign [dict get $ring bbox] bx by
-    return [place $ring [expr {$x1 + $bx}] [expr {$y1 + $by}]]
+    set ring [place $ring [expr {$x1 + $bx}] [expr {$y1 + $by}]]
+    if {[dict exists $placed taps]} {
+        lassign [dict get $ring inner] ix1 - ix2
+        foreach box [dict get $placed taps] {
+            lassign $box tx1 ty1 tx2 ty2
+            foreach layer {locali metal1} {
+                rect $layer [expr {$ix1 - 0.01}] $ty1 [expr {$tx1 + $tap_width}] $ty2
+                rect $layer [expr {$tx2 - $tap_width}] $ty1 [expr {$ix2 + 0.01}] $ty2
+            }
+        }
+    }
+    return $ring
 }
 
 # Run a pin out to a vertical line at x on metal 2, through a via where the

@@ -31,6 +31,7 @@ set grid_sets {
     grid_mirror_11         mirror n 100 1 1 2 out_top
     grid_mirror_12         mirror p 1.5 0.5 7 2 in_top
     grid_mirror_13         mirror n 1 0.5 6 1 in_top
+    grid_mirror_14         mirror n 40 2 2 2 in_top
 
     grid_pair_cc_1         pair_cc n 1.24 0.5 2 1
     grid_pair_cc_2         pair_cc p 1.24 0.5 2 1
@@ -46,6 +47,7 @@ set grid_sets {
     grid_pair_cc_12        pair_cc p 2 1 8 2
     grid_pair_cc_13        pair_cc n 2 20 2 2
     grid_pair_cc_14        pair_cc p 4 1 3 2
+    grid_pair_cc_15        pair_cc p 20 2 4 2
 
     grid_device_array_1    device_array n 0.42 0.5 1 series
     grid_device_array_2    device_array p 0.42 0.5 1 parallel
@@ -59,6 +61,7 @@ set grid_sets {
     grid_device_array_10   device_array p 100 1 4 parallel
     grid_device_array_11   device_array n 1 100 2 series
     grid_device_array_12   device_array p 3 0.5 7 parallel
+    grid_device_array_13   device_array p 60 2 12 parallel
 
     grid_guard_ring_1      guard_ring ptap {0 0 1.12 1.46}
     grid_guard_ring_2      guard_ring ntap {0 0 1.12 1.46}

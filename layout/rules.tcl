@@ -62,6 +62,7 @@ namespace eval ascot {
         capm.11       1.34   "capm spacing to metal 3 that is not its plate (Magic; the KLayout deck's capm.2b_a asks 1.2 um from the plate, which is the same)"
         nwell.1       0.84   "n-well width"
         nwell.8       2.00   "thick-oxide n-well spacing"
+        LU            15.0   "diffusion to the centre of the nearest tap contact of its substrate or well, the larger of x and y (LU.2 for n diffusion and p tap, LU.3 for p diffusion and n tap)"
     } {
         dict set rules $name [list $value $about]
     }

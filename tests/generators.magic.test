@@ -382,6 +382,175 @@ test mim-plate-and-bar {the plate encloses the capm by capm.3 and the metal 4 ba
         [expr {$tx1 > 0 && $tx2 < 12 && $ty2 < 7 && $ty1 > 6}]
 } -result {{-0.140 -0.140 12.140 7.140} metal4 1}
 
+# latch-up
+
+# A tap contact of one cut centred on a point
+proc contact {x y} {
+    set half [expr {[ascot::rule licon.1] / 2.0}]
+    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc reach {diffusion contacts} {
+    format %.3f [ascot::tap_distance $diffusion $contacts]
+}
+
+test reach-under-limit {diffusion 14.99 um from a contact's centre is within the rule} -body {
+    set distance [ascot::tap_distance {{14.89 -1 14.99 1}} [list [contact 0 0]]]
+    list [format %.3f $distance] [catch {ascot::check_reach test $distance}]
+} -result {14.990 0}
+
+test reach-over-limit {diffusion 15.01 um from a contact's centre is refused} -body {
+    set distance [ascot::tap_distance {{14.89 -1 15.01 1}} [list [contact 0 0]]]
+    list [format %.3f $distance] [catch {ascot::check_reach test $distance} message] [string match "*15.010 um*LU.2*" $message]
+} -result {15.010 1 1}
+
+test reach-larger-part {the distance is the larger of its x and y parts} -body {
+    reach {{2 14.99 3 15.01}} [list [contact 0 0]]
+} -result 15.010
+
+test reach-nearest-contact {the nearest of two contacts counts, in either order} -body {
+    set diffusion {{13 -1 14 1}}
+    list [reach $diffusion [list [contact 0 0] [contact 20 0]]] [reach $diffusion [list [contact 20 0] [contact 0 0]]]
+} -result {7.000 7.000}
+
+test reach-worst-box {the farthest of two diffusion boxes counts, in either order} -body {
+    set near {2 -1 3 1}
+    set far {11 -1 12 1}
+    list [reach [list $near $far] [list [contact 0 0]]] [reach [list $far $near] [list [contact 0 0]]]
+} -result {12.000 12.000}
+
+test reach-between-contacts {a long box between two contacts is farthest from both at its middle} -body {
+    reach {{0 -1 30 1}} [list [contact 0 0] [contact 30 0]]
+} -result 15.000
+
+test reach-contact-bar {a contact bar is measured from its centre line} -body {
+    reach {{0 10 40 11}} [list [list 0 -0.085 40 0.085]]
+} -result 11.000
+
+test reach-no-contacts {a box with no tap contact to measure to is refused} -body {
+    list [catch {ascot::tap_distance {{0 0 1 1}} {}} message] $message
+} -result {1 {ascot: no tap contact to measure the latch-up distance to}}
+
+test reach-no-diffusion {an empty diffusion list is refused} -body {
+    catch {ascot::tap_distance {} [list [contact 0 0]]}
+} -result 1
+
+test reach-garbled-box {a box with a word in it is refused} -body {
+    list [catch {ascot::tap_distance {{0 0 x 1}} [list [contact 0 0]]} message] [string match "*not a number*" $message]
+} -result {1 1}
+
+test reach-short-box {a box of three numbers is refused} -body {
+    list [catch {ascot::tap_distance {{0 0 1 1}} {{0 0 1}}} message] [string match "*four numbers*" $message]
+} -result {1 1}
+
+# Count of Magic's latch-up errors in a cell, or of every error with all
+proc drc_errors {cell {which LU}} {
+    drc style drc(full)
+    load $cell -silent
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set count 0
+    foreach {text boxes} [drc listall why] {
+        if {$which eq "all" || [string match "*(LU.*" $text]} {
+            incr count [llength $boxes]
+        }
+    }
+    drc off
+    return $count
+}
+
+# A plain row of 60 fingers of W/0.5 in its ring, painted without the
+# generators, so no tap or fold is added
+proc plain_row {name type W} {
+    set gates [lrepeat 60 G]
+    set regions {}
+    for {set index 0} {$index <= 60} {incr index} {
+        lappend regions [expr {$index % 2 ? "D" : "S"}]
+    }
+    ascot::begin row_$name
+    set row [ascot::paint_row $type $W 0.5 $regions $gates D]
+    set info [ascot::finish row_$name [dict create cell row_$name type $type pins [dict get $row pins] bbox [dict get $row bbox]]]
+    ascot::begin $name
+    set placed [ascot::place $info 0 0]
+    ascot::ring_around $placed
+    ascot::finish $name $placed
+    set outline [ascot::row_outline $W 0.5 $gates D]
+    return [format %.3f [ascot::tap_distance [dict get $outline diffusion] [ascot::ring_taps [dict get $outline bbox]]]]
+}
+
+# The row's middle lies W/2 + 1.095 um from its ring's contacts, so these
+# widths put it 14.99 and 15.01 um away. Magic's deck must agree.
+test reach-drc-n-under {an nfet row 14.99 um from its ring passes LU.2 in Magic} -body {
+    list [plain_row lu_n_under n 27.79] [drc_errors lu_n_under]
+} -result {14.990 0}
+
+test reach-drc-n-over {an nfet row 15.01 um from its ring fails LU.2 in Magic} -body {
+    list [plain_row lu_n_over n 27.83] [expr {[drc_errors lu_n_over] > 0}]
+} -result {15.010 1}
+
+test reach-drc-p-under {a pfet row 14.99 um from its ring passes LU.3 in Magic} -body {
+    list [plain_row lu_p_under p 27.79] [drc_errors lu_p_under]
+} -result {14.990 0}
+
+test reach-drc-p-over {a pfet row 15.01 um from its ring fails LU.3 in Magic} -body {
+    list [plain_row lu_p_over p 27.83] [expr {[drc_errors lu_p_over] > 0}]
+} -result {15.010 1}
+
+# A primitive in its ring, as the grid samples are drawn
+proc ringed {name info} {
+    ascot::begin $name
+    set placed [ascot::place $info 0 0]
+    ascot::ring_around $placed
+    ascot::finish $name $placed
+    return $name
+}
+
+test tap-row-needed {a two-row pfet pair of 15/4 fingers, three units a side, gets a tap row and is clean} -body {
+    set info [ascot::pair_cc p 15 4 3 2]
+    list [format %.3f [ascot::pair_distance 15 4 3 2 0 1]] [format %.3f [ascot::pair_distance 15 4 3 2 1 1]] \
+        [llength [dict get $info taps]] [drc_errors [ringed test_tap_row $info] all]
+} -result {16.245 8.745 1 0}
+
+test tap-row-not-needed {the shipped two-row pair of one unit keeps B's shared strip} -body {
+    dict exists [ascot::pair_cc p 15 4 1 2] taps
+} -result 0
+
+test fold-needed {a row of 60 um fingers is folded into fingers of 20 um and is clean} -body {
+    set info [ascot::device_array n 60 2 12 parallel]
+    list [dict get $info cell] [drc_errors [ringed test_fold $info] all]
+} -result {ascot_array_n_w20_l2_n36_p 0}
+
+test fold-mirror {a mirror of 40 um fingers is folded into twice the units of 20 um} -body {
+    dict get [ascot::mirror n 40 2 2 2] cell
+} -result ascot_mirror_n_w20_l2_r2_u4_in_top
+
+test fold-with-tap-row {a two-row nfet pair of 40/20 gets a tap row and a fold, and is clean} -body {
+    set info [ascot::pair_cc n 40 20 2 2]
+    list [dict get $info cell] [llength [dict get $info taps]] [drc_errors [ringed test_fold_tap_row $info] all]
+} -result {ascot_pair_n_w20_l20_u4_r2 1 0}
+
+test fold-not-needed {a tall finger in a short row is not folded} -body {
+    dict get [ascot::device n 100 0.5 1] cell
+} -result ascot_dev_n_w100_l0p5_f1
+
+test fold-series-refused {a series string too far from its ring is refused, with no cell written} -body {
+    refused {ascot::device_array n 40 2 16 series} "*series string that cannot be folded*over the 15.0 um*"
+} -result refused
+
+test pair-plan-box {the planned box of a pair is the box that it is drawn with} -body {
+    set result {}
+    foreach {W L units rows} {6 4 2 1  15 4 1 2  15 4 3 2  20 2 4 2} {
+        set info [ascot::pair_cc n $W $L $units $rows]
+        set plan [ascot::pair_plan $W $L $units $rows [dict exists $info taps]]
+        lassign [dict get $info bbox] x1 y1 x2 y2
+        lassign [dict get $plan bbox] px1 py1 px2 py2
+        lappend result [format %.3f [expr {max(abs(($x2 - $x1) - ($px2 - $px1)), abs(($y2 - $y1) - ($py2 - $py1)))}]]
+    }
+    set result
+} -result {0.000 0.000 0.000 0.000}
+
 # upside-down placement
 
 test flip-box {a box is mirrored about y = 0 and then moved} -body {

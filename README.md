@@ -171,7 +171,7 @@ at a time on two cores, so the entries are listed longest first. A fault's
 build (`make layout` or `make model`) runs in signoff's copy of the project,
 which keeps the built files with their times, so make remakes only what
 depends on the patched file: the primitive library's patch remakes every
-cell with the 60 grid cells, a synapse patch six blocks, the neuron's four,
+cell with the grid cells, a synapse patch six blocks, the neuron's four,
 row5_hold's one and a model patch the compiled model alone, in 0 to 5 s
 (CI run at 469aa52). The other
 change is in our own code: the datasheet generator read each LEF pin with a
