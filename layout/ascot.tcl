@@ -838,15 +838,16 @@ proc ascot::pair_row {name type W L pattern top bottom drains shared} {
         pins [dict get $row pins] bbox [dict get $row bbox] strips [dict get $row strips]]]
 }
 
-# How far the second row of a pair sits under the first, in row coordinates.
-# It shares B's strip with the first row, or leaves room for a tap row.
-proc ascot::pair_offset {upper lower tap_row} {
+# How far the second row of a pair sits under the first, from the rows' boxes
+# and the buses of B's strips, each in its own row's coordinates. The second
+# row shares B's strip with the first, or leaves room for a tap row.
+proc ascot::pair_offset {upper_box upper_strip lower_box lower_strip tap_row} {
     variable ring_clearance
     variable tap_width
     if {$tap_row} {
-        return [expr {[lindex [dict get $upper bbox] 1] - 2 * $ring_clearance - $tap_width - [lindex [dict get $lower bbox] 3]}]
+        return [expr {[lindex $upper_box 1] - 2 * $ring_clearance - $tap_width - [lindex $lower_box 3]}]
     }
-    return [expr {[lindex [dict get $upper lower_bus] 1] - [lindex [dict get $lower gate_bus] 1]}]
+    return [expr {[lindex $upper_strip 1] - [lindex $lower_strip 1]}]
 }
 
 # The metal 2 columns of join_rows lie outside the source bus's ends
@@ -876,7 +877,8 @@ proc ascot::pair_plan {W L units rows tap_row} {
     if {$rows == 2} {
         lassign [pair_row_plan [string map {A B B A} $pattern] B] - gates
         set lower [row_outline $W $L $gates {DB DA}]
-        set offset [pair_offset $upper $lower $tap_row]
+        set offset [pair_offset [dict get $upper bbox] [dict get $upper lower_bus] \
+            [dict get $lower bbox] [dict get $lower gate_bus] $tap_row]
         foreach box [dict get $lower diffusion] {
             lappend diffusion [shift $box 0 $offset]
         }
@@ -943,12 +945,17 @@ proc ascot::pair_cc {type W L units {rows 1}} {
     set pins [dict create S [dict get $upper pins S] DA [dict get $upper pins DA] \
         DB [dict get $upper pins DB] GA [dict get $upper pins G] GB [dict get $upper pins H]]
     set bbox [dict get $upper bbox]
-    if {$rows == 2 && $tap_row} {
-        lassign [dict get $upper bbox] x1 y1
-        lassign [dict get $second bbox] - low - high
-        set lower [place $second $x1 [expr {$y1 - 2 * $ring_clearance - $tap_width - ($high - $low)}]]
+    if {$rows == 2} {
+        set offset [expr {[pair_offset [dict get $first bbox] [pin $first H] [dict get $second bbox] [pin $second G] $tap_row] \
+            - [lindex [dict get $first bbox] 1]}]
+        lassign [dict get $upper bbox] x1
+        lassign [dict get $second bbox] - y1
+        set lower [place $second $x1 [expr {$y1 + $offset}]]
         set bbox [join_rows $upper $lower]
-        set taps [list [tap_row $type [lindex $bbox 0] [lindex $bbox 2] [expr {$y1 - $ring_clearance - $tap_width}]]]
+    }
+    if {$rows == 2 && $tap_row} {
+        set bottom [expr {[lindex [dict get $upper bbox] 1] - $ring_clearance - $tap_width}]
+        set taps [list [tap_row $type [lindex $bbox 0] [lindex $bbox 2] $bottom]]
 
         # B's strips, joined on metal 2 across the tap row at both ends
         set half [expr {$bus_width / 2.0}]
@@ -960,13 +967,6 @@ proc ascot::pair_cc {type W L units {rows 1}} {
             rect metal2 [expr {$x - $half}] [expr {($by1 + $by2) / 2.0}] [expr {$x + $half}] [expr {($ay1 + $ay2) / 2.0}]
         }
     } elseif {$rows == 2} {
-        # the second row's G bus lies on the first row's H bus
-        set offset [expr {[lindex [pin $upper H] 1] - [lindex [pin $second G] 1]}]
-        lassign [dict get $upper bbox] x1
-        lassign [dict get $second bbox] - y1
-        set lower [place $second $x1 [expr {$y1 + $offset}]]
-        set bbox [join_rows $upper $lower]
-
         # B's strip, drawn once over the gates of both rows
         lassign [dict get $first strips H] first_a last_a low
         lassign [dict get $second strips G] first_b last_b
