@@ -435,7 +435,7 @@ The same review measured Magic's latch-up rules as the plan's paragraph on
 them says, with no finding. The generators now draw the taps that those
 rules need (page "Primitive library", section "Latch-up taps"), and the two
 grid sets that failed them pass DRC, LVS and extraction in the CI run at
-HEAD_COMMIT.
+0c4d2eb.
 
 Findings of the sixth review
 ----------------------------

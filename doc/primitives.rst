@@ -341,10 +341,13 @@ tap:
      - pfet, twelve units of 60/2 in parallel
      - A fold into 36 units of 20/2.
 
-The areas are signoff's figures in the sign-off run of the grid at commit
-HEAD_COMMIT and in the CI run at 368eb69. Every other sample is drawn exactly as
-before, which was checked by building every cell before and after the change
-and comparing the .mag files with their timestamps taken out.
+The areas are signoff's figures in the CI runs at 368eb69 (before) and
+0c4d2eb (after), and the distances come from ``ascot::pair_distance``. Every
+other sample and every block is drawn exactly as before, which was checked
+by building every cell before and after the change and comparing the .mag
+files with their timestamps taken out. In those two CI runs every figure of
+the blocks is the same, apart from the offset twin at ss_cold, which moved
+in its tenth digit.
 
 Building the grid takes 1.7 to 2.4 s for the 63 cells in one Magic run
 pinned to two cores (three runs of ``make build/mag/grid.stamp`` with

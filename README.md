@@ -108,6 +108,18 @@ whole run has moved by about 14 % between runs of the same work, as before
 the repair. `.ci/run` stops `make test` after 3500 s
 and prints the profile below after every green run.
 
+The latch-up taps added three grid sets and the generators' latch-up tests.
+The run at 0c4d2eb was green in 1635 s (make test 1631 s: build 9 s, 651
+own tests 18 s, sign-off 1602 s with the spec stage at 1383 s and the fault
+stage at 218 s, beside them DRC 145 s and LVS and extraction 159 s). At
+368eb69 the same run took 1425 s (spec stage 1202 s, fault stage 196 s, DRC
+122 s, LVS and extraction 152 s). Of the difference, the taps account for
+the fault stage's 22 s (pair_spacing_cut rebuilds and checks the grid, 145 s
+against 122 s), 4 s of own tests and 2 s of build. The spec stage ran the
+same decks on the same netlists with the same figures, and its simulator
+time was 2530 s against 2481 s at 927c1b0, so the rest is the spread
+between runs noted above.
+
 The table is the output of `tclsh checks/profile.tcl` on the two runs,
 rounded to seconds. A bench's simulator time is summed over its runs on both
 cores, so the spec stage's wall time is about half the sum, with DRC, LVS
@@ -202,7 +214,7 @@ spec stage.
 
 | Step | Allowance | What it adds to CI | Estimate on two cores |
 |---|---|---|---|
-| latch-up taps | 1 min | a few more grid sets in DRC, LVS, extraction and the ring check, and generator tests | under 0.5 min |
+| latch-up taps (landed, 0c4d2eb) | 1 min | three more grid sets in DRC, LVS, extraction and the ring check, and generator tests | about 0.5 min measured: fault stage 22 s, own tests 4 s and build 2 s more than at 368eb69, with DRC 23 s and LVS and extraction 7 s more beside the spec stage |
 | neuron16 and row16 | 4 min | two cells in DRC, LVS and extraction, and the row16 DC bench at 11 corners, about three times the row5 bench (51 s a corner) | about 4.9 min, so the row bench must get faster (the compatibility lever above, or fewer operating points from scratch) or run fewer corners with a reason before it lands |
 | refresh16 | 5 min | the sequencer's 34-slot transient at 11 corners, and two faults on twin rows at one corner | within 5 min if the transient costs 40 s of one core a corner or less and each fault 60 s or less |
 | column16 | 7 min | extraction of the column, its pattern bench at three corners (16 tiles and 34 slots against 5 tiles and 81 us, about 190 s a corner), and two faults on a short pattern at one corner | about 6.5 min |
