@@ -151,6 +151,9 @@ because signoff's LVS merges parallel devices before it compares sizes. A
 call that no fold can mend stops with an error that starts with ``ascot:``
 and gives the distance, and writes no cell. A row in its ring passes when
 its fingers are under about 28 um tall or its row is under about 28 um long.
+The generators measure against the ring that ``ring_for`` gives them, so a
+block that puts several primitives in one larger ring (the synapse's string
+rings) is left to the DRC of the block.
 
 We chose the fold over a tap strip through the row after drawing both for
 grid_device_array_13 (pfet, twelve units of 60/2 in parallel) with
