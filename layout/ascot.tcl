@@ -850,6 +850,13 @@ proc ascot::pair_offset {upper_box upper_strip lower_box lower_strip tap_row} {
     return [expr {[lindex $upper_strip 1] - [lindex $lower_strip 1]}]
 }
 
+# The bottom of the tap row under a pair's first row, from that row's box
+proc ascot::tap_row_bottom {upper_box} {
+    variable ring_clearance
+    variable tap_width
+    return [expr {[lindex $upper_box 1] - $ring_clearance - $tap_width}]
+}
+
 # The metal 2 columns of join_rows lie outside the source bus's ends
 proc ascot::join_margin {} {
     variable bus_width
@@ -866,8 +873,6 @@ proc ascot::tap_row_contact {x1 x2 y} {
 # before anything is painted: its box, its diffusion and the contact bars of
 # its tap row and of the ring that ring_for gives it
 proc ascot::pair_plan {W L units rows tap_row} {
-    variable ring_clearance
-    variable tap_width
     set pattern [pair_pattern $units $rows]
     lassign [pair_row_plan $pattern A] - gates
     set upper [row_outline $W $L $gates {DA DB}]
@@ -886,8 +891,7 @@ proc ascot::pair_plan {W L units rows tap_row} {
         set x2 [expr {[dict get $upper x_high] + [join_margin]}]
         set y1 [expr {[lindex [dict get $lower bbox] 1] + $offset}]
         if {$tap_row} {
-            set bottom [expr {[lindex [dict get $upper bbox] 1] - $ring_clearance - $tap_width}]
-            lappend taps [tap_row_contact $x1 $x2 $bottom]
+            lappend taps [tap_row_contact $x1 $x2 [tap_row_bottom [dict get $upper bbox]]]
         }
     }
     set bbox [list $x1 $y1 $x2 $y2]
@@ -908,8 +912,6 @@ proc ascot::pair_distance {W L units rows tap_row n} {
 # ring, a tap row goes between them and B's two strips are joined on metal 2
 # across it. Fingers that are still too far are folded.
 proc ascot::pair_cc {type W L units {rows 1}} {
-    variable ring_clearance
-    variable tap_width
     variable bus_width
     check_type $type
     check_size $W $L
@@ -954,8 +956,7 @@ proc ascot::pair_cc {type W L units {rows 1}} {
         set bbox [join_rows $upper $lower]
     }
     if {$rows == 2 && $tap_row} {
-        set bottom [expr {[lindex [dict get $upper bbox] 1] - $ring_clearance - $tap_width}]
-        set taps [list [tap_row $type [lindex $bbox 0] [lindex $bbox 2] $bottom]]
+        set taps [list [tap_row $type [lindex $bbox 0] [lindex $bbox 2] [tap_row_bottom [dict get $upper bbox]]]]
 
         # B's strips, joined on metal 2 across the tap row at both ends
         set half [expr {$bus_width / 2.0}]
