@@ -15,7 +15,7 @@ GRID := $(shell awk '/^ *grid_/ {print $$1}' layout/grid_sets.tcl)
 LIBRARY := $(filter-out layout/ringcheck.tcl layout/lef.tcl layout/pins.tcl layout/grid.tcl layout/grid_sets.tcl,$(wildcard layout/*.tcl))
 PUBLISHED := $(patsubst %,build/benches/published_%.sp,supply fullscale offset quadrants crossing)
 
-.PHONY: all layout lef netlist benches model model-data model-fit model-benchmark signoff test clean ringcheck fullscale-check pictures datasheet datasheet-check
+.PHONY: all crossings layout lef netlist benches model model-data model-fit model-benchmark signoff test clean ringcheck fullscale-check pictures datasheet datasheet-check
 
 all: layout lef netlist signoff
 
@@ -163,6 +163,35 @@ datasheet-check:
 	    { echo "datasheet: doc/datasheet.md lists other rows, limits, statuses or pins than this run (make datasheet after a whole run):"; \
 	      head -n 40 build/datasheet/diff.txt; exit 1; }
 	@echo "datasheet: doc/datasheet.md holds this run's rows, limits, statuses and pins (build/datasheet/datasheet.md has its figures)"
+
+# Corner-crossing study, outside CI: every block's shortest bench on its
+# extracted netlist at each crossing of signoff/crossings.toml, and the
+# offset over 40 mismatch samples there, one signoff sim call of each kind a
+# crossing so that every verdict is the one at that crossing. make -j4
+# crossings runs four crossings at a time on two cores each. signoff sim
+# exits 1 when a row is missed, which is a finding here, so its status is
+# not used; checks/crossings.tcl stops on a log that lacks sim's closing
+# line or a verdict.
+CROSSINGS := $(shell awk -F'"' '/^\[\[corner\]\]/ {corner = 1; next} corner && /^name/ {print $$2; corner = 0}' signoff/crossings.toml)
+CROSSING_BENCHES := supply fullscale quadrants crossing row5 retention pattern
+CROSSING_JOBS ?= 2
+STUDY := signoff sim signoff/crossings.toml
+
+crossings: $(CROSSINGS:%=build/crossings/%.txt) $(CROSSINGS:%=build/crossings/%.mismatch.txt)
+	@tclsh checks/crossings.tcl --config signoff/crossings.toml --logs build/crossings \
+	    --limits "signoff/otanps.limits.toml signoff/otanps.toml" --run "make crossings at $(COMMIT)" > build/crossings/table.csv
+	@cp build/crossings/table.csv doc/corner_study.csv
+	@echo "crossings: wrote doc/corner_study.csv from $(words $(CROSSINGS)) crossings"
+
+build/crossings/%.mismatch.txt: layout lef model benches
+	@mkdir -p build/crossings
+	@$(STUDY) offset --samples 40 --corner $* -j $(CROSSING_JOBS) --out build/crossings/$*.mismatch > $@.part 2>&1 || true
+	@mv $@.part $@
+
+build/crossings/%.txt: layout lef model benches
+	@mkdir -p build/crossings
+	@$(STUDY) $(CROSSING_BENCHES) --samples 0 --corner $* -j $(CROSSING_JOBS) --out build/crossings/$* > $@.part 2>&1 || true
+	@mv $@.part $@
 
 # Each step of make test prints its time, for the profile of a CI run
 # (checks/profile.tcl --ci).

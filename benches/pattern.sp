@@ -3,6 +3,11 @@ write-and-read pattern on the row of five synapses with hold cells
 * Five weights are written in turn through WBL, each after the opposite
 * rail, then held with WBL parked at 0 V and read one synapse at a time.
 * VIN and VREF are driven through 10 kOhm, as in the other benches.
+* The written level is limited to VDD (design review U4), so the top
+* weight and the opposite rail are 3.3 V or VDD, whichever is lower; at the
+* specification's 3.3 V supply they are 3.3 V.
+.param top = {min(vdd, 3.3)}
+Vtop TOP 0 {top}
 Xdut VDD VSS WBL WE1 WE2 WE3 WE4 WE5 RIN1 RIN2 RIN3 RIN4 RIN5 RREF OUT row5_hold
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -20,11 +25,11 @@ Vwe2 WE2 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 13.1u 0 13.11u {vdd} 23u {vdd} 23.01u 0)
 Vwe3 WE3 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 24.1u 0 24.11u {vdd} 34u {vdd} 34.01u 0)
 Vwe4 WE4 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 35.1u 0 35.11u {vdd} 45u {vdd} 45.01u 0)
 Vwe5 WE5 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 46.1u 0 46.11u {vdd} 56u {vdd} 56.01u 0)
-Vwbl WBL 0 pwl(0 1.65 2u 1.65 2.01u 3.3 7u 3.3 7.01u 0.9
-+ 13u 0.9 13.01u 3.3 18u 3.3 18.01u 0
+Vwbl WBL 0 pwl(0 1.65 2u 1.65 2.01u {top} 7u {top} 7.01u 0.9
++ 13u 0.9 13.01u {top} 18u {top} 18.01u 0
 + 24u 0 24.01u 0 29u 0 29.01u 2.4
-+ 35u 2.4 35.01u 0 40u 0 40.01u 3.3
-+ 46u 3.3 46.01u 3.3 51u 3.3 51.01u 1.2
++ 35u 2.4 35.01u 0 40u 0 40.01u {top}
++ 46u {top} 46.01u {top} 51u {top} 51.01u 1.2
 + 57u 1.2 57.01u 0)
 
 * Reads of 3 us each from 57 us: every input at Vref first (the baseline),
@@ -42,8 +47,9 @@ Rin4 VIN4 RIN4 10k
 Rin5 VIN5 RIN5 10k
 
 .control
-set targets = ( 0.9 0 2.4 3.3 1.2 )
 tran 0.2u 81u
+let top = v(top)[0]
+set targets = ( 0.9 0 2.4 $&top 1.2 )
 
 * Level of each held node 0.9 us after its WE falls, and at every read
 let k = 1
@@ -79,7 +85,7 @@ foreach cell 1 2 3 4 5 2 4
   let signed_na = 1e9*signed - 0.1
   echo "read synapse $cell weight $targets[$cell] vin $input iout $&iout"
   echo "signed_iout_na = $&signed_na"
-  if abs($targets[$cell] - 1.65) > 1.6
+  if abs($targets[$cell] - 1.65) > 1.3
     let signed_ua = 1e6*signed
     echo "fullscale_ua = $&signed_ua"
   end

@@ -14,14 +14,18 @@ Vout OUT 0 1.65
 
 * WE is high from the start, so that every operating point finds VW on
 * WBL, and falls at 40 us. WBL first holds the rail opposite to the level
-* (0 V for 1.65 V and above, 3.3 V below), so that the cell is written
-* across most of the range, then the level from 10 us, and from 42 us the
-* level at which it is parked for the hold.
+* (0 V for 1.65 V and above, the top rail below), so that the cell is
+* written across most of the range, then the level from 10 us, and from
+* 42 us the level at which it is parked for the hold, 0 V or the top rail.
+* The written level is limited to VDD (design review U4), so the top rail
+* is 3.3 V or VDD, whichever is lower; at the specification's 3.3 V supply
+* it is 3.3 V. opposite_high and parked_high pick the top rail (1) or 0 V (0).
+.param top = {min(vdd, 3.3)}
 .param level = 0.3
-.param opposite = 3.3
-.param parked = 0
+.param opposite_high = 1
+.param parked_high = 0
 Vwe WE 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vwbl WBL 0 pwl(0 {opposite} 10u {opposite} 10.1u {level} 42u {level} 42.1u {parked})
+Vwbl WBL 0 pwl(0 {opposite_high*top} 10u {opposite_high*top} 10.1u {level} 42u {level} 42.1u {parked_high*top})
 
 * A unit current into VW for the small-signal capacitance of the held node
 Icap 0 VW dc 0 ac 1
@@ -46,15 +50,20 @@ destroy all
 * the hold 2 ms after that. Each figure is a magnitude; the signed levels
 * are on the line before.
 foreach level 0.3 1.65 3.0
-  foreach parked 0 3.3
+  foreach parked_high 0 1
     let v_level = $level
     alterparam level = $level
     if $level < 1.65
-      alterparam opposite = 3.3
+      alterparam opposite_high = 1
     else
-      alterparam opposite = 0
+      alterparam opposite_high = 0
     end
-    alterparam parked = $parked
+    alterparam parked_high = $parked_high
+    if $parked_high = 1
+      set parked = top
+    else
+      set parked = 0
+    end
     reset
     tran 0.1e-6 2.05e-3 0 5e-6
     meas tran v_written find v(vw) at=39.9e-6
