@@ -312,7 +312,12 @@ multiplier at commit 66db075.
        stretch row replica_ratio reads 1.00 on synapse10 at fs_hot and
        stays pending. tests/sizing.test holds the model's ratio within
        10 % of ngspice. Page "Weight law", section "Replica balance over
-       the supply".
+       the supply". The corner-crossing study (``make crossings`` at commit
+       104fa6e) finds the sign met at all 17 crossings (60.9 nA at ff
+       -40 C, 3.6 V) and the crossing at 1.692 V or less where the pfet is
+       fast (fs -40 C, 3.6 V); the stretch budget is missed at ff -40 C,
+       3.6 V (1.7055 V), which stays pending. Page "Corner-crossing
+       study".
    * - U2
      - At ss 85 C, 3.0 V, Vw = 0 and Vin = 1.75 V full scale is 0.895 uA
        (extracted). T sits at 2.72 V and leaves 0.28 V across the M8
@@ -325,6 +330,9 @@ multiplier at commit 66db075.
        against 0.1 V).
      - Own binding row full_scale_supply_ends at fs_hot and ss_hot, 3.0
        and 3.6 V: 1.100 uA at ss_hot and 3.0 V (run at commit 640931c).
+       The corner-crossing study at commit 104fa6e gives 1.100 uA at ss
+       85 C, 3.0 V, its worst crossing, and 1.070 uA for the reads of
+       row5_hold there with res and cap high and VDD as the top weight.
    * - U3
      - A Verilog-A model fitted at 3.3 V with one neuron an instance misses
        by 12.6 % at 3.6 V and sums 16 synapses linearly, where the neuron
@@ -360,10 +368,24 @@ multiplier at commit 66db075.
        stretch row (weight_step, 10 mV), 2.12 mV at worst (fs_hot) at
        commit f0a84b2. At sf_hot and 3.0 V supply, WBL parked at 3.3 V
        (above VDD) raises the held level by up to 3.4 mV over 2 ms, the
-       case of this finding with the gate's own well; the corner-crossing
-       study adds the other supply ends. The datasheet states the limit
-       (Vw from 0 V to VDD) under "Operating conditions", typed out from
-       the sign-off run at 299eea9.
+       case of this finding with the gate's own well. The datasheet
+       states the limit (Vw from 0 V to VDD) under "Operating
+       conditions", typed out from the sign-off run at 299eea9. The
+       corner-crossing study found the benches themselves writing 3.3 V
+       at 3.0 V (57.8 mV of droop at fs 85 C), so the retention and
+       pattern benches now write and park at 3.3 V or VDD, whichever is
+       lower, and the droop is 4.22 mV or less at all 17 crossings
+       (``make crossings`` at commit 104fa6e). The own stretch row
+       weight_droop_low_supply keeps fs_hot and ff_hot at 3.0 V in CI.
+
+The fourth review found the supply current sound at 3.6 V for the
+ten-device stage (10.50 uA). The corner-crossing study found the shipped
+twelve-device stage over the limit there: 13.96 uA at ff -40 C and 12.47 uA
+at fs -40 C, 3.6 V, because the M3 replica's current, set by VDD - VREF,
+flows three times at Vw = 3.3 V. Replicas at a quarter current into 1:4
+mirrors meet every row on the schematic (11.39 uA), but they do not fit the
+tile under its area limit as drawn, so the case stays in signoff/pending
+(page "Corner-crossing study").
 
 Findings of the fifth review
 ----------------------------

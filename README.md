@@ -26,6 +26,7 @@ On a fresh machine, from the top of the checkout:
 | `ngspice -b model/example.sp` | the example deck for users: one synapse model on one neuron model with the tt cards, Iout against Vw at three inputs |
 | `tclsh benches/model_decks.tcl model > benches/model.sp` | types out the model benches (`model`, `model_row5`, `model_row16`); `make benches` fails when a committed one differs |
 | `signoff sim study/model/compression.toml compression --schematic` | sixteen synapses on one neuron against sixteen times one, at every corner: where the neuron compresses most |
+| `make -j4 crossings` | the corner-crossing study, outside CI: the supply, fullscale, quadrants, crossing, row5, retention and pattern benches on the extracted cells, and the offset over 40 mismatch samples, at each of the 17 crossings of signoff/crossings.toml (3.0 and 3.6 V, both temperatures, the skewed and passive corners), one `signoff sim` call of each kind a crossing, logs in build/crossings; then `tclsh checks/crossings.tcl` types the table doc/corner_study.csv (page "Corner-crossing study"). Not part of `make test` |
 | `make ringcheck` | builds every layout and checks that each mirror, pair and device array sits in a closed guard ring of the right tap (layout/ringcheck.tcl, log in build/log/ringcheck.txt) |
 | `make fullscale-check` | extracts the multiplier flat with Magic, joins any ports the extraction merged, and runs the fullscale bench at tt against the 1 uA limit (checks/fullscale.tcl, output in build/fullscale) |
 | `tclsh sizing/size.tcl` | prints the sizes and their predicted figures at every corner, and rewrites netlist/otanps_sizes.spice (`--synapse10` prints the ten-device stage and writes nothing) |
@@ -77,10 +78,10 @@ gnuplot is installed only where `make pictures` runs
 | netlist/ | hand-written schematic netlists, one per cell, the generated sizes file, and the netlists of the row and of the grid's samples with the scripts that type them out |
 | benches/ | ngspice testbenches run by signoff |
 | model/ | the Verilog-A models of the synapse and the neuron, their fit (fit.tcl), the generated cards of every corner (ascot_params.spice) and an example deck |
-| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the model benches' post script, the profile of a run's time, the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, and the runner of our own ngspice decks at tt or another section of the kit's library |
-| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell"); the compression deck of sixteen synapses and the model's benchmark (model) |
+| checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the model benches' post script, the profile of a run's time, the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, the table of the corner-crossing study, and the runner of our own ngspice decks at tt or another section of the kit's library |
+| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the quarter-current replica candidates of the corner-crossing study with their script (weight_stage/quarter.tcl, page "Corner-crossing study"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell"); the compression deck of sixteen synapses and the model's benchmark (model) |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configuration, the locked limits, the open items and the corner-crossing study's configuration |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
 | lef/ | the LEF abstracts of the six placed blocks, as Magic writes them |
 | doc/ | the datasheet with its generator and pictures (doc/pictures holds the scripts that draw them), the design review table and design notes |
