@@ -10,6 +10,8 @@
 # it. A log that ends early, a row line that does not read, or a crossing
 # that judged other rows than the rest stops the table.
 
+package require fileutil
+
 namespace eval crossings {
     variable row_line {^row ([A-Za-z0-9_]+), (met|missed): (\S+) (\S+) \(([^()]+)\) at ([^;]+)(; ([0-9]+) values? from (\S+) to (\S+)(, ([0-9]+) outside)?)?$}
 }
@@ -18,10 +20,7 @@ proc crossings::text {path} {
     if {![file isfile $path]} {
         error "crossings: $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    fileutil::cat $path
 }
 
 # Corner names of the study's own [[corner]] tables, in their order

@@ -236,7 +236,8 @@ Supply current at 3.6 V
 At ff -40 C and 3.6 V the multiplier draws 13.96 uA at Vw = 3.3 V and Vin =
 1.75 V. The page "Weight law" found the same figure, and the 12 uA limit
 holds there up to about 3.4 V. Device probes on the schematic at that point
-(``signoff sim`` with a probe deck, not committed) give the split:
+(``signoff sim study/weight_stage/currents.toml currents --schematic
+--corner ff_cold,x_ff_cold_3v6`` at commit c292a24) give the split:
 
 .. list-table:: Schematic, Vw = 3.3 V, Vin = 1.75 V, uA
    :header-rows: 1
@@ -261,8 +262,9 @@ holds there up to about 3.4 V. Device probes on the schematic at that point
      - 14.10
 
 I1 is set by Vw and does not move with the supply, but I3 is set by VDD -
-VREF and doubles. At Vw = 3.3 V the supply is about I3 + 2 I2 + 2 I4, and the
-N pair's tail is I1 - I2 + I3, so the growth of I3 is paid three times. The
+VREF and doubles. At Vw = 3.3 V the supply is about I3 + 2 I2 + 2 I4 (13.2
+of the 14.1 uA at 3.6 V), and the N pair's tail is I1 - I2 + I3, so the
+growth of I3 is paid three times. The
 full scale at ss 85 C and 3.0 V has 10 % to spare, while the supply at ff
 -40 C and 3.6 V is 16 % over, so scaling every string down cannot meet both.
 

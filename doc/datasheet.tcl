@@ -586,7 +586,7 @@ proc datasheet::page {run_dir config_path commit command picture_dir} {
     }
     lappend lines "## Operating conditions" ""
     lappend lines [markdown_row {Quantity Value}] [markdown_row {--- ---}]
-    lappend lines [markdown_row [list "VDD" "[join $supplies {, }] V, and 3.0 and 3.6 V at the supply-end rows"]]
+    lappend lines [markdown_row [list "VDD" "[join $supplies {, }] V, and 3.0 and 3.6 V at the supply-end rows. Above about 3.4 V at ff -40 C, and at 3.6 V at fs -40 C, the supply current exceeds 12 uA (page \"Corner-crossing study\")"]]
     lappend lines [markdown_row {VREF "1.65 V, held by the user"}]
     lappend lines [markdown_row {"Vin" "1.55 to 1.75 V"}]
     lappend lines [markdown_row {"Vw" "0 V to VDD (a held weight can never exceed VDD)"}]

@@ -79,7 +79,7 @@ gnuplot is installed only where `make pictures` runs
 | benches/ | ngspice testbenches run by signoff |
 | model/ | the Verilog-A models of the synapse and the neuron, their fit (fit.tcl), the generated cards of every corner (ascot_params.spice) and an example deck |
 | checks/ | our own checks and measurements that signoff does not make: the fit of the bilinear bench (its post script), the model benches' post script, the profile of a run's time, the flat extraction and full-scale check, the mirror, bandwidth and retention hand checks (the last also the MIM capacitance from area and perimeter), the replica strings against the sizing model, the table of the corner-crossing study, and the runner of our own ngspice decks at tt or another section of the kit's library |
-| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the quarter-current replica candidates of the corner-crossing study with their script (weight_stage/quarter.tcl, page "Corner-crossing study"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell"); the compression deck of sixteen synapses and the model's benchmark (model) |
+| study/ | the candidate weight stages of the weight-law study and of the supply study (weight_stage), one synapse netlist each, and the fit of an ideal law (see the page "Weight law"); the quarter-current replica candidates of the corner-crossing study with their script (weight_stage/quarter.tcl) and the branch-current probe of the multiplier (weight_stage/currents.sp, page "Corner-crossing study"); the headroom deck of the five-synapse row; the metal-3 field over the synapse for the hold capacitor (see the page "Weight-hold cell"); the compression deck of sixteen synapses and the model's benchmark (model) |
 | sizing/ | the kit characterisation, the sizing model and its generated kit parameters |
 | signoff/ | the sign-off configuration, the locked limits, the open items and the corner-crossing study's configuration |
 | tests/ | the own test runner, tcltest files, cases and listed misses |
@@ -234,9 +234,10 @@ abstracts fails. weight_hold's abstract is 28.05 um high against its 27.89 um
 tile, because the metal-2 end of its WE pin reaches 0.16 um below the tile,
 and row5_hold's is 55.94 um for the same reason.
 
-The datasheet is typed out from the whole sign-off run of the CI run at
-469aa52 (two cores), the first with the twin rows; the page before came from
-the run at 299eea9. `make datasheet-check` types it out again after each CI
+The datasheet is typed out from a whole sign-off run at c292a24 on eight
+cores (`signoff run signoff/otanps.toml`, 8 min 24 s), the first with the
+row weight_droop_low_supply; the page before came from the CI run at
+469aa52. `make datasheet-check` types it out again after each CI
 sign-off run and fails when the committed page lists other rows, limits,
 units, statuses, blocks or pins, so a new row or a figure that crosses its
 limit needs a new page from a whole run. The measured numbers are not
@@ -287,3 +288,16 @@ signoff refuses to extract a layout whose ports are shorted, so the fault
 that shorts VIN to VREF cannot reach the full-scale row there. That fault's
 full-scale entry stays open as a 'tool:' row in signoff/pending, and
 `make fullscale-check` stands in for it.
+
+### Corner-crossing study
+
+`make -j4 crossings` at 104fa6e took 8 min 35 s on eight cores with nothing
+else running (57 min of one core in all, `time` of the make). It made 34
+`signoff sim` calls, two at each of the 17 crossings, four at a time on two
+cores each, and each call extracts its cells again. The study found every
+binding row met at every crossing except the supply current at 3.6 V and
+-40 C with a fast nfet (13.96 uA at ff, 12.47 uA at fs), with the stretch
+zero crossing at 1.7055 V at ff -40 C, 3.6 V. Both stay in signoff/pending
+with the candidate that would mend them (page "Corner-crossing study"). The
+hold cell's droop at 3.0 V, mended by keeping the benches' levels at VDD or
+below, is kept in CI as the stretch row weight_droop_low_supply.

@@ -8,7 +8,7 @@ The library's blocks are the OTANPS synapse tile, the neuron that sums up to fiv
 
 | Quantity | Value |
 | --- | --- |
-| VDD | 3.3 V, and 3.0 and 3.6 V at the supply-end rows |
+| VDD | 3.3 V, and 3.0 and 3.6 V at the supply-end rows. Above about 3.4 V at ff -40 C, and at 3.6 V at fs -40 C, the supply current exceeds 12 uA (page "Corner-crossing study") |
 | VREF | 1.65 V, held by the user |
 | Vin | 1.55 to 1.75 V |
 | Vw | 0 V to VDD (a held weight can never exceed VDD) |
@@ -132,7 +132,7 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Largest error against the best-fit bilinear product, in percent of full scale (`bilinear_error`) | at most 10 | 25.027 | 29.97 | sf_cold | -19.97 | % | missed (stretch) |
 | Small-signal -3 dB bandwidth from Vin to Iout at full-scale weight (`bandwidth`) | at least 1 | 2.1388 | 1.8389 | ss_hot | 0.83887 | MHz | met (stretch) |
-| Change of the held weight over 2 ms with the access switch off (`weight_droop`) | at most 10 | 0.6582 | 4.203 | sf_hot | 5.797 | mV | met (stretch) |
+| Change of the held weight over 2 ms with the access switch off (`weight_droop`) | at most 10 | 0.6546 | 4.203 | sf_hot | 5.797 | mV | met (stretch) |
 
 ## Own binding rows
 
@@ -161,6 +161,7 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | Each synapse of the row driven alone (others at Vref, every Vw at 0 or 3.3 V, Vin at 1.55 or 1.75 V), less the read with every Vin at Vref, against the multiplier read the same way (`row5_position`) | -5 to 5 | -0.81261 | -0.8842 | ff_cold | 4.1158 | % | met (stretch) |
 | Step of the held weight as the access switch opens (charge injection and clock feedthrough), at 0.3, 1.65 and 3.0 V (`weight_step`) | at most 10 | 2.068 | 2.123 | fs_hot | 7.877 | mV | met (stretch) |
 | Held weight less the level on WBL at the end of a 30 us write from the opposite rail, at 0.3, 1.65 and 3.0 V (`weight_write_error`) | at most 10 | 0.0002 | 0.0002 | tt | 9.9998 | mV | met (stretch) |
+| Droop of the held weight over 2 ms at 3.0 V supply, with every written and parked level at VDD or below (`weight_droop_low_supply`) | at most 10 | n/a | 2.18 | ff_hot vdd=3.0 | 7.82 | mV | met (stretch) |
 | Largest miss of sixteen synapse models on one neuron model against the sixteen-synapse schematic row (Vw 0, 0.9, 2.4 and 3.3 V, Vin 1.55 to 1.75 V), in percent of the row's full scale (`model_row16_error`) | at most 5 | 4.5646 | 4.5646 | tt | 0.4354 | % | met on the schematic (stretch) |
 
 ## The published steering, for comparison
@@ -194,7 +195,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 | supply_current (uA) | 7.9841 | 9.462 | 7.2135 | 8.024 | 6.1777 | 11.01 | 8.3389 | 9.5766 | 7.1467 | 9.4847 | 7.3589 |
 | full_scale (uA) | 2.0288 | 2.5238 | 1.6947 | 2.1794 | 1.4942 | 2.8878 | 1.8918 | 2.3222 | 1.6444 | 2.6797 | 1.7571 |
 | offset_weight_high (%) | 5.5718 | 5.6607 | 5.6559 | 5.7248 | 5.6975 | 5.6153 | 5.6302 | -5.6151 | 5.5236 | 5.7878 | 5.7784 |
-| offset_weight_low (%) | -6.1028 | -6.0795 | -6.2425 | -6.15 | -6.2714 | -6.0188 | -6.2217 | -6.2671 | -6.4134 | -5.896 | -6.0774 |
+| offset_weight_low (%) | -6.1028 | -6.0795 | -6.2425 | -6.15 | -6.2713 | -6.0188 | -6.2217 | -6.2671 | -6.4134 | -5.896 | -6.0774 |
 | quadrant_sign (nA) | 153.55 | 188.13 | 131.93 | 193.65 | 126.6 | 159.54 | 129.99 | 163.38 | 125.22 | 213.41 | 138.6 |
 | row_gain (%) | -1.0894 | -0.91165 | -1.2484 | -0.85416 | -1.1813 | -0.96811 | -1.3177 | -0.8835 | -1.2511 | -0.96139 | -1.2737 |
 | pattern_read (nA) | 872.54 | 1112.8 | 723.08 | 954.69 | 636.97 | 1276.8 | 810.11 | 1071.4 | 700.65 | 1152.6 | 745.42 |
@@ -202,7 +203,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 | pattern_write_level (mV) | 2.159 | 2.126 | 2.187 | 2.124 | 2.182 | 2.124 | 2.189 | 2.111 | 2.171 | 2.136 | 2.204 |
 | bilinear_error (%) | 25.027 | 26.834 | 25.839 | 27.777 | 25.981 | 25.386 | 25.957 | 29.97 | 24.521 | 26.274 | 26.844 |
 | bandwidth (MHz) | 2.1388 | 2.3578 | 1.9987 | 2.1582 | 1.8389 | 2.5406 | 2.1497 | 2.3028 | 1.9384 | 2.4301 | 2.0695 |
-| weight_droop (mV) | 0.6582 | 0.8326 | 1.316 | 0.8407 | 0.923 | 0.82 | 2.154 | 0.8054 | 4.203 | 0.8279 | 0.713 |
+| weight_droop (mV) | 0.6546 | 0.8326 | 1.316 | 0.8407 | 0.923 | 0.8199 | 2.154 | 0.8054 | 4.203 | 0.8279 | 0.714 |
 | neuron_mirror_error (%) | 0.42376 | 0.39279 | 0.46613 | 0.37852 | 0.44956 | 0.40709 | 0.48298 | 0.43664 | 0.51779 | 0.35119 | 0.41828 |
 | zero_crossing (V) | 1.6349 | 1.6712 | 1.635 | 1.6682 | 1.635 | 1.6758 | 1.6347 | 1.6726 | 1.6346 | 1.6701 | 1.6349 |
 | replica_ratio (A/A) | 1.4884 | 1.8912 | 1.2609 | 1.9529 | 1.274 | 1.8387 | 1.2523 | 3.1043 | 1.8385 | 1.1667 | 1.0019 |
@@ -242,7 +243,7 @@ Rows measured at every corner of the specification, binding rows first. Rows tak
 
 | Item | Value |
 | --- | --- |
-| Commit | 469aa52 |
+| Commit | c292a24 |
 | Command | `signoff run signoff/otanps.toml` |
 | signoff | 1.6c |
 | Verdict | OPEN |
