@@ -121,9 +121,15 @@ proc crossings::table {config logs limit_files run} {
         set rows {}
         foreach log [list $corner.txt $corner.mismatch.txt] {
             set source [file join $logs $log]
-            lappend rows {*}[judged [text $source] $source]
+            foreach entry [judged [text $source] $source] {
+                set name [lindex $entry 0]
+                if {[dict exists $rows $name]} {
+                    error "crossings: the logs of $corner judge the row $name twice"
+                }
+                dict set rows $name $entry
+            }
         }
-        set judged [lsort [lmap row $rows {lindex $row 0}]]
+        set judged [lsort [dict keys $rows]]
         if {$expected eq ""} {
             set expected $judged
         } elseif {$judged ne $expected} {
@@ -148,15 +154,10 @@ proc crossings::table {config logs limit_files run} {
     dict for {cell rows} $blocks {
         foreach row $rows {
             foreach corner $names {
-                foreach entry [dict get $found $corner] {
-                    lassign $entry name status worst unit limit where count outside
-                    if {$name ne $row} {
-                        continue
-                    }
-                    lappend lines [join [lmap field [list $cell $row $limit $corner $where $worst $unit $status $count $outside $run] {
-                        csv_field $field
-                    }] ,]
-                }
+                lassign [dict get $found $corner $row] - status worst unit limit where count outside
+                lappend lines [join [lmap field [list $cell $row $limit $corner $where $worst $unit $status $count $outside $run] {
+                    csv_field $field
+                }] ,]
             }
         }
     }

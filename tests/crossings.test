@@ -130,6 +130,11 @@ test crossings-3.8 "a crossing that judged other rows than the first stops the t
     table_of $study [logs_with x_ff_cold_3v6.txt $text]
 } -returnCodes error -match glob -result "crossings: the logs of x_ff_cold_3v6 judged the rows *, those of the first crossing *"
 
+test crossings-3.13 "a row judged in both logs of a crossing stops the table" -body {
+    set text "row full_scale, met: 2.9 uA (at least 1) at x_ff_cold_3v6; 4 values from 2.9 to 4.2\n[read_case logs/x_ff_cold_3v6.mismatch.txt]"
+    table_of $study [logs_with x_ff_cold_3v6.mismatch.txt $text]
+} -returnCodes error -result "crossings: the logs of x_ff_cold_3v6 judge the row full_scale twice"
+
 test crossings-3.9 "a log that judged no row stops the table" -body {
     table_of $study [logs_with x_ss_hot_3v0.mismatch.txt "Not a sign-off. Extracted netlists\n"]
 } -returnCodes error -match glob -result "crossings: * judged no row"
