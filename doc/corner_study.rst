@@ -271,7 +271,7 @@ full scale at ss 85 C and 3.0 V has 10 % to spare, while the supply at ff
 The candidate mend cuts the replica branches instead. The replica strings
 carry a quarter of the current and return it through 1:4 mirrors (one diode
 finger and four output fingers), so the N pair's tail stays the same and
-the wasted branches shrink. A string four times as long gives 4.1 to 4.5
+the wasted branches shrink. A string four times as long gives 4.1 to 4.4
 times less current in saturation, because only its top unit sees the drain,
 so the counts were trimmed to balance the crossing. Both candidates are in
 study/weight_stage, typed out by ``tclsh study/weight_stage/quarter.tcl M2
@@ -298,7 +298,7 @@ of commit 0f06455.
    * - quadrant_sign
      - 92.9 nA
      - 59.5 nA
-     - 97.6 nA
+     - 102.0 nA
    * - zero_crossing (stretch)
      - 1.624 to 1.696 V
      - 1.625 to **1.711 V**

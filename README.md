@@ -121,6 +121,14 @@ same decks on the same netlists with the same figures, and its simulator
 time was 2530 s against 2481 s at 927c1b0, so the rest is the spread
 between runs noted above.
 
+The corner-crossing study runs outside CI and added one stretch row to it,
+weight_droop_low_supply (two retention runs at 3.0 V), and 23 own tests.
+The run at aa8d1f5 was green in 1515 s (make test 1511 s: build 8 s, 674
+own tests 20 s, sign-off 1480 s with the spec stage at 1273 s and the fault
+stage at 205 s, beside them DRC 150 s and LVS and extraction 199 s). The
+retention bench took 163 s of simulator time for 13 runs, against 136 s for
+11 at 469aa52, and all benches 2315 s for 1097 runs.
+
 The table is the output of `tclsh checks/profile.tcl` on the two runs,
 rounded to seconds. A bench's simulator time is summed over its runs on both
 cores, so the spec stage's wall time is about half the sum, with DRC, LVS
@@ -216,6 +224,7 @@ spec stage.
 | Step | Allowance | What it adds to CI | Estimate on two cores |
 |---|---|---|---|
 | latch-up taps (landed, 0c4d2eb) | 1 min | three more grid sets in DRC, LVS, extraction and the ring check, and generator tests | about 0.5 min measured: fault stage 22 s, own tests 4 s and build 2 s more than at 368eb69, with DRC 23 s and LVS and extraction 7 s more beside the spec stage |
+| corner-crossing study (landed, aa8d1f5) | none (outside CI) | the stretch row weight_droop_low_supply, two retention runs at 3.0 V, and the crossings table's tests | about 0.2 min: two retention runs cost about 25 s of one core, and the 23 tests under a second |
 | neuron16 and row16 | 4 min | two cells in DRC, LVS and extraction, and the row16 DC bench at 11 corners, about three times the row5 bench (51 s a corner) | about 4.9 min, so the row bench must get faster (the compatibility lever above, or fewer operating points from scratch) or run fewer corners with a reason before it lands |
 | refresh16 | 5 min | the sequencer's 34-slot transient at 11 corners, and two faults on twin rows at one corner | within 5 min if the transient costs 40 s of one core a corner or less and each fault 60 s or less |
 | column16 | 7 min | extraction of the column, its pattern bench at three corners (16 tiles and 34 slots against 5 tiles and 81 us, about 190 s a corner), and two faults on a short pattern at one corner | about 6.5 min |
