@@ -469,8 +469,9 @@ The supply at 3.6 V rises with I3, which the N side carries at Vw = 3.3 V.
 At ff_cold the supply is 11.89 uA at 3.4 V and 12.37 uA at 3.45 V
 (``signoff sim signoff/otanps.toml supply --corner ff_cold --at
 vdd=3.4,3.45,3.5`` at commit 52fdb25), so the 12 uA limit holds up to about
-3.4 V there. The specification gives the supply as 3.3 V, so the row holds,
-and the corner study will weigh this case.
+3.4 V there. The specification gives the supply as 3.3 V, so the row holds.
+The page "Corner-crossing study" keeps this case open with a candidate
+stage of quarter-current replicas.
 
 Decision
 ~~~~~~~~
