@@ -23,16 +23,30 @@ proc crossings::text {path} {
     fileutil::cat $path
 }
 
-# Corner names of the study's own [[corner]] tables, in their order
-proc crossings::corners {path} {
-    set names {}
+# The name and cell keys of every [[HEADER]] table of a TOML file, in order
+proc crossings::tables {path header} {
+    set tables {}
     set inside 0
     foreach line [split [text $path] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[[corner]]}}]
-        } elseif {$inside && [regexp {^name\s*=\s*"([A-Za-z0-9_]+)"$} $line -> name]} {
-            lappend names $name
+            set inside [expr {$line eq "\[\[$header\]\]"}]
+            if {$inside} {
+                lappend tables {}
+            }
+        } elseif {$inside && [regexp {^(name|cell)\s*=\s*"([A-Za-z0-9_]+)"$} $line -> key value]} {
+            lset tables end [dict replace [lindex $tables end] $key $value]
+        }
+    }
+    return $tables
+}
+
+# Corner names of the study's own [[corner]] tables, in their order
+proc crossings::corners {path} {
+    set names {}
+    foreach table [tables $path corner] {
+        if {[dict exists $table name]} {
+            lappend names [dict get $table name]
         }
     }
     if {[llength $names] == 0} {
@@ -45,21 +59,9 @@ proc crossings::corners {path} {
 proc crossings::cells {paths} {
     set cells {}
     foreach path $paths {
-        set inside 0
-        set name ""
-        foreach line [concat [split [text $path] \n] {[end]}] {
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                if {$inside && $name ne "" && $cell ne "" && ![dict exists $cells $name]} {
-                    dict set cells $name $cell
-                }
-                set inside [expr {$line eq {[[spec]]}}]
-                set name ""
-                set cell ""
-            } elseif {$inside && [regexp {^name\s*=\s*"([A-Za-z0-9_]+)"$} $line -> value]} {
-                set name $value
-            } elseif {$inside && [regexp {^cell\s*=\s*"([A-Za-z0-9_]+)"$} $line -> value]} {
-                set cell $value
+        foreach table [tables $path spec] {
+            if {[dict exists $table name] && [dict exists $table cell] && ![dict exists $cells [dict get $table name]]} {
+                dict set cells [dict get $table name] [dict get $table cell]
             }
         }
     }
