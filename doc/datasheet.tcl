@@ -28,6 +28,10 @@ namespace eval datasheet {
     # Techniques and Neural Applications: translinear primitive cells",
     # section "Results (measurements)"
     variable published {mcps_per_mw 740 mcps_per_mm2 133}
+
+    # points that a row's bench leaves out, printed beside the row
+    variable bandwidth_points "taken at Vin of 1.60, 1.65 and 1.70 V, so the ends of the input range (1.55 and 1.75 V) are not covered"
+    variable row_notes [list bandwidth $bandwidth_points]
 }
 
 proc datasheet::read_file {path what} {
@@ -519,10 +523,15 @@ proc datasheet::skeleton {text} {
 }
 
 proc datasheet::row_table {rows} {
+    variable row_notes
     set lines [list [markdown_row {Row Limit {Worst at tt} Worst {Worst corner} Margin Unit Status}]]
     lappend lines [markdown_row [lrepeat 8 ---]]
     foreach row $rows {
-        lappend lines [markdown_row [list "[dict get $row about] (`[dict get $row name]`)" \
+        set text "[dict get $row about] (`[dict get $row name]`)"
+        if {[dict exists $row_notes [dict get $row name]]} {
+            append text ", [dict get $row_notes [dict get $row name]]"
+        }
+        lappend lines [markdown_row [list $text \
             [dict get $row limit] [show [dict get $row typical]] [show [dict get $row worst]] \
             [dict get $row where] [show [dict get $row margin]] [dict get $row unit] [dict get $row status]]]
     }
@@ -553,6 +562,7 @@ proc datasheet::worst_corner {rows name} {
 proc datasheet::page {run_dir config_path commit command picture_dir} {
     variable pictures
     variable published
+    variable bandwidth_points
     variable curve_row
 
     lassign [run_rows $run_dir $config_path] records rows
@@ -652,7 +662,7 @@ proc datasheet::page {run_dir config_path commit command picture_dir} {
     # efficiency
     set typical [efficiency $rows [figure $report synapse.area_um2]]
     lappend lines "## Efficiency" ""
-    lappend lines "One synapse computes 2 f-3dB connections per second. The goals of the run take the worst bandwidth and the worst supply current, which come from different corners, and the typical column takes both at tt. The translinear multiplier of \"Low Power Design Techniques and Neural Applications: translinear primitive cells\" (section \"Results (measurements)\") is quoted for comparison." ""
+    lappend lines "One synapse computes 2 f-3dB connections per second. The goals of the run take the worst bandwidth and the worst supply current, which come from different corners, and the typical column takes both at tt. The bandwidth is $bandwidth_points. The translinear multiplier of \"Low Power Design Techniques and Neural Applications: translinear primitive cells\" (section \"Results (measurements)\") is quoted for comparison." ""
     lappend lines [markdown_row {Figure {Worst (goals)} {At tt} {Translinear multiplier}}] [markdown_row {--- --- --- ---}]
     lappend lines [markdown_row [list "MCPS per mW" [show [figure $report efficiency_mcps_per_mw]] \
         [show [dict get $typical mcps_per_mw]] [dict get $published mcps_per_mw]]]

@@ -56,10 +56,12 @@ whose n-well is tied to VDD. Each row has a dummy finger at both ends, tied to
 its source, so the extracted netlist holds four more devices than the
 schematic. LVS drops them because every terminal is on one net.
 
-The rails run across the whole cell and reach the left edge, where the last
-synapse of a row abuts. Heights are from the bottom of the cell, which is
-125.45 um wide and 13.98 um high (1753.79 um2 in the sign-off run of the
-clean-clone CI at commit 9e14946).
+The cell takes the synapse tile's height and rail heights, so a row of
+synapses abuts its left edge with every rail in line. The rails run across
+the whole cell. Its LEF abstract is 125.45 um wide and 27.89 um high, and
+signoff's bounding box of the layout is 3527 um2 in the sign-off run that the
+datasheet is typed out from (commit c292a24). The table gives each rail's pin
+in the LEF, with heights from the bottom of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -71,27 +73,27 @@ clean-clone CI at commit 9e14946).
    * - VSS
      - metal 1
      - 0.000
-     - 0.800
-   * - B
-     - metal 2
-     - 0.395
-     - 0.795
-   * - C
-     - metal 2
-     - 6.790
-     - 7.190
+     - 0.410
    * - A
      - metal 2
-     - 13.185
-     - 13.585
+     - 8.660
+     - 8.960
+   * - C
+     - metal 2
+     - 9.120
+     - 9.420
+   * - B
+     - metal 2
+     - 9.580
+     - 9.880
    * - VDD
      - metal 1
-     - 13.180
-     - 13.980
+     - 27.150
+     - 27.560
 
-A and B run over the ring sides on metal 2, and C runs between the two rings.
-Each mirror bus reaches its rail through a vertical metal 2 wire at the middle
-of the row.
+A, B and C run on metal 2 between the two rings. Each mirror bus reaches its
+rail on a vertical metal 3 riser near the middle of the row, with a via 2 at
+each end, so that a riser can cross the other buses.
 
 Testbench
 ---------

@@ -198,7 +198,8 @@ rows at the supply ends are on the page "Weight law".
      - 29.97 % (sf_cold), missed
      - -20.0 points
      - 29.77 % (sf_cold)
-   * - bandwidth (stretch)
+   * - bandwidth (stretch, at Vin of 1.60, 1.65 and 1.70 V, not at the
+       input range's ends of 1.55 and 1.75 V)
      - 1 MHz or more
      - 1.839 MHz (ss_hot)
      - 0.839 MHz

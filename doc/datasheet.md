@@ -131,7 +131,7 @@ The size is the LEF abstract's, and the area is signoff's bounding box of the la
 | Row | Limit | Worst at tt | Worst | Worst corner | Margin | Unit | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Largest error against the best-fit bilinear product, in percent of full scale (`bilinear_error`) | at most 10 | 25.027 | 29.97 | sf_cold | -19.97 | % | missed (stretch) |
-| Small-signal -3 dB bandwidth from Vin to Iout at full-scale weight (`bandwidth`) | at least 1 | 2.1388 | 1.8389 | ss_hot | 0.83887 | MHz | met (stretch) |
+| Small-signal -3 dB bandwidth from Vin to Iout at full-scale weight (`bandwidth`), taken at Vin of 1.60, 1.65 and 1.70 V, so the ends of the input range (1.55 and 1.75 V) are not covered | at least 1 | 2.1388 | 1.8389 | ss_hot | 0.83887 | MHz | met (stretch) |
 | Change of the held weight over 2 ms with the access switch off (`weight_droop`) | at most 10 | 0.6546 | 4.203 | sf_hot | 5.797 | mV | met (stretch) |
 
 ## Own binding rows
@@ -179,7 +179,7 @@ The paper's own steering is kept as a schematic and run on the same benches, so 
 
 ## Efficiency
 
-One synapse computes 2 f-3dB connections per second. The goals of the run take the worst bandwidth and the worst supply current, which come from different corners, and the typical column takes both at tt. The translinear multiplier of "Low Power Design Techniques and Neural Applications: translinear primitive cells" (section "Results (measurements)") is quoted for comparison.
+One synapse computes 2 f-3dB connections per second. The goals of the run take the worst bandwidth and the worst supply current, which come from different corners, and the typical column takes both at tt. The bandwidth is taken at Vin of 1.60, 1.65 and 1.70 V, so the ends of the input range (1.55 and 1.75 V) are not covered. The translinear multiplier of "Low Power Design Techniques and Neural Applications: translinear primitive cells" (section "Results (measurements)") is quoted for comparison.
 
 | Figure | Worst (goals) | At tt | Translinear multiplier |
 | --- | --- | --- | --- |
