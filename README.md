@@ -129,6 +129,14 @@ stage at 205 s, beside them DRC 150 s and LVS and extraction 199 s). The
 retention bench took 163 s of simulator time for 13 runs, against 136 s for
 11 at 469aa52, and all benches 2315 s for 1097 runs.
 
+The run at 57a7a09, which changed only documents, the datasheet generator
+and one of its tests, was green in 1972 s (make test: build 9 s, 675 own
+tests 18 s, sign-off 1936 s with the spec stage at 1652 s and the fault
+stage at 283 s, beside them DRC 156 s and LVS and extraction 188 s). Its
+benches took 3055 s of simulator time for the same 1097 runs (retention
+411 s against 163 s at aa8d1f5), so the machine ran the same decks about a
+third slower than in that run.
+
 The table is the output of `tclsh checks/profile.tcl` on the two runs,
 rounded to seconds. A bench's simulator time is summed over its runs on both
 cores, so the spec stage's wall time is about half the sum, with DRC, LVS
